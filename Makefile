@@ -4,10 +4,13 @@
 
 SHELL     := /bin/bash
 PYTHON    ?= python3
+PDK_ROOT  ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS    := ptat_bias regulator lna mixer
 NETLISTS  := $(BLOCKS:%=build/netlist/%.spice)
-PROBES    := build/bench/vce_probes.spice build/bench/stress_probes.spice
+PROBES    := build/bench/vce_probes.spice build/bench/stress_probes.spice build/bench/lv_probes.spice
+CUTS      := build/bench/cut_tia.spice build/bench/cut_dvbe.spice
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER    ?= tt
 
@@ -17,15 +20,18 @@ all: netlists
 
 # ---------------------------------------------------------------- netlists
 # xschem exits 1 without a netlist where HOME has no .xschem folder.
-netlists: $(NETLISTS) $(PROBES)
+netlists: $(NETLISTS) $(PROBES) $(CUTS)
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist --tcl 'set undo_type memory' $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-$(PROBES) &: $(NETLISTS) netlist/core.spice netlist/gimlet_front.spice benches/board.inc gimlet/probes.py gimlet/netlist.py
+$(PROBES) &: $(NETLISTS) netlist/core.spice netlist/gimlet_front.spice benches/dut.inc gimlet/probes.py gimlet/netlist.py
 	$(PYTHON) -m gimlet.probes build/bench
+
+$(CUTS) &: $(NETLISTS) netlist/core.spice netlist/gimlet_front.spice gimlet/loopcut.py gimlet/netlist.py
+	$(PYTHON) -m gimlet.loopcut build/bench
 
 # ---------------------------------------------------------------- benches
 receive: netlists

@@ -2,9 +2,6 @@
 * board.inc   board, pads and loads around gimlet_front
 * ============================================================================
 
-* ---------------------------------------------------------------- macro
-xdut vbat 0 vref en trim2 trim1 trim0 rf_in rf_e lo_in if_p if_n vreg gimlet_front
-
 * ---------------------------------------------------------------- RF input
 * rf_emf is driven by the bench. The source resistor is noiseless, so the
 * noise figure can refer the source to 290 K whatever the corner's temperature.

@@ -5,6 +5,7 @@
 * ============================================================================
 
 .include ../netlist/gimlet_front.spice
+.include dut.inc
 .include board.inc
 .include supplies.inc
 

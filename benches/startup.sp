@@ -5,6 +5,7 @@
 * ============================================================================
 
 .include ../netlist/gimlet_front.spice
+.include dut.inc
 .include board.inc
 
 * ---------------------------------------------------------------- supplies
@@ -23,7 +24,7 @@ vrf     rf_emf 0 dc 0
 vlo     lo_emf 0 dc 0
 
 * ---------------------------------------------------------------- analysis
-* The probe files add the terminals of every npn13G2 and sg13_hv device.
+* The probe files add the terminals of every npn13G2, sg13_hv and sg13_lv device.
 .save v(vreg) v(xdut.xbias.vr) v(xdut.xbias.ve) i(vbat)
 .control
 op
@@ -41,9 +42,11 @@ print ioff_ua vreg_peak_v time_points
 .endc
 .include ../build/bench/vce_probes.spice
 .include ../build/bench/stress_probes.spice
+.include ../build/bench/lv_probes.spice
 .control
 let vce_peak_v = vce_probe_max
 let hv_stress_v = hv_probe_max
-print vce_peak_v hv_stress_v
+let lv_stress_v = lv_probe_max
+print vce_peak_v hv_stress_v lv_stress_v
 .endc
 .end

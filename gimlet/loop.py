@@ -50,3 +50,18 @@ def phase_margin(frequency, gain):
     crossover = 10 ** (low + share * (high - low))
     phase_at = phase[index - 1] + share * (phase[index] - phase[index - 1])
     return 180.0 + phase_at, crossover
+
+
+def small_gain_margin_db(gain):
+    """Decibels by which |T| stays under 1 at every frequency of the sweep.
+
+    A self-biased core opened inside its positive-feedback loop has |T| below 1 everywhere and
+    never crosses over, so no phase margin exists. It is stable while |T| < 1 at every
+    frequency (small-gain theorem), and this figure is that distance.
+    """
+    gain = np.asarray(gain, dtype=complex)
+    if gain.size < 2:
+        raise MeasurementError("the loop gain needs at least two points")
+    if not np.all(np.isfinite(gain)):
+        raise MeasurementError("the loop gain holds nan or inf")
+    return -20 * np.log10(np.max(np.abs(gain)))

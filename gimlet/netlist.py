@@ -2,6 +2,7 @@
 # netlist.py   flat device list of the macro for stress probes
 # ============================================================================
 
+import itertools
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,6 +11,7 @@ from .waveform import MeasurementError
 
 NPN = re.compile(r"npn13g2", re.I)
 HV_MOS = re.compile(r"sg13_hv_[np]mos", re.I)
+LV_MOS = re.compile(r"sg13_lv_[np]mos", re.I)
 KIT_DEVICE = re.compile(r"npn13g2\w*|sg13_[lh]v_\w+|rsil|rppd|rhigh|cap_\w*cmim|cparasitic|[np]tap1|dp?antenna", re.I)
 
 
@@ -93,7 +95,7 @@ def flatten(subcircuits, top, instance, connections):
         for child, nodes, master in cell.instances:
             child_path = f"{path}.{child}"
             resolved = tuple(resolve(node) for node in nodes)
-            if NPN.fullmatch(master) or HV_MOS.fullmatch(master):
+            if NPN.fullmatch(master) or HV_MOS.fullmatch(master) or LV_MOS.fullmatch(master):
                 devices.append(Device(child_path, master, resolved))
             elif master in subcircuits or not KIT_DEVICE.fullmatch(master):
                 walk(master, child_path, list(resolved))
@@ -111,7 +113,12 @@ def probed_nodes(devices):
     """Top-level names of every node that the stress probes read, ground left out."""
     wanted = []
     for device in devices:
-        count = 3 if NPN.fullmatch(device.model) or HV_MOS.fullmatch(device.model) else 0
+        if LV_MOS.fullmatch(device.model):
+            count = 4
+        elif NPN.fullmatch(device.model) or HV_MOS.fullmatch(device.model):
+            count = 3
+        else:
+            count = 0
         wanted += [node for node in device.nodes[:count] if node != "0"]
     return list(dict.fromkeys(wanted))
 
@@ -126,6 +133,7 @@ def stress_control(devices, vector, figure):
     """ngspice control lines that leave the largest stress over the last analysis in the vector `figure`.
 
     npn13G2: collector-emitter voltage. sg13_hv MOS: the largest magnitude of VDS, VGS and VGD.
+    sg13_lv MOS: the largest magnitude between any two of drain, gate, source and bulk.
     """
     terms = []
     for device in devices:
@@ -136,6 +144,12 @@ def stress_control(devices, vector, figure):
             drain, gate, source = device.nodes[:3]
             for pair in ((drain, source), (gate, source), (gate, drain)):
                 terms.append((device.path, f"abs({_voltage(pair[0])} - {_voltage(pair[1])})"))
+        elif LV_MOS.fullmatch(device.model):
+            if len(device.nodes) < 4:
+                raise MeasurementError(f"{device.path} has no bulk terminal")
+            pairs = {f"abs({_voltage(first)} - {_voltage(second)})": None
+                     for first, second in itertools.combinations(device.nodes[:4], 2) if first != second}
+            terms += [(device.path, expression) for expression in pairs]
     if not terms:
         raise MeasurementError(f"no device to probe for {figure}")
     lines = [f"let {vector} = vector({len(terms)})"]

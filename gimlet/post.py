@@ -38,7 +38,11 @@ def receive(folder):
 
 
 def vce(folder):
-    emit("gain_db", conversion_gain_db(folder / "vce.dat", -30.0))
+    small = conversion_gain_db(folder / "vce_small.dat", -50.0)
+    large = conversion_gain_db(folder / "vce.dat", -30.0)
+    emit("gain_db", large)
+    emit("gain_small_db", small)
+    emit("gain_drop_db", small - large)
 
 
 def spread_figures(gains, expected=9):
@@ -74,18 +78,49 @@ def lna_noise(folder):
     emit("nf_db", rf.noise_figure_db(settle.logged_value(folder / "run.log", "inoise_v")))
 
 
-# ---------------------------------------------------------------- regulator loop
+# ---------------------------------------------------------------- loops
+def probe_loop_gain(folder, stem):
+    """(frequency, loop gain) from the voltage and current runs of one Tian probe."""
+    voltage = waveform.read_wrdata(folder / f"{stem}_v.dat", ["out_re", "out_im", "sense_re", "sense_im"])
+    current = waveform.read_wrdata(folder / f"{stem}_i.dat", ["probe_re", "probe_im"])
+    if not np.array_equal(voltage["scale"], current["scale"]):
+        raise MeasurementError(f"the two probe runs of {stem} have different frequencies")
+    gain = loop.tian_loop_gain(voltage["out_re"] + 1j * voltage["out_im"], voltage["sense_re"] + 1j * voltage["sense_im"],
+                               current["probe_re"] + 1j * current["probe_im"])
+    return voltage["scale"], gain
+
+
 def ldo_loop(folder):
     for load, figure in (("full", "pm_full_deg"), ("tenth", "pm_tenth_deg")):
-        voltage = waveform.read_wrdata(folder / f"loop_{load}_v.dat", ["out_re", "out_im", "sense_re", "sense_im"])
-        current = waveform.read_wrdata(folder / f"loop_{load}_i.dat", ["probe_re", "probe_im"])
-        if not np.array_equal(voltage["scale"], current["scale"]):
-            raise MeasurementError(f"the two probe runs at {load} load have different frequencies")
-        gain = loop.tian_loop_gain(voltage["out_re"] + 1j * voltage["out_im"], voltage["sense_re"] + 1j * voltage["sense_im"],
-                                   current["probe_re"] + 1j * current["probe_im"])
-        margin, crossover = loop.phase_margin(voltage["scale"], gain)
+        frequency, gain = probe_loop_gain(folder, f"loop_{load}")
+        margin, crossover = loop.phase_margin(frequency, gain)
         emit(figure, margin)
         emit(f"ugf_{load}_mhz", crossover / 1e6)
+
+
+def tia_loop(folder):
+    frequency, gain = probe_loop_gain(folder, "loop")
+    margin, crossover = loop.phase_margin(frequency, gain)
+    emit("pm_deg", margin)
+    emit("ugf_mhz", crossover / 1e6)
+    emit("dc_gain_db", 20 * np.log10(abs(gain[0])))
+
+
+def dvbe_loop(folder):
+    frequency, gain = probe_loop_gain(folder, "loop")
+    emit("dc_gain_db", 20 * np.log10(abs(gain[0])))
+    emit("dc_phase_deg", float(np.angle(gain[0], deg=True)))
+    emit("gain_margin_db", loop.small_gain_margin_db(gain))
+
+
+KICK = (2e-9, 2.12e-9)
+
+
+def tia_kick(folder):
+    data = waveform.read_wrdata(folder / "tia_kick.dat", ["tia_out"])
+    overshoot, residual = settle.kick_response(data["scale"], data["tia_out"], *KICK)
+    emit("kick_overshoot_pct", overshoot)
+    emit("kick_residual_pct", residual)
 
 
 # ---------------------------------------------------------------- start-up
@@ -97,7 +132,7 @@ def startup(folder):
 
 
 BENCHES = {"receive": receive, "vce": vce, "spread": spread, "lna_sparam": lna_sparam, "lna_noise": lna_noise,
-           "ldo_loop": ldo_loop, "startup": startup}
+           "ldo_loop": ldo_loop, "tia_loop": tia_loop, "tia_kick": tia_kick, "dvbe_loop": dvbe_loop, "startup": startup}
 
 
 def main(argv):

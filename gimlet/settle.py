@@ -78,3 +78,31 @@ def ptat_target(operating_point_volts, celsius):
         raise MeasurementError(f"the operating point gives {operating_point_volts:.4g} V across R_PTAT against "
                                f"{expected:.4g} V of VT ln 4, so it did not start")
     return operating_point_volts
+
+
+# ---------------------------------------------------------------- kick response
+def kick_response(time, signal, start, stop, after=1e-9):
+    """(overshoot, residual), both in percent of the peak deviation, of a short current kick.
+
+    The kick flows from `start` to `stop`. Overshoot is the largest swing past the baseline,
+    opposite to the peak, once the kick has stopped. Residual is the largest deviation from
+    `after` past the kick to the end of the run, so a loop that keeps ringing reads high.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or time.size < 4:
+        raise MeasurementError("time and signal differ in length or are too short")
+    if not time[0] < start < stop < stop + after < time[-1]:
+        raise MeasurementError(f"the kick from {start:.3g} s to {stop:.3g} s and its tail lie outside the run")
+    before = time < start
+    late = time >= stop + after
+    if np.count_nonzero(before) < 2 or np.count_nonzero(late) < 2:
+        raise MeasurementError("too few samples before the kick or in its tail")
+    deviation = signal - np.mean(signal[before])
+    peak = deviation[np.argmax(np.abs(deviation))]
+    if peak == 0:
+        raise MeasurementError("the kick moved nothing")
+    released = deviation[time >= stop] / peak
+    overshoot = max(0.0, -100.0 * np.min(released))
+    residual = 100.0 * np.max(np.abs(deviation[late])) / abs(peak)
+    return overshoot, residual

@@ -83,3 +83,21 @@ def test_loop_that_never_crosses_is_refused():
 def test_probe_runs_of_unequal_length_are_refused():
     with pytest.raises(MeasurementError):
         loop.tian_loop_gain(np.ones(3), np.ones(3), np.ones(2))
+
+
+# ---------------------------------------------------------------- small-gain margin
+@pytest.mark.parametrize("order", [1, -1])
+def test_small_gain_margin_takes_the_largest_magnitude(order):
+    gain = np.array([-0.25, -0.5 + 0.1j, 0.05j, -0.1][::order])
+    assert loop.small_gain_margin_db(gain) == pytest.approx(-20 * math.log10(abs(-0.5 + 0.1j)))
+
+
+def test_small_gain_margin_goes_negative_above_unity():
+    assert loop.small_gain_margin_db(np.array([0.5, 2.0, 0.1])) == pytest.approx(-20 * math.log10(2.0))
+
+
+def test_small_gain_margin_refuses_a_garbled_run():
+    with pytest.raises(MeasurementError):
+        loop.small_gain_margin_db(np.array([0.5]))
+    with pytest.raises(MeasurementError):
+        loop.small_gain_margin_db(np.array([0.5, np.nan]))

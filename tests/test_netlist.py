@@ -68,3 +68,23 @@ def test_save_cards_hold_each_probed_node_once(cases):
     nodes = " ".join(card.removeprefix(".save ") for card in cards).split()
     assert all(card.startswith(".save ") for card in cards)
     assert sorted(nodes) == sorted({"v(if_out)", "v(xdut.mid)", "v(xdut.xgain.emitter)", "v(xdut.xbias.gate)", "v(vbat)"})
+
+
+# ---------------------------------------------------------------- low-voltage devices
+def test_low_voltage_probes_take_every_distinct_terminal_pair(cases):
+    subcircuits = netlist.read_subcircuits([cases / "low_voltage.spice"])
+    devices = netlist.flatten(subcircuits, "mirror", "xcore", ["vreg", "0", "gate", "tia_out"])
+    low_voltage = [device for device in devices if netlist.LV_MOS.fullmatch(device.model)]
+    assert [device.path for device in low_voltage] == ["xcore.xm1", "xcore.xm2"]
+    lines = netlist.stress_control(low_voltage, "lv_each", "lv_probe_max")
+    # XM1 has two distinct nodes (one pair), XM2 four (six pairs)
+    assert lines[0] == "let lv_each = vector(7)"
+    assert any("abs(v(tia_out) - v(xcore.well))" in line for line in lines)
+    assert any("abs(v(gate) - v(vreg))" in line for line in lines)
+    assert "v(xcore.well)" in " ".join(netlist.save_lines(low_voltage))
+
+
+def test_low_voltage_device_without_bulk_fails():
+    device = netlist.Device("xcore.xm1", "sg13_lv_pmos", ("a", "b", "c"))
+    with pytest.raises(MeasurementError, match="bulk"):
+        netlist.stress_control([device], "lv_each", "lv_probe_max")

@@ -92,3 +92,46 @@ def test_logged_value_missing_or_garbled_fails(cases, tmp_path):
 
 def test_logged_values_keep_order(cases):
     assert settle.logged_values(cases / "run.log", "ptat_op_v") == pytest.approx([0.0358, 0.0359])
+
+
+# ---------------------------------------------------------------- kick response
+KICK_TIME = np.linspace(0, 12e-9, 12001)
+
+
+def ringing(zeta, natural=2 * math.pi * 5e9, height=-1e-3):
+    """A 100 ps kick into a second-order loop, by superposing two steps."""
+    damped = natural * math.sqrt(1 - zeta ** 2)
+
+    def step(at):
+        after = np.clip(KICK_TIME - at, 0, None)
+        unit = 1 - np.exp(-zeta * natural * after) * (np.cos(damped * after) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * after))
+        return np.where(KICK_TIME >= at, unit, 0.0)
+
+    return 0.8 + height * (step(2e-9) - step(2.1e-9))
+
+
+def test_well_damped_kick_decays():
+    overshoot, residual = settle.kick_response(KICK_TIME, ringing(0.9), 2e-9, 2.1e-9)
+    assert overshoot < 1.0
+    assert residual < 1e-3
+
+
+def test_light_damping_overshoots_past_the_baseline():
+    strong, _ = settle.kick_response(KICK_TIME, ringing(0.2), 2e-9, 2.1e-9)
+    weak, _ = settle.kick_response(KICK_TIME, ringing(0.6), 2e-9, 2.1e-9)
+    assert strong > 20.0
+    assert weak < strong
+
+
+def test_kick_that_keeps_ringing_leaves_a_residual():
+    after = np.clip(KICK_TIME - 2e-9, 0, None)
+    signal = 1.0 + (KICK_TIME >= 2e-9) * 1e-3 * np.sin(2 * math.pi * 1e9 * after)
+    _, residual = settle.kick_response(KICK_TIME, signal, 2e-9, 2.1e-9)
+    assert residual == pytest.approx(100.0, rel=0.01)
+
+
+def test_kick_outside_the_run_or_flat_fails():
+    with pytest.raises(MeasurementError):
+        settle.kick_response(KICK_TIME, np.ones_like(KICK_TIME), 2e-9, 11.5e-9)
+    with pytest.raises(MeasurementError, match="moved nothing"):
+        settle.kick_response(KICK_TIME, np.ones_like(KICK_TIME), 2e-9, 2.1e-9)
