@@ -14,9 +14,9 @@ CUTS      := build/bench/cut_tia.spice build/bench/cut_dvbe.spice
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER    ?= tt
 
-.PHONY: all netlists receive sim test pytest signoff pending clean
+.PHONY: all netlists layout receive sim test pytest signoff pending clean
 
-all: netlists
+all: netlists layout
 
 # ---------------------------------------------------------------- netlists
 # xschem exits 1 without a netlist where HOME has no .xschem folder.
@@ -33,6 +33,23 @@ $(PROBES) &: $(NETLISTS) netlist/core.spice netlist/gimlet_front.spice benches/d
 $(CUTS) &: $(NETLISTS) netlist/core.spice netlist/gimlet_front.spice gimlet/loopcut.py gimlet/netlist.py
 	$(PYTHON) -m gimlet.loopcut build/bench
 
+# ---------------------------------------------------------------- layout
+MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl layout/lna.tcl layout/mixer.tcl layout/place.tcl layout/devices.py
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 < /dev/null \
+	  || { tail -20 build/layout/core.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/core.log; echo "magic wrote no $@"; exit 1; }
+
+doc/plots/core_layout.png: build/layout/core.gds doc/plots/core_layout.py
+	$(PYTHON_EXE) doc/plots/core_layout.py $< $@
+
 # ---------------------------------------------------------------- benches
 receive: netlists
 	signoff sim signoff/gimlet_front.toml receive --corner $(CORNER)
@@ -44,7 +61,7 @@ sim: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

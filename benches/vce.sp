@@ -37,12 +37,12 @@ let vce_max_v = vce_probe_max
 let lv_stress_v = lv_probe_max
 
 * Q4 and switching-pair headroom over the receive window
-let q4_vce_a = v(xdut.xcore.xmixer.tail) - v(xdut.xcore.xmixer.e4a)
-let q4_vce_b = v(xdut.xcore.xmixer.tail) - v(xdut.xcore.xmixer.e4b)
-let q4_vce_c = v(xdut.xcore.xmixer.tail) - v(xdut.xcore.xmixer.e4c)
-let q4_vbc = v(xdut.xcore.lna_out) - v(xdut.xcore.xmixer.tail)
-let q5_vbc = v(xdut.xcore.xmixer.b5) - v(if_p)
-let q6_vbc = v(xdut.xcore.xmixer.b6) - v(if_n)
+let q4_vce_a = v(xdut.xcore.xmixer_tail) - v(xdut.xcore.xmixer_e4a)
+let q4_vce_b = v(xdut.xcore.xmixer_tail) - v(xdut.xcore.xmixer_e4b)
+let q4_vce_c = v(xdut.xcore.xmixer_tail) - v(xdut.xcore.xmixer_e4c)
+let q4_vbc = v(xdut.xcore.lna_out) - v(xdut.xcore.xmixer_tail)
+let q5_vbc = v(xdut.xcore.xmixer_b5) - v(if_p)
+let q6_vbc = v(xdut.xcore.xmixer_b6) - v(if_n)
 meas tran q4_vce_a_min min q4_vce_a from=28.27n to=140n
 meas tran q4_vce_b_min min q4_vce_b from=28.27n to=140n
 meas tran q4_vce_c_min min q4_vce_c from=28.27n to=140n

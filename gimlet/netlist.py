@@ -77,11 +77,16 @@ def read_subcircuits(paths):
 
 
 # ---------------------------------------------------------------- flattening
-def flatten(subcircuits, top, instance, connections):
-    """Kit devices under `instance` of subcircuit `top`, whose ports meet the given top-level nets."""
-    devices = []
+def flatten(subcircuits, top, instance, connections, drawn=()):
+    """Kit devices under `instance` of subcircuit `top`, whose ports meet the given top-level nets.
 
-    def walk(name, path, nets):
+    A subcircuit named in `drawn` is simulated as its flat extracted netlist, in which a net n
+    of its instance x1 is named x1_n, so nets below it take that form (xdut.xcore.xlna_tia_in).
+    """
+    devices = []
+    drawn = {name.lower() for name in drawn}
+
+    def walk(name, path, nets, flat):
         cell = subcircuits.get(name)
         if cell is None:
             raise MeasurementError(f"subcircuit {name} is not defined")
@@ -90,17 +95,18 @@ def flatten(subcircuits, top, instance, connections):
         local = {port.lower(): net for port, net in zip(cell.ports, nets)}
 
         def resolve(net):
-            return local.get(net.lower(), f"{path}.{net.lower()}")
+            return local.get(net.lower(), f"{path}{'_' if flat else '.'}{net.lower()}")
 
         for child, nodes, master in cell.instances:
-            child_path = f"{path}.{child}"
+            child_path = f"{path}{'_' if flat else '.'}{child}"
             resolved = tuple(resolve(node) for node in nodes)
             if NPN.fullmatch(master) or HV_MOS.fullmatch(master) or LV_MOS.fullmatch(master):
                 devices.append(Device(child_path, master, resolved))
             elif master in subcircuits or not KIT_DEVICE.fullmatch(master):
-                walk(master, child_path, list(resolved))
+                walk(master, child_path, list(resolved), flat or name in drawn)
 
-    walk(top.lower(), instance.lower(), [("0" if net.lower() in ("0", "gnd") else net.lower()) for net in connections])
+    walk(top.lower(), instance.lower(), [("0" if net.lower() in ("0", "gnd") else net.lower()) for net in connections],
+         False)
     return devices
 
 

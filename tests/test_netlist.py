@@ -88,3 +88,10 @@ def test_low_voltage_device_without_bulk_fails():
     device = netlist.Device("xcore.xm1", "sg13_lv_pmos", ("a", "b", "c"))
     with pytest.raises(MeasurementError, match="bulk"):
         netlist.stress_control([device], "lv_each", "lv_probe_max")
+
+
+def test_nets_below_a_drawn_cell_take_extracted_names(cases):
+    devices = netlist.flatten(two_level(cases), "top", "xdut", ["vbat", "0", "if_out"], drawn=("top",))
+    by_path = {device.path: device for device in devices}
+    assert by_path["xdut.xgain_xq1"].nodes == ("if_out", "xdut.mid", "xdut.xgain_emitter", "0")
+    assert by_path["xdut.xbias_xm1"].nodes == ("xdut.mid", "xdut.xbias_gate", "vbat", "vbat")
