@@ -18,7 +18,6 @@ set ring_width   3.0
 set cap_side    57.7
 set cap_gap      3.0
 set vreg_gap     8.0
-set cap_row    160.0
 
 # ---------------------------------------------------------------- helpers
 proc point {ports name} {
@@ -65,6 +64,7 @@ set lna   [draw_lna {*}$lna_at]
 set mixer [draw_mixer {*}$mixer_at]
 
 set width  [expr {[lindex [dict get $mixer bbox] 2] + $ring_width}]
+set cap_row [expr {[lindex [dict get $lna bbox] 3] + 8.0}]
 set cap_top [expr {$cap_row + $cap_side + 1.2}]
 set height [expr {$cap_top + 2.0 + 3.0 + 1.0 + $ring_width}]
 

@@ -28,7 +28,7 @@ set lna_parts {
     r_e3b        rppd     {w=1u l=3.85u}               1
     r_e3c        rppd     {w=1u l=16.2u}               1
     m1           pmos     {w=1.5u l=0.5u ng=1}         1
-    m2           pmos     {w=172.5u l=0.5u ng=115}     1
+    m2           pmos     {w=185.84u l=0.5u ng=23}     1
 }
 
 # ---------------------------------------------------------------- table
@@ -419,14 +419,15 @@ proc draw_lna {x0 y0} {
     set x_m2_end [expr {$x_m2 + $fingers * $p + 0.3}]
     set y_vreg [expr {$yM + $finger + 2.5}]
     set y_well [expr {$yM + $finger + 7.5}]
-    lna_check {[lna_size m1 l] == $length && [lna_size m1 w] == $finger} "m1 and m2 must share finger size"
+    set finger_1 [lna_size m1 w]
+    lna_check {[lna_size m1 l] == $length && $finger_1 <= $finger} "m1 needs m2's length and a finger no wider than m2's"
     lna_place m1 m1 9 $yM
     lna_place m2 m2 $x_m2 $yM
     lna_rect nwell 4.0 88.0 {$x_m2_end + 3.0} $y_well
     lna_ring ntap ntapc 4.4 88.4 {$x_m2_end + 2.6} {$y_well - 0.4} 1.0
-    lna_rect metal2 4.4 $y_vreg {$x_m2_end + 0.5} {$y_vreg + 3}
+    lna_rect metal2 4.4 $y_vreg {max($x_m2_end + 0.5, $x_v + 4.1)} {$y_vreg + 3}
     lna_rect via1 4.5 {$y_vreg + 0.1} 5.3 {$y_vreg + 2.9}
-    lna_rect metal3 8.5 $y_vreg {$x_m2_end + 0.5} {$y_vreg + 3}
+    lna_rect metal3 8.5 $y_vreg {max($x_m2_end + 0.5, $x_v + 4.1)} {$y_vreg + 3}
     lna_rect via2 8.6 {$y_vreg + 0.1} {$x_m2_end + 0.4} {$y_vreg + 2.9}
 
     # gate strap, contacted along its length
@@ -434,7 +435,9 @@ proc draw_lna {x0 y0} {
     lna_rect pc 9.4 {$yM + $finger + 0.28} {$x_m2 + 0.28 + ($fingers - 1) * $p + $length} {$yM + $finger + 0.68}
     lna_rect metal1 7.0 {$yM + $finger + 0.25} {$x_m2 + 0.34 + ($fingers - 1) * $p + $length} {$yM + $finger + 0.75}
 
-    # M1: source up to VREG, drain onto the gate strap
+    # M1: gate up to the strap past its shorter finger, source up to VREG,
+    # drain onto the gate strap
+    lna_rect poly 9.34 {$yM + $finger_1} {9.34 + $length} {$yM + $finger + 0.18}
     lna_rect metal1 9.0 $yM 9.3 {$yM + $finger}
     lna_rect via1 9.02 {$yM + 0.1} 9.28 {$yM + $finger - 0.1}
     lna_rect metal2 9.0 {$yM + 0.1} 9.3 {$y_vreg + 1.5}

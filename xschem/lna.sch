@@ -105,8 +105,8 @@ C {lab_pin.sym} 820 1170 0 1 {name=p49 sig_type=std_logic lab=VREG}
 C {lab_pin.sym} 780 1200 0 0 {name=p50 sig_type=std_logic lab=MIRROR_GATE}
 C {lab_pin.sym} 820 1230 0 1 {name=p51 sig_type=std_logic lab=MIRROR_GATE}
 C {lab_pin.sym} 820 1200 0 1 {name=p52 sig_type=std_logic lab=VREG}
-T {115 fingers of M1: 2.8 mA PTAT into Q3} 1240 1120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M2 l=0.5u w=172.5u ng=115 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {115 times M1: 2.8 mA PTAT into Q3, 23 fingers of 8.08 um, widened 7.7 % for M1's narrow finger} 1240 1120 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1200 0 0 {name=M2 l=0.5u w=185.84u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=p53 sig_type=std_logic lab=VREG}
 C {lab_pin.sym} 1180 1200 0 0 {name=p54 sig_type=std_logic lab=MIRROR_GATE}
 C {lab_pin.sym} 1220 1230 0 1 {name=p55 sig_type=std_logic lab=TIA_OUT}
