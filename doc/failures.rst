@@ -64,3 +64,29 @@ enable switch sat in the common emitter return of Q1, Q2 and the bias copy QX,
 and VCN followed the battery once EN opened it, above the rating of the
 devices on that line. M_EN now switches only the return of R_PTAT, and Q1 and
 QX keep their emitters on VSS (block bench of ptat_bias, not part of CI).
+
+6 Core layout
+-------------
+
+**The three Q4 emitters lost their names in extraction.** LVS matched the
+core, but the emitter nets of Q4a, Q4b and Q4c came out as ``emitter``,
+``emitter_`` and ``emitter__``, so ``vce`` could not find them. The three
+slices are interchangeable, so LVS cannot tell which layout net is which
+schematic net, and the nets keep the names of the PCells' own texts. Each
+emitter net now carries a label in the top cell with its extracted name
+(``xmixer_e4a``). A label written as ``xmixer/e4a`` is dropped by Magic.
+
+**Contact arrays of the VSS ring merged with the blocks' tap rings.** The
+first core put the blocks' own tap rings over the core's ring, and Magic
+joined the overlapping contact and via regions into bars that broke CntB.a,
+CntB.b, V1.a and M1.c1 several hundred times (KLayout DRC of core). The
+core's ring now carries contacts and vias only in its outer 2 um, and the
+blocks sit 0.5 um in from the cell's corner, so their rings overlap only the
+ring's bare inner edge.
+
+**An extracted receive run costs three times a schematic one.** The
+extracted core holds 116 sg13_lv_pmos instances, because Magic extracts each
+of M2's 115 fingers as its own device, and every one is a PSP model
+evaluation. A receive transient at tt took 4.9 CPU minutes on the extracted
+core, 3.5 minutes with M2 joined into one device by hand, and 1.4 minutes on
+the schematic (ngspice alone, one run each, not part of CI).

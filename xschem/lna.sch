@@ -15,8 +15,6 @@ T {Transimpedance stage} -400 640 0 0 0.3 0.3 {}
 T {----------------------------------------} -400 670 0 0 0.3 0.3 {}
 T {Q3 bias} -400 1040 0 0 0.3 0.3 {}
 T {----------------------------------------} -400 1070 0 0 0.3 0.3 {}
-T {Wire loads} -400 1440 0 0 0.3 0.3 {}
-T {----------------------------------------} -400 1470 0 0 0.3 0.3 {}
 T {half of Q1a, Nx=5: 0.75 mA at low density} 40 -80 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1a_1 model=npn13G2 spiceprefix=X Nx=5}
 C {lab_pin.sym} 20 -30 0 1 {name=p1 sig_type=std_logic lab=TIA_IN}
@@ -123,18 +121,6 @@ T {4 x R_E3B for the 4:1 split} 2440 1120 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 2400 1200 0 0 {name=R_E3C w=1e-6 l=16.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2400 1170 0 1 {name=p61 sig_type=std_logic lab=MIRROR_EMITTER_C}
 C {lab_pin.sym} 2400 1230 0 1 {name=p62 sig_type=std_logic lab=VSS}
-T {Q1a collector route} 40 1520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1600 0 0 {name=C_WIRE1 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 0 1570 0 1 {name=p63 sig_type=std_logic lab=TIA_IN}
-C {lab_pin.sym} 0 1630 0 1 {name=p64 sig_type=std_logic lab=VSS}
-T {Q3 collector route} 440 1520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1600 0 0 {name=C_WIRE2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 400 1570 0 1 {name=p65 sig_type=std_logic lab=TIA_OUT}
-C {lab_pin.sym} 400 1630 0 1 {name=p66 sig_type=std_logic lab=VSS}
-T {Q1a base route} 840 1520 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1600 0 0 {name=C_WIRE3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 800 1570 0 1 {name=p67 sig_type=std_logic lab=RF_IN}
-C {lab_pin.sym} 800 1630 0 1 {name=p68 sig_type=std_logic lab=VSS}
 C {iopin.sym} -400 -200 0 0 {name=p100 lab=VREG}
 C {iopin.sym} -400 -180 0 0 {name=p101 lab=VSS}
 C {iopin.sym} -400 -160 0 0 {name=p102 lab=RF_IN}

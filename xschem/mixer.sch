@@ -9,7 +9,7 @@ T {mixer.sch   single-balanced mixer with degenerated Q4} -400 -530 0 0 0.3 0.3 
 T {==================================================} -400 -500 0 0 0.3 0.3 {}
 T {-- Transconductor and replica --} 0 -160 0 0 0.3 0.3 {}
 T {-- Switching pair and LO --} 1600 140 0 0 0.3 0.3 {}
-T {-- Wire loads and IF damping --} 0 1040 0 0 0.3 0.3 {}
+T {-- IF damping --} 0 1040 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p900 lab=VREG}
 C {iopin.sym} -400 -180 0 0 {name=p901 lab=VSS}
 C {iopin.sym} -400 -160 0 0 {name=p902 lab=RF}
@@ -125,26 +125,6 @@ C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=C_B6 model=cap_cmim w=40e-6 l=40e-
 C {lab_pin.sym} 2000 870 0 1 {name=l59 sig_type=std_logic lab=b6}
 C {lab_pin.sym} 2000 930 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {2.4 pF, Q6 base at AC ground} 2040 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=C_WIRE1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 1 {name=l61 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 0 1230 0 1 {name=l62 sig_type=std_logic lab=VSS}
-T {tail route to Q5 and Q6} 40 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 1200 0 0 {name=C_WIRE2 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 400 1170 0 1 {name=l63 sig_type=std_logic lab=IF_P}
-C {lab_pin.sym} 400 1230 0 1 {name=l64 sig_type=std_logic lab=VSS}
-T {IF_P route} 440 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 1200 0 0 {name=C_WIRE3 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 800 1170 0 1 {name=l65 sig_type=std_logic lab=IF_N}
-C {lab_pin.sym} 800 1230 0 1 {name=l66 sig_type=std_logic lab=VSS}
-T {IF_N route, equal to IF_P} 840 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=C_WIRE4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1200 1170 0 1 {name=l67 sig_type=std_logic lab=b5}
-C {lab_pin.sym} 1200 1230 0 1 {name=l68 sig_type=std_logic lab=VSS}
-T {LO route to Q5} 1240 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1200 0 0 {name=C_WIRE5 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1600 1170 0 1 {name=l69 sig_type=std_logic lab=RF}
-C {lab_pin.sym} 1600 1230 0 1 {name=l70 sig_type=std_logic lab=VSS}
-T {RF route to Q4} 1640 1130 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 1200 0 0 {name=R_CMP w=0.5e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 1170 0 1 {name=l200 sig_type=std_logic lab=VREG}
 C {lab_pin.sym} 2000 1230 0 1 {name=l201 sig_type=std_logic lab=IF_P}
