@@ -20,7 +20,7 @@ all: netlists layout
 
 # ---------------------------------------------------------------- netlists
 # xschem exits 1 without a netlist where HOME has no .xschem folder.
-netlists: $(NETLISTS) $(PROBES) $(CUTS)
+netlists: $(NETLISTS) $(PROBES) $(CUTS) build/netlist/bias_blocks.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
@@ -29,6 +29,11 @@ build/netlist/%.spice: xschem/%.sch
 
 $(PROBES) &: $(NETLISTS) netlist/core.spice netlist/gimlet_front.spice benches/dut.inc gimlet/probes.py gimlet/netlist.py
 	$(PYTHON) -m gimlet.probes build/bench
+
+# The core's own sign-off takes the bias generator and the regulator from
+# their schematics, as plain subcircuits.
+build/netlist/bias_blocks.spice: build/netlist/ptat_bias.spice build/netlist/regulator.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
 
 $(CUTS) &: $(NETLISTS) netlist/core.spice netlist/gimlet_front.spice gimlet/loopcut.py gimlet/netlist.py
 	$(PYTHON) -m gimlet.loopcut build/bench
