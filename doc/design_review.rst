@@ -128,3 +128,131 @@ The second reading found two more cases, entered below in the same form.
      - The bench's source resistor is noiseless and the figure is
        1 + vn^2 / (4 k 290 K 50 Ohm).
      - ``lna_noise`` nf_db, and the noise tests of the measurement code
+
+3 Findings on the first circuit
+-------------------------------
+
+The landed circuit was read device by device and run at crossings of process,
+passives, battery and temperature that no locked corner reaches. The findings
+are entered below with the covering runs, all of them on the extracted core
+unless the run says schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run
+   * - C1
+     - serious
+     - At ss with wcs passives and HBT, 2.4 V and 85 C the schematic gave an
+       LNA noise figure of 3.04 dB, S11 of -10.8 dB and 23.1 dB of gain, and
+       no locked corner went there.
+     - Not re-centred yet. The rows now judge slow and hot on the extracted
+       core, where the noise figure is 3.13 dB and S11 -9.78 dB (``lna_noise``
+       and ``lna_sparam``, ss_cold at 85 C), both met with thin margin.
+     - project rows ``lna_noise_temperature_ends`` and
+       ``s11_temperature_ends`` (both temperature ends at every corner), and
+       ``gain_temperature_ends``, which holds ``spread``'s lowest gain over
+       every battery voltage and both temperature ends
+   * - C2
+     - serious
+     - The TIA (Q3 with R_F) and the Delta-VBE core are feedback loops whose
+       stability no bench showed.
+     - Tian probes in schematic copies that ``gimlet/loopcut.py`` writes
+       with one terminal opened: Q3's base for the TIA, MP_A's gate for the
+       Delta-VBE core. The core's loop is positive feedback with |T| under
+       one at every frequency, so it has no crossover and no phase margin,
+       and its figure is the margin of |T| below unity. On the extracted
+       core, where no loop can be opened, a 100 ps current kick into
+       TIA_IN must decay.
+     - ``tia_loop`` pm_deg at least 45 degrees (63.9 at tt, schematic),
+       ``dvbe_loop`` gain_margin_db at least 6 dB (7.4 at tt, schematic),
+       ``tia_kick`` kick_residual_pct at most 5 % (0.57 % at tt, with
+       6.5 % overshoot)
+   * - C3
+     - moderate
+     - M1 and M2 are sg13_lv_pmos on the 1.4 V rail, rated 1.5 V, and VREG
+       peaked at 1.47 V in start-up at ff with wcs passives and 3.6 V.
+     - Probes over every pair of an sg13_lv device's four terminals. VREG
+       to VSS is not across any lv device, and the largest pair voltage is
+       0.81 V.
+     - project rows ``startup_lv_stress`` and ``rf_lv_stress``
+   * - C4
+     - serious
+     - In 10 samples at tt the gain spanned 24.19 to 26.78 dB (sigma
+       0.83 dB), so slow and hot less three sigma fell under 22 dB.
+     - Not resized yet. The row now judges 10 samples at slow and hot on the
+       extracted core, and the tt samples span 24.38 to 26.41 dB
+       (``receive``, extracted).
+     - project row ``gain_mismatch_slow_hot`` (10 samples at ss with wcs
+       passives, 85 C); the sensitivity run in ``doc/mismatch.rst``
+   * - C5
+     - moderate
+     - At -30 dBm Q4's V_CE fell to 0.33 V at ss_cold and Q5's base-collector
+       junction reached +0.71 V forward at ff_hot.
+     - ``vce`` also runs the -50 dBm tone and prints gain_drop_db, Q4's
+       lowest V_CE and the largest forward V_BC of Q4, Q5 and Q6 over the
+       receive window. The drop is 0.42 to 0.49 dB at every corner and
+       battery voltage, so VB_LO was not moved. Q4's V_CE still falls to
+       0.33 V at ss_cold and Q5's junction reaches +0.72 V forward at ff_hot
+       (``vce``, extracted).
+     - project row ``gain_drop`` at every corner and battery voltage
+
+4 Findings on the layout plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run
+   * - L1
+     - serious
+     - Slow and hot was never judged, and one tt mismatch sample already
+       lost more than the 0.8 dB allowed for extraction, cmim and mismatch.
+     - Same as C1 and C4.
+     - the rows of C1 and C4, on the extracted core
+   * - L2
+     - serious
+     - An unlabelled inner net loses its name on extraction.
+     - Every probed inner net is labelled in the top cell with its extracted
+       name (``lna_out``, ``xlna_TIA_IN``, ``xmixer_e4a``), and the probe
+       generator names nets below the core as extraction does (a net n of
+       xlna is xlna_n). The three Q4 emitters had come out as ``emitter``,
+       ``emitter_`` and ``emitter__`` before they were labelled.
+     - ``lna_noise``, ``lna_sparam``, ``vce`` and ``tia_kick`` on the
+       extracted core
+   * - L3
+     - serious
+     - The kit's netgen setup deletes Nx, so a wrong emitter count might
+       pass LVS.
+     - The extracted core was read: every npn13G2 carries its count. Q5
+       drawn with three emitters fails lvs.
+     - fault ``q5_three_emitters`` in signoff/core.toml
+   * - L4
+     - serious
+     - An R_E4 patch to the schematic alone never reaches the simulated
+       netlist once the core is drawn.
+     - The R_E4 fault will change the schematic and the layout together.
+     - not built yet, with the model (listed in signoff/pending)
+   * - L5
+     - serious
+     - The model's only comparison with transistors is small-signal gain.
+     - ``vce`` prints gain_drop_db, held at 1 dB or less at every corner and
+       battery voltage, which shows an input P1dB above -30 dBm on
+       transistors.
+     - project row ``gain_drop``
+   * - L6
+     - moderate
+     - Crossed Q5 and Q6 collectors might read as a swap of IF_P and IF_N.
+     - The run shows that signoff fails it: b5 and b6 are wired differently
+       in the layout.
+     - fault ``crossed_if_collectors`` in signoff/core.toml

@@ -34,7 +34,7 @@ def main(folder):
     axis.axhline(22.0, color="black", linestyle="--", linewidth=1)
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("conversion gain (dB)")
-    axis.set_title("spread bench, schematic netlist, RF -50 dBm")
+    axis.set_title("spread bench, extracted core, RF -50 dBm")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=6, ncol=3, loc="lower center")
     figure.tight_layout()
