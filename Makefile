@@ -56,10 +56,10 @@ doc/plots/core_layout.png: build/layout/core.gds doc/plots/core_layout.py
 	$(PYTHON_EXE) doc/plots/core_layout.py $< $@
 
 # ---------------------------------------------------------------- benches
-receive: netlists
+receive: netlists layout
 	signoff sim signoff/gimlet_front.toml receive --corner $(CORNER)
 
-sim: netlists
+sim: netlists layout
 	signoff sim signoff/gimlet_front.toml $(BENCH) --corner $(CORNER)
 
 # ---------------------------------------------------------------- checks

@@ -2,11 +2,10 @@
 # loopcut.py   schematic copies with one loop opened for a probe
 # ============================================================================
 
-import re
 import sys
 from pathlib import Path
 
-from .netlist import read_subcircuits
+from .netlist import opened_text, read_subcircuits
 from .probes import NETLISTS
 from .waveform import MeasurementError
 
@@ -29,12 +28,9 @@ CELLS = ("ptat_bias", "regulator", "core")
 def _raw_subcircuits(paths):
     """Each .subckt's lines as written, by lower-case name, with xschem's commented top cell opened."""
     found = {}
-    for path in map(Path, paths):
-        if not path.is_file():
-            raise MeasurementError(f"{path} is missing")
-        text = re.sub(r"(?m)^\*\*\.(subckt|ends)", r".\1", path.read_text())
+    for path in paths:
         current = None
-        for line in text.splitlines():
+        for line in opened_text(path).splitlines():
             words = line.split()
             head = words[0].lower() if words else ""
             if head == ".subckt":

@@ -45,13 +45,19 @@ def _logical_lines(text):
     return lines
 
 
+def opened_text(path):
+    """A netlist's text with xschem's commented top cell turned into a plain .subckt."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    return re.sub(r"(?m)^\*\*\.(subckt|ends)", r".\1", path.read_text())
+
+
 def read_subcircuits(paths):
     """Every .subckt of the files, by lower-case name. xschem's commented top cell is read too."""
     found = {}
     for path in map(Path, paths):
-        if not path.is_file():
-            raise MeasurementError(f"{path} is missing")
-        text = re.sub(r"(?m)^\*\*\.(subckt|ends)", r".\1", path.read_text())
+        text = opened_text(path)
         current = None
         for line in _logical_lines(text):
             words = line.split()

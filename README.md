@@ -31,40 +31,58 @@ joins the bias generator, the regulator and the core.
 
 ## 2 Results
 
-The table below gives the worst figure over the three corners of each
-specification row. Every figure comes from `make test` (the `signoff run` of
-`signoff/gimlet_front.toml`) on the schematic netlists, since the core is not
-drawn yet. The corners are tt (3.0 V, 27 C), ss_cold (2.4 V, -40 C, wcs
-passives and HBT) and ff_hot (3.6 V, 85 C, bcs).
+The table below gives the worst figure over the three locked corners of each
+specification row and of the project's own rows. Every figure comes from
+`make test` (the `signoff run` of `signoff/gimlet_front.toml`) with the core
+extracted from its layout and the bias generator and regulator, which are not
+drawn, from their schematics. signoff labels such a mixed run "schematic".
+Loop margins come from schematic copies of the core, because an extracted
+netlist cannot be opened for a probe. The corners are tt (3.0 V, 27 C),
+ss_cold (2.4 V, -40 C, wcs passives and HBT) and ff_hot (3.6 V, 85 C, bcs).
 
-| Row | Limit | Worst figure | Bench, corner |
-|---|---|---|---|
-| Conversion gain at 179 MHz | ≥ 22 dB | 24.15 dB (tt 25.22, ff_hot 26.02) | receive, ss_cold |
-| Conversion gain, 10 mismatch samples | ≥ 22 dB | 24.19 dB | receive, tt sample 6 |
-| Gain spread, 2.4 to 3.6 V and -40 to 85 C | ≤ 3 dB | 1.05 dB (tt 0.70, ff_hot 0.47) | spread, ss_cold |
-| LNA noise figure at 1575.42 MHz | ≤ 3.5 dB | 2.20 dB | lna_noise, ss_cold |
-| S11 at 1575.42 MHz | ≤ -9 dB | -16.4 dB | lna_sparam, ss_cold |
-| Largest S11 at the RF_IN pad, 0.1 to 20 GHz | ≤ 0 dB | -0.15 dB | lna_sparam, ss_cold |
-| Largest npn13G2 VCE, RF at -30 dBm | ≤ 1.5 V | 1.40 V | vce, ss_cold at 3.6 V |
-| Supply current at 3.0 V | ≤ 8.5 mA | 7.76 mA | receive, tt |
-| Regulator phase margin at 12 mA | ≥ 55 deg | 93.2 deg | ldo_loop, ff_hot |
-| Regulator phase margin at 1.2 mA | ≥ 55 deg | 82.2 deg | ldo_loop, ff_hot |
-| Start-up settling | ≤ 20 us | 2.04 us | startup, ss_cold at 3.6 V |
-| Start-up settling, 10 mismatch samples at 2.4 V | ≤ 20 us | 2.01 us | startup, tt sample 4 |
-| Largest npn13G2 VCE over start-up | ≤ 1.5 V | 1.08 V | startup, ss_cold at 3.6 V |
-| Largest sg13_hv device voltage over start-up | ≤ 3.3 V | 3.16 V | startup, ff_hot at 3.6 V |
-| Battery current with EN low | ≤ 1 uA | 0.11 uA | startup, ff_hot at 3.6 V |
-| Input 1 dB compression | ≥ -30 dBm | not built (model) | model |
-| Model against transistors | ≤ 1 dB | not built (model) | model |
-| SSB noise figure (stretch) | ≤ 8 dB | not built (model) | model |
-| Image rejection (stretch) | ≥ 6 dB | -1.27 dB, missed | lna_sparam, ss_cold |
+| Row | Limit | Worst figure | Bench, corner | Netlist |
+|---|---|---|---|---|
+| Conversion gain at 179 MHz | ≥ 22 dB | 24.22 dB (tt 25.32, ff_hot 26.18) | receive, ss_cold | extracted core |
+| Conversion gain, 10 mismatch samples at tt | ≥ 22 dB | 24.38 dB | receive, tt sample 4 | extracted core |
+| Gain spread, 2.4 to 3.6 V and -40 to 85 C | ≤ 3 dB | SPREAD_DB | spread, SPREAD_AT | extracted core |
+| LNA noise figure at 1575.42 MHz | ≤ 3.5 dB | 2.24 dB | lna_noise, ss_cold | extracted core |
+| S11 at 1575.42 MHz | ≤ -9 dB | -14.5 dB | lna_sparam, ss_cold | extracted core |
+| Largest S11 at the RF_IN pad, 0.1 to 20 GHz | ≤ 0 dB | -0.15 dB | lna_sparam, ss_cold | extracted core |
+| Largest npn13G2 VCE, RF at -30 dBm | ≤ 1.5 V | 1.39 V | vce, ss_cold at 3.6 V | extracted core |
+| Supply current at 3.0 V | ≤ 8.5 mA | 7.67 mA | receive, tt | extracted core |
+| Regulator phase margin at 12 mA | ≥ 55 deg | 93.2 deg | ldo_loop, ff_hot | schematic |
+| Regulator phase margin at 1.2 mA | ≥ 55 deg | 82.2 deg | ldo_loop, ff_hot | schematic |
+| Start-up settling | ≤ 20 us | 2.04 us | startup, ss_cold at 3.6 V | extracted core |
+| Start-up settling, 10 mismatch samples at 2.4 V | ≤ 20 us | 2.01 us | startup, tt sample 8 | extracted core |
+| Input 1 dB compression | ≥ -30 dBm | not built (model) | model | |
+| Model against transistors | ≤ 1 dB | not built (model) | model | |
+| SSB noise figure (stretch) | ≤ 8 dB | not built (model) | model | |
+| Image rejection (stretch) | ≥ 6 dB | -1.47 dB, missed | lna_sparam, ss_cold | extracted core |
 
-The rows on start-up VCE, hv device voltage and standby current are the
-project's own. The first two hold every device to its rating over the battery
-ramp and the enable toggles, and the third shows that EN turns every current
-off. At -30 dBm the
-`vce` bench also prints the gain, 23.77 dB at ss_cold against 24.15 dB at
--50 dBm, so the path is compressed by 0.4 dB there.
+The project's own rows hold every device to its rating, show each loop stable
+and reach the crossings of the locked corners that matter most.
+
+| Row | Limit | Worst figure | Bench, corner | Netlist |
+|---|---|---|---|---|
+| Largest npn13G2 VCE over start-up | ≤ 1.5 V | 1.08 V | startup, ss_cold at 3.6 V | extracted core |
+| Largest sg13_hv device voltage over start-up | ≤ 3.3 V | 3.16 V | startup, ff_hot at 3.6 V | extracted core |
+| Largest sg13_lv device voltage over start-up | ≤ 1.5 V | 0.81 V | startup, tt at 3.6 V | extracted core |
+| Largest sg13_lv device voltage, RF at -30 dBm | ≤ 1.5 V | 0.81 V | vce, tt at 3.6 V | extracted core |
+| Battery current with EN low | ≤ 1 uA | 0.11 uA | startup, ff_hot at 3.6 V | extracted core |
+| Gain drop from -50 to -30 dBm | ≤ 1 dB | 0.49 dB | vce, ff_hot at 2.4 V | extracted core |
+| Lowest gain over battery and temperature | ≥ 22 dB | GAIN_MIN | spread, GAIN_MIN_AT | extracted core |
+| LNA noise figure at -40 and 85 C | ≤ 3.5 dB | 3.13 dB | lna_noise, ss_cold at 85 C | extracted core |
+| S11 at -40 and 85 C | ≤ -9 dB | -9.78 dB | lna_sparam, ss_cold at 85 C | extracted core |
+| Conversion gain, 10 mismatch samples at ss, 85 C | ≥ 22 dB | 22.16 dB | receive, ss_cold at 85 C sample 4 | extracted core |
+| TIA phase margin | ≥ 45 deg | 64.5 deg | tia_loop, ff_hot | schematic copy |
+| Delta-VBE loop margin below unity gain | ≥ 6 dB | 7.3 dB | dvbe_loop, ss_cold | schematic copy |
+| TIA kick residual after 1 ns | ≤ 5 % | 0.62 % | tia_kick, ff_hot | extracted core |
+
+At slow and hot (ss with wcs passives and HBT, 85 C) the noise figure, S11 and
+the mismatch samples' gain keep less margin than at any locked corner, and the
+input match has not been re-centred for it yet. At -30 dBm Q4's lowest V_CE is
+0.33 V at ss_cold and Q5's base-collector junction reaches +0.72 V forward at
+ff_hot, and the gain still drops by under 0.5 dB.
 
 The plot below shows the conversion gain of the `spread` bench at the three
 corners. It is drawn by `doc/plots/gain_spread.py` from the runs of
@@ -73,28 +91,48 @@ because the RF core sees only the regulated rail.
 
 ![Conversion gain over temperature](doc/plots/gain_spread.png)
 
-## 3 Use
+## 3 Layout
 
-`make receive` netlists the schematics and runs the receive bench at the
-typical corner, printing its figures (`CORNER=ss_cold` picks another corner).
-`make sim BENCH=startup` runs any other bench the same way.
+The LNA, the mixer and 20 pF of VREG decoupling are drawn as one cell, core,
+of 281.8 x 235.7 um (0.066 mm²) by `layout/core.tcl` in Magic, which sources
+`layout/lna.tcl` and `layout/mixer.tcl`. Every device is a kit PCell that
+`layout/devices.py` writes to GDS. `signoff/core.toml` judges the cell alone
+with the kit's KLayout DRC (no errors), LVS against the lna and mixer
+schematics (match) and extraction, and runs one receive row on the extracted
+core. The floorplan, the matching and the estimated resistance of every route
+that carries signal or bias current are in `doc/layout.rst`. The picture is
+drawn by `doc/plots/core_layout.py` from `build/layout/core.gds`.
 
-`make test` is the test command. It netlists the schematics, runs the pytest
-tests of the measurement code, runs `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`. A whole run takes about 10 minutes
-on 8 cores.
+![Core layout](doc/plots/core_layout.png)
+
+## 4 Use
+
+`make receive` netlists the schematics, draws the core and runs the receive
+bench at the typical corner on the extracted core, printing its figures
+(`CORNER=ss_cold` picks another corner). `make sim BENCH=startup` runs any
+other bench the same way. `make layout` draws the core alone. PDK_ROOT
+defaults to `/opt/pdk` and PYTHON_EXE, the Python with the klayout module, to
+`/opt/eda/bin/python3`.
+
+`make test` is the test command. It netlists the schematics, draws the core,
+runs the pytest tests of the measurement code, runs `signoff run` on every
+configuration in `signoff/`, and prints `signoff/pending`. A whole run took
+CI_MINUTES minutes on 8 cores (`.ci/run` on a clean clone). The spread bench is the
+longest, because its nine receive transients run one after another in one
+deck.
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | ptat_bias, regulator, lna and mixer schematics |
 | `netlist/` | core and top level in SPICE |
 | `benches/` | ngspice testbenches, board and supply fixtures |
-| `gimlet/` | measurement code: windowed DFT, S11, noise figure, Tian loop gain, settling, stress probes |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `gimlet/` | measurement code: windowed DFT, S11, noise figure, Tian loop gain, settling, stress probes, opened-loop copies |
+| `layout/` | Magic scripts of the core and the PCell writer |
+| `signoff/` | sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design failures and plots |
+| `doc/` | design review, design failures, layout notes and plots |
 
-## 4 Tools
+## 5 Tools
 
 The project needs the tools below. `.ci/run` installs the Python packages and
 checks that the others are present.
@@ -104,7 +142,8 @@ checks that the others are present.
 | signoff | sign-off of every specification row over the corners |
 | ngspice | every simulation |
 | xschem | netlists of the leaf schematics |
-| Magic | layout of the core (not drawn yet) |
+| Magic | layout of the core |
+| KLayout (Python module) | the kit's PCells and the layout picture |
 | numpy, scipy | measurement code and the model |
 | scikit-rf | S11 from the AC runs |
 | matplotlib | plots |
@@ -114,13 +153,13 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending`, which is the case today, and SIGNOFF FAIL stops CI.
 
-## 5 Open points
+## 6 Open points
 
-`signoff/pending` lists what is not built or not met. The core layout, the
-error-budget model with its bench, the datasheet, and two of the three planted
-faults (the mixer's R_E4 at one tenth and the crossed Q5 and Q6 collectors in
-layout) are not built yet. The fault with the regulator's Miller capacitor at
-one tenth is planted and caught by `ldo_loop`. The image rejection stretch row
-is missed, as the design review expected. Q3's current source in the LNA uses
-two sg13_lv_pmos devices on the 1.4 V rail, because an hv device would need
-more gate drive than the rail gives.
+`signoff/pending` lists what is not built or not met: the error-budget model
+with its bench and its rows (input P1dB, model agreement, SSB noise figure),
+the datasheet, the mixer's R_E4 fault, and the image rejection stretch row,
+which is missed as the design review expected. The input match has not been
+re-centred for slow and hot, and the devices that set the gain's mismatch
+spread have not been resized, so those project rows hold with little margin.
+Q3's current source in the LNA uses two sg13_lv_pmos devices on the 1.4 V
+rail, because an hv device would need more gate drive than the rail gives.
