@@ -87,6 +87,12 @@ ring's bare inner edge.
 **An extracted receive run costs three times a schematic one.** The
 extracted core holds 116 sg13_lv_pmos instances, because Magic extracts each
 of M2's 115 fingers as its own device, and every one is a PSP model
-evaluation. A receive transient at tt took 4.9 CPU minutes on the extracted
-core, 3.5 minutes with M2 joined into one device by hand, and 1.4 minutes on
-the schematic (ngspice alone, one run each, not part of CI).
+evaluation. A receive transient at tt took 164 s of one core on the extracted
+core, 88 s with M2 joined into one device by hand and 51 s on the schematic
+(ngspice alone, one thread, one run each, not part of CI), and the spread
+bench's nine transients then ran past signoff's 30-minute limit in CI. M2 is
+now drawn as 23 fingers of 8.08 um. M1 keeps its single 1.5 um finger, and
+M2 is 7.7 % wider than 115 times M1 to make up for the narrow finger's higher
+current density, which leaves the ratio within 0.7 % at tt, ss and ff
+(sg13_lv_pmos pair at the mirror's bias, ngspice, not part of CI). The spread
+bench also has 75 minutes.
