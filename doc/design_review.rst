@@ -169,17 +169,17 @@ unless the run says schematic.
        and its figure is the margin of |T| below unity. On the extracted
        core, where no loop can be opened, a 100 ps current kick into
        TIA_IN must decay.
-     - ``tia_loop`` pm_deg at least 45 degrees (63.9 at tt, schematic),
-       ``dvbe_loop`` gain_margin_db at least 6 dB (7.4 at tt, schematic),
-       ``tia_kick`` kick_residual_pct at most 5 % (0.57 % at tt, with
-       6.5 % overshoot)
+     - ``tia_loop`` pm_deg at least 45 degrees (64.5 at ff_hot, the worst,
+       schematic copy), ``dvbe_loop`` gain_margin_db at least 6 dB (7.3 at
+       ss_cold, schematic copy), ``tia_kick`` kick_residual_pct at most 5 %
+       (0.62 % at ff_hot, extracted, with 6.5 % overshoot at tt)
    * - C3
      - moderate
      - M1 and M2 are sg13_lv_pmos on the 1.4 V rail, rated 1.5 V, and VREG
        peaked at 1.47 V in start-up at ff with wcs passives and 3.6 V.
      - Probes over every pair of an sg13_lv device's four terminals. VREG
        to VSS is not across any lv device, and the largest pair voltage is
-       0.81 V.
+       0.81 V (``startup`` and ``vce``, tt at 3.6 V, extracted).
      - project rows ``startup_lv_stress`` and ``rf_lv_stress``
    * - C4
      - serious
