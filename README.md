@@ -44,7 +44,7 @@ ss_cold (2.4 V, -40 C, wcs passives and HBT) and ff_hot (3.6 V, 85 C, bcs).
 |---|---|---|---|---|
 | Conversion gain at 179 MHz | ≥ 22 dB | 24.22 dB (tt 25.32, ff_hot 26.18) | receive, ss_cold | extracted core |
 | Conversion gain, 10 mismatch samples at tt | ≥ 22 dB | 24.38 dB | receive, tt sample 4 | extracted core |
-| Gain spread, 2.4 to 3.6 V and -40 to 85 C | ≤ 3 dB | SPREAD_DB | spread, SPREAD_AT | extracted core |
+| Gain spread, 2.4 to 3.6 V and -40 to 85 C | ≤ 3 dB | 1.11 dB (tt 0.76, ff_hot 0.53) | spread, ss_cold | extracted core |
 | LNA noise figure at 1575.42 MHz | ≤ 3.5 dB | 2.24 dB | lna_noise, ss_cold | extracted core |
 | S11 at 1575.42 MHz | ≤ -9 dB | -14.5 dB | lna_sparam, ss_cold | extracted core |
 | Largest S11 at the RF_IN pad, 0.1 to 20 GHz | ≤ 0 dB | -0.15 dB | lna_sparam, ss_cold | extracted core |
@@ -70,7 +70,7 @@ and reach the crossings of the locked corners that matter most.
 | Largest sg13_lv device voltage, RF at -30 dBm | ≤ 1.5 V | 0.81 V | vce, tt at 3.6 V | extracted core |
 | Battery current with EN low | ≤ 1 uA | 0.11 uA | startup, ff_hot at 3.6 V | extracted core |
 | Gain drop from -50 to -30 dBm | ≤ 1 dB | 0.49 dB | vce, ff_hot at 2.4 V | extracted core |
-| Lowest gain over battery and temperature | ≥ 22 dB | GAIN_MIN | spread, GAIN_MIN_AT | extracted core |
+| Lowest gain over battery and temperature | ≥ 22 dB | 23.11 dB | spread, ss_cold | extracted core |
 | LNA noise figure at -40 and 85 C | ≤ 3.5 dB | 3.13 dB | lna_noise, ss_cold at 85 C | extracted core |
 | S11 at -40 and 85 C | ≤ -9 dB | -9.78 dB | lna_sparam, ss_cold at 85 C | extracted core |
 | Conversion gain, 10 mismatch samples at ss, 85 C | ≥ 22 dB | 22.16 dB | receive, ss_cold at 85 C sample 4 | extracted core |
@@ -117,7 +117,8 @@ defaults to `/opt/pdk` and PYTHON_EXE, the Python with the klayout module, to
 `make test` is the test command. It netlists the schematics, draws the core,
 runs the pytest tests of the measurement code, runs `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. A whole run took
-CI_MINUTES minutes on 8 cores (`.ci/run` on a clean clone). The spread bench is the
+41 minutes on 8 cores (`.ci/run` on a clean clone, with other simulations
+sharing the machine), over the 30 minutes aimed at. The spread bench is the
 longest, because its nine receive transients run one after another in one
 deck.
 
