@@ -151,9 +151,16 @@ unless the run says schematic.
      - At ss with wcs passives and HBT, 2.4 V and 85 C the schematic gave an
        LNA noise figure of 3.04 dB, S11 of -10.8 dB and 23.1 dB of gain, and
        no locked corner went there.
-     - Not re-centred yet. The rows now judge slow and hot on the extracted
-       core, where the noise figure is 3.13 dB and S11 -9.78 dB (``lna_noise``
-       and ``lna_sparam``, ss_cold at 85 C), both met with thin margin.
+     - The input match was re-centred on the extracted core. Its real part
+       runs from 28 ohm at slow-hot to 56 ohm at fast-cold, and its resonance
+       from 1460 to 1700 MHz, so C_BE was cut from 0.75 to 0.65 pF (20.8 um
+       square) to lift gm1 Le/C and centre the resonance between the two. C_B
+       stays at 8.1 um. Worst S11 went from -9.78 to -11.85 dB (ss_cold at
+       85 C) with -12.10 dB at ff_hot and -40 C, and the noise figure at
+       slow-hot from 3.13 to 2.77 dB. Conversion gain rose 0.5 to 0.65 dB at
+       every corner and gain_drop from 0.49 to 0.56 dB (``receive``, ``vce``,
+       extracted). The sweep of C_BE (18 to 22.3 um) and C_B (8.1 to 10 um)
+       behind the choice is in doc/attempts/c1_input_match.md.
      - project rows ``lna_noise_temperature_ends`` and
        ``s11_temperature_ends`` (both temperature ends at every corner), and
        ``gain_temperature_ends``, which holds ``spread``'s lowest gain over

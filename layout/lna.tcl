@@ -14,7 +14,7 @@ set lna_parts {
     q3           npn13G2  {Nx=8}                       1
     q3b          npn13G2  {Nx=4}                       1
     q3c          npn13G2  {Nx=1}                       1
-    c_be         cmim     {w=22.3u l=22.3u}            1
+    c_be         cmim     {w=20.8u l=20.8u}            1
     c_b          cmim     {w=8.1u l=8.1u}              1
     c_replica    cmim     {w=30u l=30u}                1
     c_out        cmim     {w=45u l=45u}                1

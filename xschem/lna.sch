@@ -27,8 +27,8 @@ C {lab_pin.sym} 420 -30 0 1 {name=p5 sig_type=std_logic lab=TIA_IN}
 C {lab_pin.sym} 380 0 0 0 {name=p6 sig_type=std_logic lab=RF_IN}
 C {lab_pin.sym} 420 30 0 1 {name=p7 sig_type=std_logic lab=RF_E}
 C {lab_pin.sym} 420 0 0 1 {name=p8 sig_type=std_logic lab=VSS}
-T {0.75 pF: sets gm1 Le/C near 50 ohm} 840 -80 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C_BE model=cap_cmim w=22.3e-6 l=22.3e-6 m=1 spiceprefix=X}
+T {0.65 pF: gm1 Le/C from 30 ohm slow-hot to 59 ohm fast-cold} 840 -80 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=C_BE model=cap_cmim w=20.8e-6 l=20.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=p9 sig_type=std_logic lab=RF_IN}
 C {lab_pin.sym} 800 30 0 1 {name=p10 sig_type=std_logic lab=RF_E}
 T {0.1 pF: centres the L_b resonance} 1240 -80 0 0 0.15 0.15 {}
