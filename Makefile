@@ -14,7 +14,7 @@ CUTS      := build/bench/cut_tia.spice build/bench/cut_dvbe.spice
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER    ?= tt
 
-.PHONY: all netlists layout receive sim test pytest signoff pending clean
+.PHONY: all netlists layout receive sim mismatch crossings test pytest signoff pending clean
 
 all: netlists layout
 
@@ -61,6 +61,20 @@ receive: netlists layout
 
 sim: netlists layout
 	signoff sim signoff/gimlet_front.toml $(BENCH) --corner $(CORNER)
+
+# Ten mismatch samples of receive at tt for each device group, on the schematics
+mismatch: netlists
+	$(PYTHON) -m gimlet.sensitivity --fresh -j 3
+
+# Crossed corners, outside CI. signoff sim's status is ignored so that a
+# run with a miss is still written into doc/crossings.rst, and the script
+# fails on a binding miss or a figure with no value.
+CROSSINGS        := ss_cold_hi,ss_hot_lo,ss_hot_hi,ff_hot_lo,ff_cold_hi,ss_bcs,ff_wcs,sf_cold_lo,fs_cold_lo
+CROSSING_BENCHES := receive lna_noise lna_sparam vce ldo_loop startup
+
+crossings: netlists layout
+	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 3 --out build/crossings
+	$(PYTHON) -m gimlet.crossings build/crossings doc/crossings.rst
 
 # ---------------------------------------------------------------- checks
 pytest:

@@ -9,8 +9,7 @@
 .include board.inc
 
 * ---------------------------------------------------------------- supplies
-* DC values serve the operating point that sets the PTAT target; the
-* transient starts from a dead battery. Events are 40 us apart.
+* The transient starts from a dead battery. Events are 40 us apart.
 vbat    vbat 0 dc {vdd} pwl(0 0 2u {vdd})
 vvref   vref_source 0 {vref}
 rvref   vref_source vref 10k
@@ -27,9 +26,6 @@ vlo     lo_emf 0 dc 0
 * The probe files add the terminals of every npn13G2, sg13_hv and sg13_lv device.
 .save v(vreg) v(xdut.xbias.vr) v(xdut.xbias.ve) i(vbat)
 .control
-op
-let ptat_op_v = v(xdut.xbias.vr) - v(xdut.xbias.ve)
-print ptat_op_v
 tran 10n 120u 0 10n
 let ptat_v = v(xdut.xbias.vr) - v(xdut.xbias.ve)
 let vreg_v = v(vreg)

@@ -117,9 +117,11 @@ The second reading found two more cases, entered below in the same form.
      - Settling judged against the run's own final value passes a bias that
        never starts, and an enable that does nothing passes too.
      - Settling is judged against absolute targets: VREG at 1.4 V and the
-       PTAT voltage at its operating-point value, which is refused when it is
-       under half of VT ln 4. The battery current with EN low is printed and
-       held to 1 uA.
+       PTAT voltage at its settled value, read over the last 5 us of each
+       enabled window and refused unless it lies within 25 % of VT ln 8. A
+       separate operating point was dropped as the target because it can
+       land in the zero-current state of a started core. The battery current
+       with EN low is printed and held to 1 uA.
      - ``startup`` settle_us and ioff_ua
    * - S2
      - moderate
@@ -192,11 +194,21 @@ unless the run says schematic.
      - serious
      - In 10 samples at tt the gain spanned 24.19 to 26.78 dB (sigma
        0.83 dB), so slow and hot less three sigma fell under 22 dB.
-     - Not resized yet. The row now judges 10 samples at slow and hot on the
-       extracted core, and the tt samples span 24.38 to 26.41 dB
-       (``receive``, extracted).
+     - A sensitivity run (``make mismatch``, doc/mismatch.rst) put 0.73 of
+       the 0.81 dB in the Delta-VBE core's HBTs: the kit draws a 10 % area
+       error per npn13G2 instance whatever its size, and Q1 (one instance)
+       against Q2 (four) gave I_PTAT an 8 % sigma, which reaches every bias
+       current. Q1 is now four instances of Nx=2 and Q2 sixteen of Nx=4,
+       an 8:1 ratio, with R_PTAT and the trim legs 1.5 times longer for the
+       same current. Eight instances of Nx=1 for Q1 left ngspice without an
+       operating point at 2.4 V. The tt samples now span 25.33 to 26.31 dB
+       (sigma 0.335 dB), and slow-hot's lowest sample is 23.38 dB
+       (``receive``, extracted). The Delta-VBE loop's margin rose from 7.3
+       to 9.8 dB. The LNA input pair (0.27 dB) and the mixer's Q4r replica
+       (0.16 dB) come next and are not split.
      - project row ``gain_mismatch_slow_hot`` (10 samples at ss with wcs
-       passives, 85 C); the sensitivity run in ``doc/mismatch.rst``
+       passives, 85 C), the locked row ``conversion_gain_mismatch``, and
+       ``make mismatch``
    * - C5
      - moderate
      - At -30 dBm Q4's V_CE fell to 0.33 V at ss_cold and Q5's base-collector

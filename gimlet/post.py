@@ -127,7 +127,7 @@ def tia_kick(folder):
 def startup(folder):
     data = waveform.read_wrdata(folder / "startup.dat", ["vreg", "ptat"])
     celsius = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-    ptat = settle.ptat_target(settle.logged_value(folder / "run.log", "ptat_op_v"), celsius)
+    ptat = settle.ptat_target(data["scale"], data["ptat"], celsius)
     emit("settle_us", 1e6 * settle.startup_settle(data["scale"], data["vreg"], data["ptat"], ptat))
 
 

@@ -17,6 +17,11 @@ VREG_TARGET_V = 1.4
 BAND = 0.02
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 
+# Q2's 64 emitters against Q1's 8 in ptat_bias
+AREA_RATIO = 8
+PTAT_TOLERANCE = 0.25
+SETTLED = ((35e-6, 40e-6), (115e-6, 120e-6))
+
 
 def settle_time(time, signal, target, band, start, end):
     """Seconds from `start` until the signal last enters target +/- band*|target| before `end`.
@@ -71,13 +76,30 @@ def logged_value(log, name):
     return logged_values(log, name)[-1]
 
 
-def ptat_target(operating_point_volts, celsius):
-    """The PTAT resistor's operating-point voltage, refused where the loop sat in its zero-current state."""
-    expected = BOLTZMANN_OVER_CHARGE * (celsius + 273.15) * math.log(4)
-    if not operating_point_volts > 0.5 * expected:
-        raise MeasurementError(f"the operating point gives {operating_point_volts:.4g} V across R_PTAT against "
-                               f"{expected:.4g} V of VT ln 4, so it did not start")
-    return operating_point_volts
+def ptat_target(time, ptat, celsius, windows=SETTLED):
+    """The PTAT resistor's settled voltage, from the last microseconds of each enabled window.
+
+    Each window's mean must lie within PTAT_TOLERANCE of VT ln 8, so a core that stayed in its
+    zero-current state, or settled elsewhere, is refused instead of measured against itself.
+    """
+    time = np.asarray(time, dtype=float)
+    ptat = np.asarray(ptat, dtype=float)
+    if time.shape != ptat.shape:
+        raise MeasurementError("time and PTAT voltage differ in length")
+    expected = BOLTZMANN_OVER_CHARGE * (celsius + 273.15) * math.log(AREA_RATIO)
+    if not expected > 0:
+        raise MeasurementError(f"no PTAT voltage is expected at {celsius!r} C")
+    means = []
+    for start, end in windows:
+        inside = (time >= start) & (time <= end)
+        if np.count_nonzero(inside) < 2:
+            raise MeasurementError(f"the window {start:.3g} s to {end:.3g} s holds fewer than two samples")
+        mean = float(np.mean(ptat[inside]))
+        if not abs(mean - expected) <= PTAT_TOLERANCE * expected:
+            raise MeasurementError(f"the PTAT resistor holds {mean:.4g} V from {start:.3g} s to {end:.3g} s against "
+                                   f"{expected:.4g} V of VT ln {AREA_RATIO}, so the core did not start")
+        means.append(mean)
+    return means[-1]
 
 
 # ---------------------------------------------------------------- kick response

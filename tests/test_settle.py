@@ -67,14 +67,32 @@ def test_zero_target_fails():
 
 
 # ---------------------------------------------------------------- targets
+def ptat_run(volts):
+    time = np.linspace(0, 120e-6, 1201)
+    return time, np.full_like(time, volts)
+
+
 def test_ptat_target_accepts_a_running_core():
-    assert settle.ptat_target(0.0358, 27.0) == 0.0358
+    assert settle.ptat_target(*ptat_run(0.0537), 27.0) == pytest.approx(0.0537)
 
 
-@pytest.mark.parametrize("volts", [0.0, 1e-6, float("nan")])
-def test_ptat_target_refuses_a_dead_core(volts):
+@pytest.mark.parametrize("volts", [0.0, 1e-6, 0.0358, 0.08, float("nan")])
+def test_ptat_target_refuses_a_dead_or_wrong_core(volts):
     with pytest.raises(MeasurementError, match="did not start"):
-        settle.ptat_target(volts, 27.0)
+        settle.ptat_target(*ptat_run(volts), 27.0)
+
+
+def test_ptat_target_refuses_a_core_that_died_late():
+    time, ptat = ptat_run(0.0537)
+    ptat[time > 100e-6] = 0.0
+    with pytest.raises(MeasurementError, match="did not start"):
+        settle.ptat_target(time, ptat, 27.0)
+
+
+def test_ptat_target_needs_its_windows():
+    time = np.linspace(0, 50e-6, 501)
+    with pytest.raises(MeasurementError, match="fewer than two"):
+        settle.ptat_target(time, np.full_like(time, 0.0537), 27.0)
 
 
 def test_logged_value_takes_the_last(cases):

@@ -7,42 +7,42 @@ E {}
 T {----------------------------------------------------------------
 ptat_bias.sch  PTAT bias with trim, enable and BIAS_OK
 ----------------------------------------------------------------} -600 -700 0 0 0.3 0.3 {}
-T {Nx=1: unit device of the 4:1 pair} -80 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+T {4 units of Nx=2: the 1 of the 8:1 area ratio} -80 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1[3:0] model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=VB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {Nx=1: one of four, drawn apart for mismatch} 320 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2a model=npn13G2 spiceprefix=X Nx=1}
+T {4 units of Nx=4: a quarter of the 64 emitters} 320 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q2a[3:0] model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {Nx=1: one of four, drawn apart for mismatch} 720 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q2b model=npn13G2 spiceprefix=X Nx=1}
+T {4 units of Nx=4: a quarter of the 64 emitters} 720 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q2b[3:0] model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {Nx=1: one of four, drawn apart for mismatch} 1120 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q2c model=npn13G2 spiceprefix=X Nx=1}
+T {4 units of Nx=4: a quarter of the 64 emitters} 1120 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q2c[3:0] model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {Nx=1: one of four, drawn apart for mismatch} 1520 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=Q2d model=npn13G2 spiceprefix=X Nx=1}
+T {4 units of Nx=4: a quarter of the 64 emitters} 1520 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=Q2d[3:0] model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=X2}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {76 % of the conductance at code 100} 1920 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 2000 0 0 0 {name=R_PTAT w=0.5e-6 l=173e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 2000 0 0 0 {name=R_PTAT w=0.5e-6 l=259.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l21 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 2000 30 0 1 {name=l22 sig_type=std_logic lab=VE}
 T {1 x 6 % of I_PTAT} -80 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 400 0 0 {name=R_TRIM0 w=0.5e-6 l=2186e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 0 400 0 0 {name=R_TRIM0 w=0.5e-6 l=3279e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 1 {name=l23 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 0 430 0 1 {name=l24 sig_type=std_logic lab=T0}
 T {W scales with leg, Ron under 4 %} 320 310 0 0 0.2 0.2 {}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 380 400 0 0 {name=l26 sig_type=std_logic lab=TRIM0}
 C {lab_pin.sym} 420 430 0 1 {name=l27 sig_type=std_logic lab=VE}
 C {lab_pin.sym} 420 400 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {2 x 6 % of I_PTAT} 720 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 800 400 0 0 {name=R_TRIM1 w=0.5e-6 l=1093e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 800 400 0 0 {name=R_TRIM1 w=0.5e-6 l=1639.5e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 370 0 1 {name=l29 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 800 430 0 1 {name=l30 sig_type=std_logic lab=T1}
 T {W scales with leg, Ron under 4 %} 1120 310 0 0 0.2 0.2 {}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 1180 400 0 0 {name=l32 sig_type=std_logic lab=TRIM1}
 C {lab_pin.sym} 1220 430 0 1 {name=l33 sig_type=std_logic lab=VE}
 C {lab_pin.sym} 1220 400 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {4 x 6 % of I_PTAT} 1520 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1600 400 0 0 {name=R_TRIM2 w=0.5e-6 l=546e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 400 0 0 {name=R_TRIM2 w=0.5e-6 l=819e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 370 0 1 {name=l35 sig_type=std_logic lab=VR}
 C {lab_pin.sym} 1600 430 0 1 {name=l36 sig_type=std_logic lab=T2}
 T {W scales with leg, Ron under 4 %} 1920 310 0 0 0.2 0.2 {}
@@ -125,8 +125,8 @@ C {lab_pin.sym} 820 1170 0 1 {name=l73 sig_type=std_logic lab=XB}
 C {lab_pin.sym} 780 1200 0 0 {name=l74 sig_type=std_logic lab=VCPB}
 C {lab_pin.sym} 820 1230 0 1 {name=l75 sig_type=std_logic lab=VGP}
 C {lab_pin.sym} 820 1200 0 1 {name=l76 sig_type=std_logic lab=VBAT}
-T {Nx=1: copies I_PTAT for VCPB} 1120 1110 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 1200 1200 0 0 {name=QX model=npn13G2 spiceprefix=X Nx=1}
+T {Nx=8: copies I_PTAT for VCPB} 1120 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 1200 0 0 {name=QX model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 1220 1170 0 1 {name=l77 sig_type=std_logic lab=VX}
 C {lab_pin.sym} 1180 1200 0 0 {name=l78 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1220 1230 0 1 {name=l79 sig_type=std_logic lab=VSS}

@@ -1,0 +1,440 @@
+.. ============================================================================
+.. mismatch.rst   gain and current mismatch by device group
+.. ============================================================================
+
+Mismatch sensitivity
+====================
+
+1 Bias chain
+------------
+
+Every bias current of the RF core is a copy of one PTAT current. Sections 2
+to 6 describe the design before its resize, in which Q1 (one npn13G2
+instance) and Q2 (four instances, Q2a to Q2d) of ptat_bias set
+ΔVBE = VT ln 4 across R_PTAT, and the PMOS mirrors copy the resulting I_PTAT
+into I_LNA1, I_LNA2, I_MIX and I_EA. Q1a takes its current from the Q1b
+replica, Q3 from the Q3b and Q3c mirror with M1 and M2, and Q4 from the Q4r
+replica. The conversion gain goes as a ratio of like resistors over
+temperature, but at one temperature it still follows the bias currents, so an
+error of I_PTAT reaches the gain through every stage.
+
+The kit's mismatch models draw one random area factor for each npn13G2
+instance, with a sigma of 10 % whatever its emitter count (Nx), so the ratio
+of two HBTs matches only as well as their instance counts allow. sg13_hv and
+sg13_lv MOS draw threshold and mobility errors that shrink as 1/sqrt(W L m),
+and rsil and rppd draw their sheet resistance, width and length. Each of these
+subcircuits takes the instance parameter mm_ok, which turns its draw off.
+
+2 Run
+-----
+
+The run is the receive bench at tt (3.0 V, 27 °C) on the schematic netlists
+of all four blocks, with 10 mismatch samples. signoff passes a sample to
+ngspice as the kit's mismatch libraries (mos_tt_mismatch, res_typ_mismatch,
+cap_typ_mismatch, hbt_typ_mismatch) and ``.option seed=N``, and sample N
+uses seed N, so the seeds are 1 to 10. For each device group,
+``python3 -m gimlet.sensitivity`` (``make mismatch``) copies the leaf
+netlists and netlist/core.spice into ``build/mismatch/GROUP/``, adds
+mm_ok=0 to every kit device outside the group, and runs the copies through a
+scratch configuration that holds the tt corner and the receive bench of the
+sign-off configuration. The copies are taken from one snapshot of the
+netlists, and the report refuses groups that ran on different ones. The
+snapshot of this run has C_BE at 20.8 x 20.8 um.
+
+The groups are listed below. The rest group holds every kit device that no
+other group names, and the total group keeps every draw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Group
+     - Devices
+   * - dvbe_hbt
+     - Q1, Q2a to Q2d and QX of ptat_bias
+   * - dvbe_mos
+     - MN_A, MN_B, MP_A, MP_B, their cascodes MC1_A, MC2_A, MC1_B and MN_PB, and the cascode bias leg MN_X, MN_PX and MP_X
+   * - ptat_resistor
+     - R_PTAT, R_TRIM0 to R_TRIM2, their switches M_TRIM0 to M_TRIM2 and M_EN
+   * - output_mirrors
+     - MP, MC1 and MC2 of the LNA1, LNA2, MIX and EA outputs
+   * - lna_input
+     - Q1a_1, Q1a_2, Q1b_1, Q1b_2, R_E1B and R_B1B
+   * - lna_tia
+     - Q3, Q3b, Q3c, M1, M2, R_E3B, R_E3C, R_F and R_L1
+   * - mixer_tail
+     - Q4a to Q4c, Q4r, R_E4Sa to R_E4Pc, R_ERs, R_ERp and R_BR
+   * - switching_pair
+     - Q5, Q6, R_VBT, R_VBB, R_B5, R_B6, R_CMP and R_CMN
+   * - regulator
+     - every device of the regulator
+   * - rest
+     - start-up and BIAS_OK devices of ptat_bias, R_DAMP, R_B1, R_B4, R_LO and every cap_cmim
+
+A device with mm_ok=0 takes no random number, so the draws of the devices
+that follow it move up in the sequence. Sample N of a group is therefore not
+the same draw as sample N of the total, except for dvbe_hbt, whose Q1 and Q2
+lead the deck. Each group's ten samples are still an unbiased estimate of its
+own variance. With ten samples a sigma is known only to within 0.73 to 1.65
+times its estimate (90 % confidence).
+
+3 Results
+---------
+
+The table below gives the conversion gain (gain_db) and the battery current
+(idd_ma) of each group over its ten samples. The nominal run of the same
+netlists, without mismatch, gives 25.75 dB and 7.741 mA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Group
+     - Gain sigma (dB)
+     - Gain min (dB)
+     - Gain max (dB)
+     - Current sigma (mA)
+     - Current min (mA)
+     - Current max (mA)
+   * - dvbe_hbt
+     - 0.728
+     - 24.97
+     - 26.89
+     - 0.456
+     - 7.319
+     - 8.526
+   * - lna_input
+     - 0.269
+     - 25.21
+     - 26.02
+     - 0.001
+     - 7.752
+     - 7.757
+   * - mixer_tail
+     - 0.161
+     - 25.44
+     - 25.89
+     - 0.116
+     - 7.551
+     - 7.876
+   * - lna_tia
+     - 0.092
+     - 25.62
+     - 25.94
+     - 0.074
+     - 7.700
+     - 7.916
+   * - dvbe_mos
+     - 0.046
+     - 25.67
+     - 25.80
+     - 0.028
+     - 7.708
+     - 7.781
+   * - switching_pair
+     - 0.043
+     - 25.67
+     - 25.80
+     - 0.000
+     - 7.755
+     - 7.755
+   * - regulator
+     - 0.011
+     - 25.74
+     - 25.78
+     - 0.013
+     - 7.735
+     - 7.782
+   * - rest
+     - 0.011
+     - 25.75
+     - 25.78
+     - 0.008
+     - 7.748
+     - 7.768
+   * - ptat_resistor
+     - 0.010
+     - 25.74
+     - 25.77
+     - 0.006
+     - 7.749
+     - 7.768
+   * - output_mirrors
+     - 0.005
+     - 25.75
+     - 25.76
+     - 0.004
+     - 7.751
+     - 7.766
+   * - root sum of the groups
+     - 0.801
+     -
+     -
+     - 0.477
+     -
+     -
+   * - total
+     - 0.808
+     - 24.75
+     - 27.27
+     - 0.439
+     - 7.346
+     - 8.521
+
+The groups' variances add up to the total within the accuracy of ten
+samples, so the groups cover the spread and interact little.
+
+4 Dominant terms
+----------------
+
+The ΔVBE core's HBTs set most of the spread. The ratio of Q2's four instances
+to Q1's one instance has a sigma of 0.1 sqrt(1 + 1/4) = 11.2 %, which moves
+ΔVBE by 2.9 mV against its 35.8 mV, so I_PTAT and every current copied from
+it has a sigma near 8 %. Across the dvbe_hbt samples the gain follows the
+battery current as its 1.45th power (least-squares fit, correlation 0.999).
+Most of the battery current is a copy of I_PTAT, so the gain goes as about
+the 1.4th power of I_PTAT, more than the 0.5 of the input stage and the 0.4 of
+the degenerated transconductor would give alone. Alone this group gives a
+gain sigma of 0.73 dB and a current sigma of 0.46 mA, and it holds the
+total's highest current (sample 1) and lowest gain (sample 6).
+
+The LNA input pair comes second. Q1a takes its current from the Q1b replica
+through their area ratio, and two instances against two give a ratio sigma of
+10 %. Q1a's emitter sits on the bond wire with no resistor, so nothing
+degenerates that error, and the gain moves with the square root of Q1a's
+current. The battery current does not move, because R_L1 fixes the sum of
+Q1a's and R_F's currents. The mixer tail comes third. Q4 also copies a
+replica, Q4r, which is one instance against Q4's three, but R_E4 and R_ER
+degenerate the error. Q4's 3 mA is part of the battery current, so this group
+moves the current as well. The TIA group adds 0.09 dB and 0.07 mA. Its likely
+source is M1, a 1.5 x 0.5 um device that sets Q3's current through M2, but the
+group was not divided further.
+
+The MOS of the ΔVBE core stay under 0.05 dB. Q1 and Q2 share their base, so
+the MN_A and MN_B pair sets only Q2's collector voltage and its offset does
+not add to ΔVBE. The MOS enter through the MP_A to MP_B current ratio, which
+moves ΔVBE by VT times its relative error, and those devices are 80 um² each.
+The PTAT resistors, the output mirrors, the regulator and the switching pair
+also stay under 0.05 dB, because their devices are large or their errors are
+divided by a degenerated or fed-back stage.
+
+5 Proposed resizes
+------------------
+
+The changes below cut the three dominant terms. The expected sigma scales each
+group's measured sigma by the ratio of the new to the present area-ratio
+sigma of its HBTs, so it assumes that the HBTs dominate their group. Every
+count below is of separate instances, because the kit draws one area error
+per instance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 14 44 12 12 12
+
+   * - #
+     - Group
+     - Change
+     - Gain sigma now (dB)
+     - Gain sigma expected (dB)
+     - Current sigma expected (mA)
+   * - A
+     - dvbe_hbt
+     - Q1 as 8 unit instances and Q2 as 32 (each of Q2a to Q2d as 8) in one common-centroid array. The ratio stays 4:1 and R_PTAT is unchanged (40 HBTs).
+     - 0.728
+     - 0.257
+     - 0.161
+   * - B
+     - dvbe_hbt
+     - Q1 as 8 unit instances and Q2 as 16 instances of Nx=4, a ratio of 8:1. R_PTAT and the three trim legs are 1.5 times longer (ln 8 / ln 4), so I_PTAT is unchanged (24 HBTs).
+     - 0.728
+     - 0.188
+     - 0.118
+   * - C
+     - dvbe_hbt
+     - as B with 16 units of Q1 and 32 instances of Q2 (48 HBTs)
+     - 0.728
+     - 0.133
+     - 0.083
+   * - D
+     - lna_input
+     - Q1a as 10 unit instances (Nx=1) in place of two of Nx=5, interleaved with Q1b, and Q1b as 4 unit instances with R_E1B lengthened to keep Q1a at 1.5 mA (VT ln 2 more drop, 151.9 um in place of 96 um)
+     - 0.269
+     - 0.159
+     - 0.001
+   * - E
+     - mixer_tail
+     - Q4r as 3 unit instances at the same 100 uA, with R_ER raised by VT ln 3 (28 mV more drop)
+     - 0.161
+     - 0.114
+     - 0.082
+
+Without the dvbe_hbt term the other groups still add up to 0.33 dB, so a gain
+sigma near 0.3 dB needs the input pair and the mixer tail as well. B with D
+and E gives an expected 0.29 dB and a current sigma of 0.16 mA, and C with D
+and E gives 0.26 dB and 0.14 mA. With the sigmas that the trials of D and E
+reached (section 6), these become 0.28 and 0.25 dB. The kit's area model does
+not shrink an HBT's error with its emitter count, so B and C count an Nx=4
+device as no better matched than a unit device. A larger device on silicon
+matches better than that.
+
+Every change in ptat_bias moves the ΔVBE loop, so dvbe_loop and startup must
+be run again with it. D changes the input stage's layout and parasitics, so
+lna_sparam and lna_noise must be run again as well. The Q1b and Q4r replicas
+must be re-centred by simulation. The rppd part of R_ER has an end resistance
+of about 70 Ohm at 1 um width, so its resistance does not scale with its
+length.
+
+6 Trials
+--------
+
+The trials below were run on scratch copies of the netlists under
+``build/mismatch/``, in the same receive run at tt on the schematic with
+seeds 1 to 10. The ``--split`` option of ``gimlet.sensitivity`` draws an
+instance as several copies and can set their parameters, for example
+``--split ptat_bias:Q2a=4,Nx=4 --split ptat_bias:R_PTAT=1,l=259.5e-6`` for
+part of B, with ``--tag`` naming the trial's folder. The added
+instances take their own draws, so a trial's samples are new draws and do not
+pair with the present design's samples one by one.
+
+Two trials kept only the changed group's draws on. They give that group's
+new sigma and show whether its replica stayed centred.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Group, change
+     - Nominal gain (dB)
+     - Gain sigma (dB)
+     - Gain sigma expected (dB)
+     - Nominal current (mA)
+     - Current sigma (mA)
+   * - lna_input, D
+     - 25.75
+     - 0.118
+     - 0.159
+     - 7.741
+     - 0.001
+   * - mixer_tail, E
+     - 25.60
+     - 0.131
+     - 0.114
+     - 7.636
+     - 0.087
+
+D keeps the nominal gain. In E, R_ER was lengthened to 10.6 um of rsil and
+1.47 um of rppd, and Q4 runs about 3.5 % under its 3 mA, so R_ER needs about
+4 % more.
+
+The trials with every draw on are below, against the present design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 18 13 13
+
+   * - Netlist
+     - Nominal gain (dB)
+     - Gain sigma (dB)
+     - Gain range (dB)
+     - Nominal current (mA)
+     - Current sigma (mA)
+   * - present design
+     - 25.75
+     - 0.808
+     - 24.75 to 27.27
+     - 7.741
+     - 0.439
+   * - A
+     - 25.62
+     - 0.380
+     - 24.96 to 26.16
+     - 7.646
+     - 0.212
+   * - B
+     - 25.76
+     - 0.374
+     - 25.06 to 26.27
+     - 7.729
+     - 0.191
+   * - A, D and E
+     - 25.44
+     - 0.333
+     - 24.95 to 26.03
+     - 7.526
+     - 0.210
+   * - B, D and E
+     - no operating point
+     - 0.26 (7 samples)
+     - 25.45 to 26.06
+     - no operating point
+     - 0.15 (7 samples)
+
+B keeps the nominal gain and current of the present design and halves both
+sigmas, as expected for the dvbe_hbt term alone (0.38 dB and 0.18 mA). A runs
+0.13 dB and 0.095 mA below the present design, because VR falls from 37.0 to
+36.6 mV, which a slightly shorter R_PTAT can take back. A with D and E reaches
+0.33 dB, as the sum of its groups predicts, and its nominal is low by A's and
+E's offsets together.
+
+B with D and E gives the lowest spread in the seven samples that ran (read
+from their run logs), but its nominal run and samples 4, 5 and 7 found no
+operating point. In each, ngspice's gmin and source stepping
+failed and the transient operating point stopped with "timestep too small".
+The same happened to Q2 as 8 instances of Nx=8 with Q1 as 8 units (ratio 8),
+in the nominal run and in all ten samples. In operating-point runs of the same
+deck, Q2 as 16 instances of Nx=4 against 8 units of Q1 (B alone), and as 4
+instances of Nx=8 against one Q1, converged. The cause was not found. A
+resized ΔVBE core must therefore be shown to reach its operating point in
+every sample and at every corner, start-up included, before its sigma can be
+trusted.
+
+7 Resized core
+--------------
+
+A variant of B was built. Q1 is four instances of Nx=2 and Q2 is sixteen of
+Nx=4 (Q2a to Q2d, four each), so the area ratio is 8:1 and ΔVBE = VT ln 8.
+R_PTAT and the three trim legs are 1.5 times longer, which keeps I_PTAT, and
+QX became one Nx=8 device, which keeps its current at I_PTAT. Q1 as eight
+unit instances (A and B) left ngspice without an operating point at 2.4 V in
+the startup and receive benches at tt and ss_cold, while four instances of
+Nx=2 and one of Nx=8 converged in the same deck, so the unit count and not
+the ratio caused the failures above. The start-up bench now takes its PTAT
+target from the settled transient, because its separate operating point
+landed in the zero-current state in two samples at ss_cold while the
+transient started normally.
+
+The resized core was run with ``signoff sim`` (receive and startup on the
+extracted core, bias and regulator from their schematics, 10 samples with
+seeds 1 to 10). Its figures are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Run
+     - Nominal gain (dB)
+     - Lowest sample (dB)
+     - Highest sample (dB)
+     - Gain sigma (dB)
+   * - receive, tt
+     - 25.89
+     - 25.33
+     - 26.31
+     - 0.335
+   * - receive, ss_cold
+     - 24.86
+     - 24.17
+     - 25.20
+     - 0.344
+   * - receive, ss_cold at 85 C
+     - not run
+     - 23.38
+     - 24.34
+     - 0.323
+
+Every startup sample at 2.4 V started and settled within 2.02 us at tt and
+ss_cold. The ΔVBE loop's margin below unity rose from 7.3 to 9.8 dB
+(``dvbe_loop`` at tt, ss_cold and ff_hot). D and E were not built, because
+they change the drawn core. Together they would take the sigma to about
+0.28 dB.
+

@@ -16,7 +16,7 @@ conversion gain follows a ratio of like resistors and stays nearly flat from
           │                        │
    ┌──────┴──────┐  I_EA, BIAS_OK ┌┴─────────────┐
 EN─┤ ptat_bias   ├───────────────►│ regulator    ├── VREG 1.4 V ──┬── IF load return
-TRIM┤ ΔVBE 4:1   │                │ Miller + pass│◄── VREF 1.2 V  │
+TRIM┤ ΔVBE 8:1   │                │ Miller + pass│◄── VREF 1.2 V  │
    └──────┬──────┘                └──────────────┘                │
           │ I_LNA1, I_LNA2, I_MIX (PTAT, 100 uA)                  │
    ┌──────┴───────────────────────────────────────────────────────┴──┐ core
@@ -110,7 +110,9 @@ drawn by `doc/plots/core_layout.py` from `build/layout/core.gds`.
 `make receive` netlists the schematics, draws the core and runs the receive
 bench at the typical corner on the extracted core, printing its figures
 (`CORNER=ss_cold` picks another corner). `make sim BENCH=startup` runs any
-other bench the same way. `make layout` draws the core alone. PDK_ROOT
+other bench the same way. `make layout` draws the core alone. `make crossings`
+runs the short benches once at nine crossed corners outside CI (about 15
+minutes on 3 cores) and writes their figures into `doc/crossings.rst`. PDK_ROOT
 defaults to `/opt/pdk` and PYTHON_EXE, the Python with the klayout module, to
 `/opt/eda/bin/python3`.
 
@@ -131,7 +133,7 @@ deck.
 | `layout/` | Magic scripts of the core and the PCell writer |
 | `signoff/` | sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, layout notes and plots |
+| `doc/` | design review, design failures, layout notes, crossed-corner figures and plots |
 
 ## 5 Tools
 
