@@ -24,7 +24,7 @@ vlo     lo_emf 0 dc 0
 
 * ---------------------------------------------------------------- analysis
 * The probe files add the terminals of every npn13G2, sg13_hv and sg13_lv device.
-.save v(vreg) v(xdut.xbias.vr) v(xdut.xbias.ve) i(vbat)
+.save v(vreg) v(xdut.xbias.vr) v(xdut.xbias.ve) i(vbat) i(ven)
 .control
 tran 10n 120u 0 10n
 let ptat_v = v(xdut.xbias.vr) - v(xdut.xbias.ve)
@@ -32,9 +32,11 @@ let vreg_v = v(vreg)
 wrdata startup.dat vreg_v ptat_v
 meas tran ibat_standby avg i(vbat) from=70u to=80u
 let ioff_ua = -1e6*ibat_standby
+meas tran ien_enabled avg i(ven) from=30u to=40u
+let en_current_ua = -1e6*ien_enabled
 let vreg_peak_v = vecmax(v(vreg))
 let time_points = length(time)
-print ioff_ua vreg_peak_v time_points
+print ioff_ua en_current_ua vreg_peak_v time_points
 .endc
 .include ../build/bench/vce_probes.spice
 .include ../build/bench/stress_probes.spice
