@@ -96,3 +96,23 @@ M2 is 7.7 % wider than 115 times M1 to make up for the narrow finger's higher
 current density, which leaves the ratio within 0.7 % at tt, ss and ff
 (sg13_lv_pmos pair at the mirror's bias, ngspice, not part of CI). The spread
 bench also has 75 minutes.
+
+7 Bias core resize
+------------------
+
+**Eight parallel Q1 instances left ngspice without an operating point.** To
+cut the gain's mismatch, Q1 of the Delta-VBE core was first split into eight
+instances of Nx=1. The receive bench at ss_cold and the startup bench at
+2.4 V then failed in every step of ngspice's operating-point search (gmin,
+source and transient stepping). Four instances of Nx=2, or one of Nx=8, with
+the same Q2 array converged in the same deck, so Q1 is now four instances of
+Nx=2 against sixteen of Nx=4 for Q2 (ptat_bias, 8:1).
+
+**The start-up target came from an operating point that could be dead.**
+The startup bench took its PTAT target from a separate ``op`` at full
+battery. With the resized core that ``op`` landed in the zero-current state
+in two of ten mismatch samples at ss_cold, although the transient started
+normally, so the bench refused those samples as not started. The target is
+now the settled PTAT voltage over the last 5 us of each enabled window, which
+must lie within 25 % of VT ln 8 (``gimlet/settle.py``), so a core that stays
+dead or settles elsewhere still fails.

@@ -9,7 +9,7 @@ Core layout
 -----------
 
 The cell core holds the LNA, the mixer and the 20 pF of VREG decoupling in
-281.8 x 228.0 um (0.064 mm²). ``make layout`` runs ``layout/core.tcl`` in
+281.8 x 235.7 um (0.066 mm²). ``make layout`` runs ``layout/core.tcl`` in
 Magic, which sources ``layout/lna.tcl`` and ``layout/mixer.tcl`` and writes
 ``build/layout/core.gds``. Every device is a kit PCell written to GDS by
 ``layout/devices.py`` and read into Magic after ``gds readonly true``. Routes

@@ -42,22 +42,22 @@ ss_cold (2.4 V, -40 C, wcs passives and HBT) and ff_hot (3.6 V, 85 C, bcs).
 
 | Row | Limit | Worst figure | Bench, corner | Netlist |
 |---|---|---|---|---|
-| Conversion gain at 179 MHz | ≥ 22 dB | 24.22 dB (tt 25.32, ff_hot 26.18) | receive, ss_cold | extracted core |
-| Conversion gain, 10 mismatch samples at tt | ≥ 22 dB | 24.38 dB | receive, tt sample 4 | extracted core |
-| Gain spread, 2.4 to 3.6 V and -40 to 85 C | ≤ 3 dB | 1.11 dB (tt 0.76, ff_hot 0.53) | spread, ss_cold | extracted core |
-| LNA noise figure at 1575.42 MHz | ≤ 3.5 dB | 2.24 dB | lna_noise, ss_cold | extracted core |
-| S11 at 1575.42 MHz | ≤ -9 dB | -14.5 dB | lna_sparam, ss_cold | extracted core |
+| Conversion gain at 179 MHz | ≥ 22 dB | 24.86 dB (tt 25.89, ff_hot 26.66) | receive, ss_cold | extracted core |
+| Conversion gain, 10 mismatch samples at tt | ≥ 22 dB | 25.33 dB (sigma 0.34 dB) | receive, tt sample 1 | extracted core |
+| Gain spread, 2.4 to 3.6 V and -40 to 85 C | ≤ 3 dB | 0.95 dB (tt 0.62, ff_hot 0.41) | spread, ss_cold | extracted core |
+| LNA noise figure at 1575.42 MHz | ≤ 3.5 dB | 2.02 dB | lna_noise, ff_hot | extracted core |
+| S11 at 1575.42 MHz | ≤ -9 dB | -14.7 dB | lna_sparam, ff_hot | extracted core |
 | Largest S11 at the RF_IN pad, 0.1 to 20 GHz | ≤ 0 dB | -0.15 dB | lna_sparam, ss_cold | extracted core |
 | Largest npn13G2 VCE, RF at -30 dBm | ≤ 1.5 V | 1.39 V | vce, ss_cold at 3.6 V | extracted core |
-| Supply current at 3.0 V | ≤ 8.5 mA | 7.67 mA | receive, tt | extracted core |
+| Supply current at 3.0 V | ≤ 8.5 mA | 7.69 mA | receive, tt | extracted core |
 | Regulator phase margin at 12 mA | ≥ 55 deg | 93.2 deg | ldo_loop, ff_hot | schematic |
 | Regulator phase margin at 1.2 mA | ≥ 55 deg | 82.2 deg | ldo_loop, ff_hot | schematic |
 | Start-up settling | ≤ 20 us | 2.04 us | startup, ss_cold at 3.6 V | extracted core |
-| Start-up settling, 10 mismatch samples at 2.4 V | ≤ 20 us | 2.01 us | startup, tt sample 8 | extracted core |
+| Start-up settling, 10 mismatch samples at 2.4 V | ≤ 20 us | 2.01 us | startup, tt sample 5 | extracted core |
 | Input 1 dB compression | ≥ -30 dBm | not built (model) | model | |
 | Model against transistors | ≤ 1 dB | not built (model) | model | |
 | SSB noise figure (stretch) | ≤ 8 dB | not built (model) | model | |
-| Image rejection (stretch) | ≥ 6 dB | -1.47 dB, missed | lna_sparam, ss_cold | extracted core |
+| Image rejection (stretch) | ≥ 6 dB | -0.98 dB, missed | lna_sparam, ss_cold | extracted core |
 
 The project's own rows hold every device to its rating, show each loop stable
 and reach the crossings of the locked corners that matter most.
@@ -69,20 +69,26 @@ and reach the crossings of the locked corners that matter most.
 | Largest sg13_lv device voltage over start-up | ≤ 1.5 V | 0.81 V | startup, tt at 3.6 V | extracted core |
 | Largest sg13_lv device voltage, RF at -30 dBm | ≤ 1.5 V | 0.81 V | vce, tt at 3.6 V | extracted core |
 | Battery current with EN low | ≤ 1 uA | 0.11 uA | startup, ff_hot at 3.6 V | extracted core |
-| Gain drop from -50 to -30 dBm | ≤ 1 dB | 0.49 dB | vce, ff_hot at 2.4 V | extracted core |
-| Lowest gain over battery and temperature | ≥ 22 dB | 23.11 dB | spread, ss_cold | extracted core |
-| LNA noise figure at -40 and 85 C | ≤ 3.5 dB | 3.13 dB | lna_noise, ss_cold at 85 C | extracted core |
-| S11 at -40 and 85 C | ≤ -9 dB | -9.78 dB | lna_sparam, ss_cold at 85 C | extracted core |
-| Conversion gain, 10 mismatch samples at ss, 85 C | ≥ 22 dB | 22.16 dB | receive, ss_cold at 85 C sample 4 | extracted core |
+| Gain drop from -50 to -30 dBm | ≤ 1 dB | 0.57 dB | vce, ff_hot at 2.4 V | extracted core |
+| Lowest gain over battery and temperature | ≥ 22 dB | 23.91 dB | spread, ss_cold | extracted core |
+| LNA noise figure at -40 and 85 C | ≤ 3.5 dB | 2.76 dB | lna_noise, ss_cold at 85 C | extracted core |
+| S11 at -40 and 85 C | ≤ -9 dB | -11.93 dB | lna_sparam, ss_cold at 85 C | extracted core |
+| Conversion gain, 10 mismatch samples at ss, 85 C | ≥ 22 dB | 23.38 dB | receive, ss_cold at 85 C sample 1 | extracted core |
 | TIA phase margin | ≥ 45 deg | 64.5 deg | tia_loop, ff_hot | schematic copy |
-| Delta-VBE loop margin below unity gain | ≥ 6 dB | 7.3 dB | dvbe_loop, ss_cold | schematic copy |
+| Delta-VBE loop margin below unity gain | ≥ 6 dB | 9.8 dB | dvbe_loop, tt | schematic copy |
 | TIA kick residual after 1 ns | ≤ 5 % | 0.62 % | tia_kick, ff_hot | extracted core |
 
-At slow and hot (ss with wcs passives and HBT, 85 C) the noise figure, S11 and
-the mismatch samples' gain keep less margin than at any locked corner, and the
-input match has not been re-centred for it yet. At -30 dBm Q4's lowest V_CE is
-0.33 V at ss_cold and Q5's base-collector junction reaches +0.72 V forward at
-ff_hot, and the gain still drops by under 0.5 dB.
+The input match was re-centred for slow and hot (ss with wcs passives and
+HBT, 85 C), where S11 is now -11.9 dB and the noise figure 2.76 dB, and the
+Delta-VBE core was resized so that mismatch moves the gain by 0.34 dB (sigma)
+instead of 0.81 dB. At -30 dBm Q4's lowest V_CE is 0.32 V at ss_cold and Q5's
+base-collector junction reaches +0.73 V forward at ff_hot, and the gain drops
+by under 0.6 dB. The crossings of the locked corners (slow process at both
+temperature and battery ends, fast process hot at 2.4 V and cold at 3.6 V,
+transistors against passives, sf and fs) are run by `make crossings` and
+listed in `doc/crossings.rst`. Every figure there meets its row, and the
+closest is the npn13G2 V_CE of 1.46 V at ff with bcs passives, -40 C and
+3.6 V, against 1.5 V.
 
 The plot below shows the conversion gain of the `spread` bench at the three
 corners. It is drawn by `doc/plots/gain_spread.py` from the runs of
@@ -116,20 +122,26 @@ minutes on 3 cores) and writes their figures into `doc/crossings.rst`. PDK_ROOT
 defaults to `/opt/pdk` and PYTHON_EXE, the Python with the klayout module, to
 `/opt/eda/bin/python3`.
 
+A schematic that is redrawn or tidied must netlist to the same devices. `make
+netlist-save` keeps the four leaf netlists in `build/schematics/before`, and
+`make schematic-check` then compares the fresh netlists with them by
+`python3 -m gimlet.netcompare`. It fails on any device that was added, lost or
+changed in its nodes, model or parameters, and on a change of port order,
+while the order of the device lines is ignored.
+
 `make test` is the test command. It netlists the schematics, draws the core,
 runs the pytest tests of the measurement code, runs `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. A whole run took
-41 minutes on 8 cores (`.ci/run` on a clean clone, with other simulations
-sharing the machine), over the 30 minutes aimed at. The spread bench is the
-longest, because its nine receive transients run one after another in one
-deck.
+10 minutes on 8 cores (`.ci/run` on a clean clone with an empty HOME, nothing
+else running). The spread bench is the longest, because its nine receive
+transients run one after another in one deck.
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | ptat_bias, regulator, lna and mixer schematics |
 | `netlist/` | core and top level in SPICE |
 | `benches/` | ngspice testbenches, board and supply fixtures |
-| `gimlet/` | measurement code: windowed DFT, S11, noise figure, Tian loop gain, settling, stress probes, opened-loop copies |
+| `gimlet/` | measurement code: windowed DFT, S11, noise figure, Tian loop gain, settling, stress probes, opened-loop copies, netlist comparison |
 | `layout/` | Magic scripts of the core and the PCell writer |
 | `signoff/` | sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
@@ -161,8 +173,8 @@ off. SIGNOFF OPEN means that everything that failed is listed in
 `signoff/pending` lists what is not built or not met: the error-budget model
 with its bench and its rows (input P1dB, model agreement, SSB noise figure),
 the datasheet, the mixer's R_E4 fault, and the image rejection stretch row,
-which is missed as the design review expected. The input match has not been
-re-centred for slow and hot, and the devices that set the gain's mismatch
-spread have not been resized, so those project rows hold with little margin.
+which is missed as the design review expected. The LNA input pair and the
+mixer's Q4r replica still add 0.27 and 0.16 dB of gain mismatch (sigma) and
+are not split into unit devices (`doc/mismatch.rst`).
 Q3's current source in the LNA uses two sg13_lv_pmos devices on the 1.4 V
 rail, because an hv device would need more gate drive than the rail gives.
