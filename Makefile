@@ -14,7 +14,7 @@ CUTS      := build/bench/cut_tia.spice build/bench/cut_dvbe.spice
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER    ?= tt
 
-.PHONY: all netlists layout receive sim mismatch crossings test pytest signoff pending clean
+.PHONY: all netlists netlist-save schematic-check layout receive sim mismatch crossings plots test pytest signoff pending clean
 
 all: netlists layout
 
@@ -37,6 +37,19 @@ build/netlist/bias_blocks.spice: build/netlist/ptat_bias.spice build/netlist/reg
 
 $(CUTS) &: $(NETLISTS) netlist/core.spice netlist/gimlet_front.spice gimlet/loopcut.py gimlet/netlist.py
 	$(PYTHON) -m gimlet.loopcut build/bench
+
+# ---------------------------------------------------------------- schematic check
+# netlist-save keeps the leaf netlists before a schematic is redrawn, and
+# schematic-check fails unless the redrawn schematics give the same devices
+# on the same nodes with the same ports.
+SAVED     := build/schematics/before
+
+netlist-save: $(NETLISTS)
+	@mkdir -p $(SAVED)
+	cp $(NETLISTS) $(SAVED)/
+
+schematic-check: $(NETLISTS)
+	$(PYTHON) -m gimlet.netcompare $(SAVED) build/netlist
 
 # ---------------------------------------------------------------- layout
 MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -75,6 +88,29 @@ CROSSING_BENCHES := receive lna_noise lna_sparam vce ldo_loop startup
 crossings: netlists layout
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 3 --out build/crossings
 	$(PYTHON) -m gimlet.crossings build/crossings doc/crossings.rst
+
+# Whole-path power sweep beside the model, and receive at every trim code,
+# outside CI. signoff sim's status is ignored so that a failed run is still
+# written into the document, and the script fails on a figure with no value.
+.PHONY: p1db-sweep trim-table
+RECORD_JOBS ?= 2
+TRIM_CODES  := 0,1,2,3,4,5,6,7
+
+p1db-sweep: netlists layout
+	-signoff sim benches/records.toml p1db_sweep model --corner tt,ss_cold,ff_hot -j $(RECORD_JOBS) --out build/p1db
+	$(PYTHON) -m model.records p1db build/p1db doc/p1db.rst
+
+trim-table: netlists layout
+	-signoff sim benches/records.toml trim --corner tt --at trim_code=$(TRIM_CODES) -j $(RECORD_JOBS) --out build/trim
+	$(PYTHON) -m model.records trim build/trim doc/trim.rst
+
+# Datasheet curves from the runs of make test (or of PLOT_RUNS)
+PLOT_RUNS ?= build/signoff/gimlet_front/spec
+
+plots:
+	$(PYTHON) doc/plots/gain_spread.py $(PLOT_RUNS)/spread
+	$(PYTHON) doc/plots/s11.py $(PLOT_RUNS)/lna_sparam
+	$(PYTHON) doc/plots/noise_figure.py $(PLOT_RUNS)/lna_noise
 
 # ---------------------------------------------------------------- checks
 pytest:

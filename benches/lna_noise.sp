@@ -20,5 +20,11 @@ noise v(xdut.xcore.lna_out) vrf lin 1 1575.42e6 1575.42e6
 let inoise_v = inoise_spectrum
 let onoise_v = onoise_spectrum
 print inoise_v onoise_v
+noise v(xdut.xcore.lna_out) vrf lin 33 1.2e9 2.0e9
+* The sweep leaves its integrated plot current. Its spectrum is noise2,
+* because the one-point run above makes no integrated plot.
+setplot noise2
+let sweep_inoise_v = inoise_spectrum
+wrdata lna_noise_sweep.dat sweep_inoise_v
 .endc
 .end

@@ -198,14 +198,16 @@ unless the run says schematic.
        the 0.81 dB in the Delta-VBE core's HBTs: the kit draws a 10 % area
        error per npn13G2 instance whatever its size, and Q1 (one instance)
        against Q2 (four) gave I_PTAT an 8 % sigma, which reaches every bias
-       current. Q1 is now four instances of Nx=2 and Q2 sixteen of Nx=4,
-       an 8:1 ratio, with R_PTAT and the trim legs 1.5 times longer for the
-       same current. Eight instances of Nx=1 for Q1 left ngspice without an
-       operating point at 2.4 V. The tt samples now span 25.33 to 26.31 dB
-       (sigma 0.335 dB), and slow-hot's lowest sample is 23.38 dB
-       (``receive``, extracted). The Delta-VBE loop's margin rose from 7.3
-       to 9.8 dB. The LNA input pair (0.27 dB) and the mixer's Q4r replica
-       (0.16 dB) come next and are not split.
+       current. Q1 is now four instances of Nx=2 and Q2 sixteen of Nx=2, so
+       the area ratio stays 4:1, and MP_A is doubled so that Q1 runs at
+       twice Q2's current and Delta-VBE is VT ln 8. R_PTAT and the trim legs
+       are 1.5 times longer for the same current. In 30 samples at tt the
+       gain sigma is 0.46 dB (``receive``, schematic, seeds 1 to 30), and the
+       Delta-VBE loop's margin rose from 7.3 to 9.8 dB. The 0.3 dB aimed at
+       is not reached: the LNA input pair (0.27 dB) and the mixer's Q4r
+       replica (0.16 dB) are not split, and more instances in the core left
+       ngspice without an operating point. The variants are listed in
+       doc/mismatch.rst.
      - project row ``gain_mismatch_slow_hot`` (10 samples at ss with wcs
        passives, 85 C), the locked row ``conversion_gain_mismatch``, and
        ``make mismatch``

@@ -391,50 +391,60 @@ trusted.
 7 Resized core
 --------------
 
-A variant of B was built. Q1 is four instances of Nx=2 and Q2 is sixteen of
-Nx=4 (Q2a to Q2d, four each), so the area ratio is 8:1 and ΔVBE = VT ln 8.
-R_PTAT and the three trim legs are 1.5 times longer, which keeps I_PTAT, and
-QX became one Nx=8 device, which keeps its current at I_PTAT. Q1 as eight
-unit instances (A and B) left ngspice without an operating point at 2.4 V in
-the startup and receive benches at tt and ss_cold, while four instances of
-Nx=2 and one of Nx=8 converged in the same deck, so the unit count and not
-the ratio caused the failures above. The start-up bench now takes its PTAT
-target from the settled transient, because its separate operating point
-landed in the zero-current state in two samples at ss_cold while the
-transient started normally.
+The resized core keeps the 4:1 npn13G2 area ratio of the design and splits
+both sides into unit instances. Q1 is four instances of Nx=2 and Q2 sixteen
+(Q2a to Q2d, four each), all of Nx=2, and MP_A with its two cascodes is drawn
+as two units (m=2), so Q1 runs at twice Q2's current. The density ratio is
+then 8 and ΔVBE = VT ln 8, which divides every area error by ln 8 instead of
+ln 4. R_PTAT and the three trim legs are 1.5 times longer, which keeps
+I_PTAT, and QX is one Nx=4 device, which keeps its current at I_PTAT.
 
-The resized core was run with ``signoff sim`` (receive and startup on the
-extracted core, bias and regulator from their schematics, 10 samples with
-seeds 1 to 10). Its figures are below.
+The table below lists the variants that were run. The sigma of a 10-sample
+run is known only to a factor of about 0.7 to 1.7, and one such run of B
+(extracted core, seeds 1 to 10) read 0.335 dB, so every variant was judged
+on 30 samples (receive at tt on the schematics, seeds 1 to 30).
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 16 16 16 18
+   :widths: 46 14 14 26
 
-   * - Run
+   * - ΔVBE core
      - Nominal gain (dB)
-     - Lowest sample (dB)
-     - Highest sample (dB)
      - Gain sigma (dB)
-   * - receive, tt
+     - Operating point
+   * - one Q1 against four Q2 of Nx=1, 4:1 (before)
+     - 25.75
+     - 0.81 (10 samples)
+     - every run
+   * - eight Q1 and 32 Q2 of Nx=1, 4:1 (A)
+     - 25.75
+     - 0.38 (10 samples)
+     - none at 2.4 V (startup, tt and ss_cold) nor at ss_cold (receive)
+   * - four Q1 of Nx=2 against 16 Q2 of Nx=4, 8:1 area
      - 25.89
-     - 25.33
-     - 26.31
-     - 0.335
-   * - receive, ss_cold
-     - 24.86
-     - 24.17
-     - 25.20
-     - 0.344
-   * - receive, ss_cold at 85 C
+     - 0.46
+     - every run, 20 mismatch samples of startup included
+   * - eight Q1 and 32 Q2 of Nx=2, 4:1
+     - 25.75
      - not run
-     - 23.38
-     - 24.34
-     - 0.323
+     - none in dvbe_loop at ss_cold
+   * - four Q1 and 16 Q2 of Nx=2, 4:1, equal currents
+     - 25.75
+     - 0.61
+     - every run
+   * - four Q1 and 16 Q2 of Nx=2, 4:1, Q1 at twice the current (built)
+     - 25.92
+     - 0.46
+     - every run
 
-Every startup sample at 2.4 V started and settled within 2.02 us at tt and
-ss_cold. The ΔVBE loop's margin below unity rose from 7.3 to 9.8 dB
-(``dvbe_loop`` at tt, ss_cold and ff_hot). D and E were not built, because
-they change the drawn core. Together they would take the sigma to about
-0.28 dB.
+The built core halves the spread, but the 0.3 dB aimed at is not reached.
+With the ΔVBE term at about 0.24 dB, the LNA input pair (0.27 dB) and the
+mixer tail (0.16 dB) are now as large, and splitting them (D and E above,
+which change the drawn core) would give about 0.38 dB. Below that the kit's
+model needs many more HBT instances in the ΔVBE core, and eight parallel unit
+instances already left ngspice without an operating point. Every sample of
+the mismatch rows stays far above 22 dB.
 
+The start-up bench now takes its PTAT target from the settled transient,
+because its separate operating point landed in the zero-current state in two
+samples at ss_cold while the transient started normally.

@@ -17,7 +17,7 @@ VREG_TARGET_V = 1.4
 BAND = 0.02
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 
-# Q2's 64 emitters against Q1's 8 in ptat_bias
+# ptat_bias runs Q1 at twice Q2's current on a quarter of its area
 AREA_RATIO = 8
 PTAT_TOLERANCE = 0.25
 SETTLED = ((35e-6, 40e-6), (115e-6, 120e-6))

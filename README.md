@@ -43,7 +43,7 @@ ss_cold (2.4 V, -40 C, wcs passives and HBT) and ff_hot (3.6 V, 85 C, bcs).
 | Row | Limit | Worst figure | Bench, corner | Netlist |
 |---|---|---|---|---|
 | Conversion gain at 179 MHz | ≥ 22 dB | 24.86 dB (tt 25.89, ff_hot 26.66) | receive, ss_cold | extracted core |
-| Conversion gain, 10 mismatch samples at tt | ≥ 22 dB | 25.33 dB (sigma 0.34 dB) | receive, tt sample 1 | extracted core |
+| Conversion gain, 10 mismatch samples at tt | ≥ 22 dB | 25.33 dB | receive, tt sample 1 | extracted core |
 | Gain spread, 2.4 to 3.6 V and -40 to 85 C | ≤ 3 dB | 0.95 dB (tt 0.62, ff_hot 0.41) | spread, ss_cold | extracted core |
 | LNA noise figure at 1575.42 MHz | ≤ 3.5 dB | 2.02 dB | lna_noise, ff_hot | extracted core |
 | S11 at 1575.42 MHz | ≤ -9 dB | -14.7 dB | lna_sparam, ff_hot | extracted core |
@@ -80,8 +80,8 @@ and reach the crossings of the locked corners that matter most.
 
 The input match was re-centred for slow and hot (ss with wcs passives and
 HBT, 85 C), where S11 is now -11.9 dB and the noise figure 2.76 dB, and the
-Delta-VBE core was resized so that mismatch moves the gain by 0.34 dB (sigma)
-instead of 0.81 dB. At -30 dBm Q4's lowest V_CE is 0.32 V at ss_cold and Q5's
+Delta-VBE core was split into unit devices, which cuts the gain's mismatch
+sigma from 0.81 to 0.46 dB (30 samples at tt, `doc/mismatch.rst`). At -30 dBm Q4's lowest V_CE is 0.32 V at ss_cold and Q5's
 base-collector junction reaches +0.73 V forward at ff_hot, and the gain drops
 by under 0.6 dB. The crossings of the locked corners (slow process at both
 temperature and battery ends, fast process hot at 2.4 V and cold at 3.6 V,
