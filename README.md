@@ -16,7 +16,7 @@ conversion gain follows a ratio of like resistors and stays nearly flat from
           │                        │
    ┌──────┴──────┐  I_EA, BIAS_OK ┌┴─────────────┐
 EN─┤ ptat_bias   ├───────────────►│ regulator    ├── VREG 1.4 V ──┬── IF load return
-TRIM┤ ΔVBE 8:1   │                │ Miller + pass│◄── VREF 1.2 V  │
+TRIM┤ ΔVBE 4:1   │                │ Miller + pass│◄── VREF 1.2 V  │
    └──────┬──────┘                └──────────────┘                │
           │ I_LNA1, I_LNA2, I_MIX (PTAT, 100 uA)                  │
    ┌──────┴───────────────────────────────────────────────────────┴──┐ core
