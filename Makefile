@@ -14,7 +14,7 @@ CUTS      := build/bench/cut_tia.spice build/bench/cut_dvbe.spice
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER    ?= tt
 
-.PHONY: all netlists netlist-save schematic-check layout receive sim mismatch crossings plots test pytest signoff pending clean
+.PHONY: all netlists netlist-save schematic-check layout receive sim mismatch crossings datasheet-tables plots test pytest signoff pending clean
 
 all: netlists layout
 
@@ -104,8 +104,11 @@ trim-table: netlists layout
 	-signoff sim benches/records.toml trim --corner tt --at trim_code=$(TRIM_CODES) -j $(RECORD_JOBS) --out build/trim
 	$(PYTHON) -m model.records trim build/trim doc/trim.rst
 
-# Datasheet curves from the runs of make test (or of PLOT_RUNS)
+# Datasheet tables and curves from the runs of make test (or of PLOT_RUNS)
 PLOT_RUNS ?= build/signoff/gimlet_front/spec
+
+datasheet-tables:
+	$(PYTHON) -m gimlet.datasheet $(PLOT_RUNS) build/crossings/spec doc
 
 plots:
 	$(PYTHON) doc/plots/gain_spread.py $(PLOT_RUNS)/spread

@@ -222,6 +222,24 @@ unless the run says schematic.
        0.33 V at ss_cold and Q5's junction reaches +0.72 V forward at ff_hot
        (``vce``, extracted).
      - project row ``gain_drop`` at every corner and battery voltage
+   * - C6
+     - moderate
+     - The four leaf schematics were grids of devices joined only by net
+       labels, so their topology could not be read.
+     - Each is redrawn in signal-flow order with wires, labels only on ports
+       and long nets, and the reason for each size beside its device.
+       ``make schematic-check`` showed the same devices on the same nodes
+       before and after, apart from the later resize of the Delta-VBE core.
+     - LVS of the core against the redrawn lna and mixer, and the receive
+       bench (25.894 dB at tt before and after the redraw)
+   * - C7
+     - minor
+     - ptat_bias draws its start-up current from the EN pin (MP_SU's source
+       is EN), which no pin table stated.
+     - The datasheet's pin table gives the EN input current while enabled,
+       0.18 uA at ss_cold to 0.27 uA at ff_hot (``startup`` en_current_ua,
+       extracted core).
+     - datasheet, ``startup``
 
 4 Findings on the layout plan
 -----------------------------
@@ -262,8 +280,14 @@ unless the run says schematic.
      - serious
      - An R_E4 patch to the schematic alone never reaches the simulated
        netlist once the core is drawn.
-     - The R_E4 fault will change the schematic and the layout together.
-     - not built yet, with the model (listed in signoff/pending)
+     - The R_E4 fault changes the mixer schematic and layout/mixer.tcl
+       together, so LVS still matches and only the figures move. R_E4 at
+       one tenth needs ten times the width, which does not fit Q4's slot
+       (KLayout DRC and LVS of the patched core fail), so the fault is the
+       slip that fits: the rppd share of every R_E4 drawn in rsil, which
+       takes each slice from 23.7 to 4.9 ohm.
+     - fault ``re4_rppd_as_rsil`` in signoff/gimlet_front.toml, which fails
+       ``input_p1db``
    * - L5
      - serious
      - The model's only comparison with transistors is small-signal gain.
@@ -277,3 +301,18 @@ unless the run says schematic.
      - The run shows that signoff fails it: b5 and b6 are wired differently
        in the layout.
      - fault ``crossed_if_collectors`` in signoff/core.toml
+   * - L7
+     - moderate
+     - G_im/G_sig taken as a voltage ratio reads the image term 0.35 dB low
+       at ss_cold, and averaging the frozen switching states leaves out the
+       folding of hard switching.
+     - The model squares the voltage-gain ratio and multiplies the frozen
+       states' average noise factor by pi^2/8, and it labels the mixer noise
+       an estimate.
+     - model tests with known answers (``tests/test_model.py``)
+   * - L8
+     - moderate
+     - A trim table in a datasheet had no run behind it.
+     - ``make trim-table`` runs receive at every trim code at tt and writes
+       doc/trim.rst, which the datasheet quotes.
+     - ``make trim-table``
