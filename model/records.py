@@ -9,6 +9,7 @@ import textwrap
 from pathlib import Path
 
 from gimlet import settle
+from gimlet.crossings import simple_table
 from gimlet.waveform import MeasurementError
 
 GENERATOR = "model/records.py"
@@ -21,14 +22,6 @@ SUPPLY_CURRENT_MA = 8.5
 
 def paragraph(*sentences):
     return textwrap.fill(" ".join(sentences), width=79)
-
-
-def simple_table(header, lines):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    text += ["  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
-    return "\n".join(text + [rule])
 
 
 def heading(title, mark):

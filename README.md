@@ -122,6 +122,14 @@ minutes on 3 cores) and writes their figures into `doc/crossings.rst`. PDK_ROOT
 defaults to `/opt/pdk` and PYTHON_EXE, the Python with the klayout module, to
 `/opt/eda/bin/python3`.
 
+Records too long for CI are make targets that write their results into
+`doc/`: `make p1db-sweep` (a whole-path power sweep beside the model's P1dB,
+`doc/p1db.rst`), `make trim-table` (receive at every trim code,
+`doc/trim.rst`) and `make mismatch` (the mismatch sensitivity run,
+`doc/mismatch.rst`). After `make test` and `make crossings`, `make
+datasheet-tables` writes the datasheet's characteristics and headroom tables
+and `make plots` redraws its curves.
+
 A schematic that is redrawn or tidied must netlist to the same devices. `make
 netlist-save` keeps the four leaf netlists in `build/schematics/before`, and
 `make schematic-check` then compares the fresh netlists with them by
@@ -141,11 +149,12 @@ transients run one after another in one deck.
 | `xschem/` | ptat_bias, regulator, lna and mixer schematics |
 | `netlist/` | core and top level in SPICE |
 | `benches/` | ngspice testbenches, board and supply fixtures |
-| `gimlet/` | measurement code: windowed DFT, S11, noise figure, Tian loop gain, settling, stress probes, opened-loop copies, netlist comparison |
+| `gimlet/` | measurement code: windowed DFT, S11, noise figure, Tian loop gain, settling, stress probes, opened-loop copies, netlist comparison, datasheet tables |
+| `model/` | error-budget model of gain, noise and compression, and its command bench |
 | `layout/` | Magic scripts of the core and the PCell writer |
 | `signoff/` | sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review, design failures, layout notes, crossed-corner figures and plots |
+| `doc/` | datasheet, design review, design failures, layout notes, records of the long runs, plots |
 
 ## 5 Tools
 
