@@ -116,3 +116,20 @@ normally, so the bench refused those samples as not started. The target is
 now the settled PTAT voltage over the last 5 us of each enabled window, which
 must lie within 25 % of VT ln 8 (``gimlet/settle.py``), so a core that stays
 dead or settles elsewhere still fails.
+
+**Ten samples read the mismatch sigma at 0.335 dB where 30 read 0.46 dB.**
+The first resized core gave a gain sigma of 0.335 dB in the ten samples of
+the CI run, and the same design redrawn gave 0.65 dB in ten samples, because
+the redraw reordered the netlist and with it the draws. Thirty samples gave
+0.46 dB for both orders. Variants of the core are now compared on 30 samples
+(``receive`` at tt, schematic, seeds 1 to 30), and ten-sample figures are
+quoted as a range, not as a sigma.
+
+8 Redrawn schematics
+--------------------
+
+**The Miller fault stopped applying.** Its patch changed one line of the old
+regulator schematic by context, so after the redraw ``patch`` rejected the
+hunk and the fault could not run, which signoff counts as a failed check.
+The patch was made again against the redrawn sheet. A fault patch that edits
+a schematic must be rebuilt whenever that sheet is redrawn.
