@@ -227,3 +227,16 @@ recorded in "Input compression" (section 2), finds the input P1dB
 0.9 to 1.1 dB above the model's, at -27.70 dBm (tt), -27.57 dBm (ss_cold) and
 -28.29 dBm (ff_hot). The image lies 0.4 to 1.0 dB above the signal at lna_out,
 so it adds 3.2 to 3.5 dB to the SSB noise figure.
+
+6 Planted fault
+---------------
+
+The fault ``re4_rppd_as_rsil`` of ``signoff/gimlet_front.toml`` draws the
+rppd share of every R_E4 in rsil, in the mixer schematic and in
+``layout/mixer.tcl`` together, so LVS still matches. Each slice's R_E4 falls
+from 23.7 to 4.9 Ohm, the mixer's gain rises by about 5.5 dB and its
+transconductor loses most of its degeneration. In a run of the fault
+(``signoff run signoff/gimlet_front.toml --only faults``) the model's P1dB
+fell to -36.5 to -40.0 dBm over the three corners, so ``input_p1db`` fails
+as it must. R_E4 at exactly one tenth needs ten times the width, which does
+not fit Q4's slot in the layout, so this slip is planted in its place.
