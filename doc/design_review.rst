@@ -173,9 +173,9 @@ unless the run says schematic.
        stability no bench showed.
      - Tian probes in schematic copies that ``gimlet/loopcut.py`` writes
        with one terminal opened: Q3's base for the TIA, MP_A's gate for the
-       Delta-VBE core. The core's loop is positive feedback with |T| under
+       Delta-VBE core. The core's loop is positive feedback with \|T\| under
        one at every frequency, so it has no crossover and no phase margin,
-       and its figure is the margin of |T| below unity. On the extracted
+       and its figure is the margin of \|T\| below unity. On the extracted
        core, where no loop can be opened, a 100 ps current kick into
        TIA_IN must decay.
      - ``tia_loop`` pm_deg at least 45 degrees (64.5 at ff_hot, the worst,
@@ -217,9 +217,9 @@ unless the run says schematic.
        junction reached +0.71 V forward at ff_hot.
      - ``vce`` also runs the -50 dBm tone and prints gain_drop_db, Q4's
        lowest V_CE and the largest forward V_BC of Q4, Q5 and Q6 over the
-       receive window. The drop is 0.42 to 0.49 dB at every corner and
+       receive window. The drop is 0.51 to 0.57 dB at every corner and
        battery voltage, so VB_LO was not moved. Q4's V_CE still falls to
-       0.33 V at ss_cold and Q5's junction reaches +0.72 V forward at ff_hot
+       0.32 V at ss_cold and Q5's junction reaches +0.73 V forward at ff_hot
        (``vce``, extracted).
      - project row ``gain_drop`` at every corner and battery voltage
    * - C6

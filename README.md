@@ -37,43 +37,49 @@ specification row and of the project's own rows. Every figure comes from
 extracted from its layout and the bias generator and regulator, which are not
 drawn, from their schematics. signoff labels such a mixed run "schematic".
 Loop margins come from schematic copies of the core, because an extracted
-netlist cannot be opened for a probe. The corners are tt (3.0 V, 27 C),
+netlist cannot be opened for a probe. The model's figures come from the
+error-budget model in `model/`, whose parameters are block simulations of the
+extracted core at the same corner. The corners are tt (3.0 V, 27 C),
 ss_cold (2.4 V, -40 C, wcs passives and HBT) and ff_hot (3.6 V, 85 C, bcs).
 
 | Row | Limit | Worst figure | Bench, corner | Netlist |
 |---|---|---|---|---|
-| Conversion gain at 179 MHz | ≥ 22 dB | 24.86 dB (tt 25.89, ff_hot 26.66) | receive, ss_cold | extracted core |
-| Conversion gain, 10 mismatch samples at tt | ≥ 22 dB | 25.33 dB | receive, tt sample 1 | extracted core |
-| Gain spread, 2.4 to 3.6 V and -40 to 85 C | ≤ 3 dB | 0.95 dB (tt 0.62, ff_hot 0.41) | spread, ss_cold | extracted core |
+| Conversion gain at 179 MHz | ≥ 22 dB | 24.88 dB (tt 25.92, ff_hot 26.68) | receive, ss_cold | extracted core |
+| Conversion gain, 10 mismatch samples at tt | ≥ 22 dB | 24.36 dB | receive, tt sample 1 | extracted core |
+| Gain spread, 2.4 to 3.6 V and -40 to 85 C | ≤ 3 dB | 0.94 dB (tt 0.62, ff_hot 0.41) | spread, ss_cold | extracted core |
 | LNA noise figure at 1575.42 MHz | ≤ 3.5 dB | 2.02 dB | lna_noise, ff_hot | extracted core |
 | S11 at 1575.42 MHz | ≤ -9 dB | -14.7 dB | lna_sparam, ff_hot | extracted core |
 | Largest S11 at the RF_IN pad, 0.1 to 20 GHz | ≤ 0 dB | -0.15 dB | lna_sparam, ss_cold | extracted core |
-| Largest npn13G2 VCE, RF at -30 dBm | ≤ 1.5 V | 1.39 V | vce, ss_cold at 3.6 V | extracted core |
-| Supply current at 3.0 V | ≤ 8.5 mA | 7.69 mA | receive, tt | extracted core |
+| Largest npn13G2 VCE, RF at -30 dBm | ≤ 1.5 V | 1.42 V | vce, ss_cold at 3.6 V | extracted core |
+| Supply current at 3.0 V | ≤ 8.5 mA | 7.72 mA | receive, tt | extracted core |
 | Regulator phase margin at 12 mA | ≥ 55 deg | 93.2 deg | ldo_loop, ff_hot | schematic |
 | Regulator phase margin at 1.2 mA | ≥ 55 deg | 82.2 deg | ldo_loop, ff_hot | schematic |
 | Start-up settling | ≤ 20 us | 2.04 us | startup, ss_cold at 3.6 V | extracted core |
 | Start-up settling, 10 mismatch samples at 2.4 V | ≤ 20 us | 2.01 us | startup, tt sample 5 | extracted core |
-| Input 1 dB compression | ≥ -30 dBm | not built (model) | model | |
-| Model against transistors | ≤ 1 dB | not built (model) | model | |
-| SSB noise figure (stretch) | ≤ 8 dB | not built (model) | model | |
+| Input 1 dB compression | ≥ -30 dBm | -29.20 dBm (tt -28.77, ss_cold -28.51) | model, ff_hot | model on the extracted core's blocks |
+| Model against transistors | ≤ 1 dB | 0.08 dB | model, ss_cold | model and extracted core |
+| SSB noise figure (stretch) | ≤ 8 dB | 5.81 dB, mixer noise estimated | model, ss_cold | model on the extracted core's blocks |
 | Image rejection (stretch) | ≥ 6 dB | -0.98 dB, missed | lna_sparam, ss_cold | extracted core |
+
+The datasheet, `doc/datasheet.rst`, gives every figure with its minimum,
+typical and maximum over the locked and the crossed corners, the curves, the
+trim table and the application notes.
 
 The project's own rows hold every device to its rating, show each loop stable
 and reach the crossings of the locked corners that matter most.
 
 | Row | Limit | Worst figure | Bench, corner | Netlist |
 |---|---|---|---|---|
-| Largest npn13G2 VCE over start-up | ≤ 1.5 V | 1.08 V | startup, ss_cold at 3.6 V | extracted core |
+| Largest npn13G2 VCE over start-up | ≤ 1.5 V | 1.07 V | startup, ss_cold at 3.6 V | extracted core |
 | Largest sg13_hv device voltage over start-up | ≤ 3.3 V | 3.16 V | startup, ff_hot at 3.6 V | extracted core |
 | Largest sg13_lv device voltage over start-up | ≤ 1.5 V | 0.81 V | startup, tt at 3.6 V | extracted core |
 | Largest sg13_lv device voltage, RF at -30 dBm | ≤ 1.5 V | 0.81 V | vce, tt at 3.6 V | extracted core |
-| Battery current with EN low | ≤ 1 uA | 0.11 uA | startup, ff_hot at 3.6 V | extracted core |
-| Gain drop from -50 to -30 dBm | ≤ 1 dB | 0.57 dB | vce, ff_hot at 2.4 V | extracted core |
-| Lowest gain over battery and temperature | ≥ 22 dB | 23.91 dB | spread, ss_cold | extracted core |
+| Battery current with EN low | ≤ 1 uA | 0.12 uA | startup, ff_hot at 3.6 V | extracted core |
+| Gain drop from -50 to -30 dBm | ≤ 1 dB | 0.57 dB | vce, ff_hot at 3.0 V | extracted core |
+| Lowest gain over battery and temperature | ≥ 22 dB | 23.95 dB | spread, ss_cold | extracted core |
 | LNA noise figure at -40 and 85 C | ≤ 3.5 dB | 2.76 dB | lna_noise, ss_cold at 85 C | extracted core |
-| S11 at -40 and 85 C | ≤ -9 dB | -11.93 dB | lna_sparam, ss_cold at 85 C | extracted core |
-| Conversion gain, 10 mismatch samples at ss, 85 C | ≥ 22 dB | 23.38 dB | receive, ss_cold at 85 C sample 1 | extracted core |
+| S11 at -40 and 85 C | ≤ -9 dB | -11.98 dB | lna_sparam, ss_cold at 85 C | extracted core |
+| Conversion gain, 10 mismatch samples at ss, 85 C | ≥ 22 dB | 22.33 dB | receive, ss_cold at 85 C sample 1 | extracted core |
 | TIA phase margin | ≥ 45 deg | 64.5 deg | tia_loop, ff_hot | schematic copy |
 | Delta-VBE loop margin below unity gain | ≥ 6 dB | 9.8 dB | dvbe_loop, tt | schematic copy |
 | TIA kick residual after 1 ns | ≤ 5 % | 0.62 % | tia_kick, ff_hot | extracted core |
@@ -140,8 +146,8 @@ while the order of the device lines is ignored.
 `make test` is the test command. It netlists the schematics, draws the core,
 runs the pytest tests of the measurement code, runs `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. A whole run took
-10 minutes on 8 cores (`.ci/run` on a clean clone with an empty HOME, nothing
-else running). The spread bench is the longest, because its nine receive
+18 minutes on 8 cores (`.ci/run` on a clean clone with an empty HOME, nothing
+else running), and both configurations end in SIGNOFF PASS. The spread bench is the longest, because its nine receive
 transients run one after another in one deck.
 
 | Folder | Contents |
@@ -179,11 +185,13 @@ off. SIGNOFF OPEN means that everything that failed is listed in
 
 ## 6 Open points
 
-`signoff/pending` lists what is not built or not met: the error-budget model
-with its bench and its rows (input P1dB, model agreement, SSB noise figure),
-the datasheet, the mixer's R_E4 fault, and the image rejection stretch row,
-which is missed as the design review expected. The LNA input pair and the
-mixer's Q4r replica still add 0.27 and 0.16 dB of gain mismatch (sigma) and
-are not split into unit devices (`doc/mismatch.rst`).
+`signoff/pending` lists only the image rejection stretch row, which is missed
+as the design review expected. The gain's mismatch sigma is 0.46 dB at tt
+(30 samples), against the 0.3 dB aimed at, because the LNA input pair and the
+mixer's Q4r replica are not split into unit devices (`doc/mismatch.rst`).
+The lowest mismatch sample at slow and hot, 22.33 dB, draws I_PTAT 7.6 % low
+and Q1a's current 15 % low at once (operating point of sample 1 at tt).
+The largest npn13G2 V_CE at -30 dBm is 1.46 V at the crossing of ff with bcs
+passives, -40 C and 3.6 V, closer to its 1.5 V row than any locked corner.
 Q3's current source in the LNA uses two sg13_lv_pmos devices on the 1.4 V
 rail, because an hv device would need more gate drive than the rail gives.
