@@ -93,6 +93,15 @@ def lna_small_signal(run, folder):
     split.write_text(measure.split_lna_output(Path(run["SIGNOFF_NETLIST"]).read_text()))
     # ngspice drops the last point of "ac lin 2", so the sweep takes three.
     frequencies = f"{rf.IMAGE_HZ:.8g} {rf.SIGNAL_HZ:.8g}"
+
+    def port_sweep(name):
+        return f"""ac lin 3 {frequencies}
+let port_re = real(v({LNA_OUT}))
+let port_im = imag(v({LNA_OUT}))
+let out_re = real(i(v.xdut.xcore.{SENSE}))
+let out_im = imag(i(v.xdut.xcore.{SENSE}))
+wrdata {name} port_re port_im out_re out_im"""
+
     body = f"""
 vrf  rf_emf 0 dc 0 ac 1
 vlo  lo_emf 0 dc 0
@@ -100,20 +109,10 @@ iinj 0 {LNA_OUT} dc 0 ac 0
 
 .control
 set num_threads=1
-ac lin 3 {frequencies}
-let port_re = real(v({LNA_OUT}))
-let port_im = imag(v({LNA_OUT}))
-let out_re = real(i(v.xdut.xcore.{SENSE}))
-let out_im = imag(i(v.xdut.xcore.{SENSE}))
-wrdata lna_driven.dat port_re port_im out_re out_im
+{port_sweep("lna_driven.dat")}
 alter vrf ac = 0
 alter iinj ac = 1
-ac lin 3 {frequencies}
-let port_re = real(v({LNA_OUT}))
-let port_im = imag(v({LNA_OUT}))
-let out_re = real(i(v.xdut.xcore.{SENSE}))
-let out_im = imag(i(v.xdut.xcore.{SENSE}))
-wrdata lna_injected.dat port_re port_im out_re out_im
+{port_sweep("lna_injected.dat")}
 alter iinj ac = 0
 alter vrf ac = 1
 noise v({LNA_OUT}) vrf lin 1 {rf.SIGNAL_HZ:.8g} {rf.SIGNAL_HZ:.8g}
