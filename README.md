@@ -146,7 +146,7 @@ while the order of the device lines is ignored.
 `make test` is the test command. It netlists the schematics, draws the core,
 runs the pytest tests of the measurement code, runs `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. A whole run took
-18 minutes on 8 cores (`.ci/run` on a clean clone with an empty HOME, nothing
+21 minutes on 8 cores (`.ci/run` on a clean clone with an empty HOME, nothing
 else running), and both configurations end in SIGNOFF PASS. The spread bench is the longest, because its nine receive
 transients run one after another in one deck.
 
