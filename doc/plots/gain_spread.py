@@ -9,12 +9,9 @@ Usage: python3 doc/plots/gain_spread.py build/signoff/gimlet_front/spec/spread
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figure import finish, frame  # noqa: E402
 from gimlet.post import conversion_gain_db  # noqa: E402
 
 TEMPERATURES = (-40, 27, 85)
@@ -24,7 +21,7 @@ CORNERS = ("ss_cold", "tt", "ff_hot")
 
 def main(folder):
     folder = Path(folder)
-    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    figure, axis = frame()
     for corner, colour in zip(CORNERS, ("tab:blue", "tab:green", "tab:red")):
         for index, battery in enumerate(BATTERIES):
             gains = [conversion_gain_db(folder / corner / f"spread_{3 * point + index}.dat", -50.0)
@@ -32,15 +29,8 @@ def main(folder):
             axis.plot(TEMPERATURES, gains, marker="o", color=colour, alpha=0.5 + 0.25 * index,
                       label=f"{corner}, {battery} V")
     axis.axhline(22.0, color="black", linestyle="--", linewidth=1)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("conversion gain (dB)")
-    axis.set_title("spread bench, extracted core, RF -50 dBm")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=6, ncol=3, loc="lower center")
-    figure.tight_layout()
-    output = Path(__file__).with_suffix(".png")
-    figure.savefig(output, metadata={"Software": "doc/plots/gain_spread.py", "Description": "generated from the spread bench runs"})
-    print(f"wrote {output}")
+    finish(figure, axis, __file__, "spread bench, extracted core, RF -50 dBm",
+           "temperature (C)", "conversion gain (dB)", "spread bench runs", fontsize=6, ncol=3, loc="lower center")
 
 
 if __name__ == "__main__":

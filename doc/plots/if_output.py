@@ -10,12 +10,9 @@ import math
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figure import finish, frame  # noqa: E402
 from gimlet.settle import logged_value  # noqa: E402
 from gimlet.waveform import available_peak_volts  # noqa: E402
 from model.sweep import sweep_gains  # noqa: E402
@@ -30,7 +27,7 @@ def output_dbv(power_dbm, gain_db):
 
 def main(folder):
     folder = Path(folder)
-    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    figure, axis = frame()
     for corner, colour in CORNERS:
         gains = sweep_gains(folder / "p1db_sweep" / corner)
         powers = list(gains)
@@ -40,15 +37,8 @@ def main(folder):
         axis.plot(powers, [output_dbv(power, small) for power in powers], color=colour, linestyle=":", linewidth=1)
         model_p1db = logged_value(folder / "model" / corner / "command.log", "p1db_dbm")
         axis.axvline(model_p1db, color=colour, linestyle="--", linewidth=1, label=f"{corner}, model P1dB")
-    axis.set_xlabel("RF input, available power (dBm)")
-    axis.set_ylabel("IF output, peak (dBV)")
-    axis.set_title("p1db-sweep, extracted core, beside the model")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=6, loc="upper left")
-    figure.tight_layout()
-    output = Path(__file__).with_suffix(".png")
-    figure.savefig(output, metadata={"Software": "doc/plots/if_output.py", "Description": "generated from the p1db-sweep runs"})
-    print(f"wrote {output}")
+    finish(figure, axis, __file__, "p1db-sweep, extracted core, beside the model",
+           "RF input, available power (dBm)", "IF output, peak (dBV)", "p1db-sweep runs", fontsize=6, loc="upper left")
 
 
 if __name__ == "__main__":

@@ -9,12 +9,9 @@ Usage: python3 doc/plots/noise_figure.py build/signoff/gimlet_front/spec/lna_noi
 import sys
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figure import finish, frame  # noqa: E402
 from gimlet import rf, waveform  # noqa: E402
 
 RUNS = (("ss_cold_temp_85", "tab:blue", "--"), ("ss_cold", "tab:blue", "-"), ("tt", "tab:green", "-"),
@@ -27,22 +24,15 @@ def label(folder):
 
 def main(folder):
     folder = Path(folder)
-    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=100)
+    figure, axis = frame()
     for run, colour, style in RUNS:
         sweep = waveform.read_wrdata(folder / run / "lna_noise_sweep.dat", ["inoise"])
         figures = [rf.noise_figure_db(value) for value in sweep["inoise"]]
         axis.plot(sweep["scale"] / 1e9, figures, color=colour, linestyle=style, label=label(run))
     axis.axhline(3.5, color="black", linestyle=":", linewidth=1)
     axis.axvline(rf.SIGNAL_HZ / 1e9, color="grey", linewidth=0.8)
-    axis.set_xlabel("frequency (GHz)")
-    axis.set_ylabel("noise figure (dB)")
-    axis.set_title("lna_noise bench, extracted core, source at 290 K")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=7, loc="upper right")
-    figure.tight_layout()
-    output = Path(__file__).with_suffix(".png")
-    figure.savefig(output, metadata={"Software": "doc/plots/noise_figure.py", "Description": "generated from the lna_noise bench runs"})
-    print(f"wrote {output}")
+    finish(figure, axis, __file__, "lna_noise bench, extracted core, source at 290 K",
+           "frequency (GHz)", "noise figure (dB)", "lna_noise bench runs", fontsize=7, loc="upper right")
 
 
 if __name__ == "__main__":
