@@ -108,6 +108,13 @@ source and transient stepping). Four instances of Nx=2, or one of Nx=8, with
 the same Q2 array converged in the same deck, so Q1 is now four instances of
 Nx=2 against sixteen of Nx=4 for Q2 (ptat_bias, 8:1).
 
+**The first resize left the specification's 4:1 ratio.** The first core
+that converged everywhere used an 8:1 area ratio (four Q1 units of Nx=2
+against sixteen Q2 of Nx=4), which the specification's cascoded 4:1 ΔVBE
+source does not allow. Q2 was made sixteen units of Nx=2, for 4:1 again, and
+MP_A with its cascodes was doubled, so that Q1 runs at twice Q2's current and
+ΔVBE stays VT ln 8. The gain sigma is the same 0.46 dB in 30 samples at tt.
+
 **The start-up target came from an operating point that could be dead.**
 The startup bench took its PTAT target from a separate ``op`` at full
 battery. With the resized core that ``op`` landed in the zero-current state
