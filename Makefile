@@ -70,10 +70,10 @@ doc/plots/core_layout.png: build/layout/core.gds doc/plots/core_layout.py
 
 # ---------------------------------------------------------------- benches
 receive: netlists layout
-	signoff sim signoff/gimlet_front.toml receive --corner $(CORNER)
+	signoff sim signoff/gimlet_front.toml receive --corner $(CORNER) --samples 0
 
 sim: netlists layout
-	signoff sim signoff/gimlet_front.toml $(BENCH) --corner $(CORNER)
+	signoff sim signoff/gimlet_front.toml $(BENCH) --corner $(CORNER) --samples 0
 
 # Ten mismatch samples of receive at tt for each device group, on the schematics
 mismatch: netlists
@@ -92,7 +92,7 @@ crossings: netlists layout
 # Whole-path power sweep beside the model, and receive at every trim code,
 # outside CI. signoff sim's status is ignored so that a failed run is still
 # written into the document, and the script fails on a figure with no value.
-.PHONY: p1db-sweep trim-table
+.PHONY: p1db-sweep trim-table board-tolerance
 RECORD_JOBS ?= 2
 TRIM_CODES  := 0,1,2,3,4,5,6,7
 
@@ -103,6 +103,16 @@ p1db-sweep: netlists layout
 trim-table: netlists layout
 	-signoff sim benches/records.toml trim --corner tt --at trim_code=$(TRIM_CODES) -j $(RECORD_JOBS) --out build/trim
 	$(PYTHON) -m model.records trim build/trim doc/trim.rst
+
+# S11 over a grid of L_b and L_e, and the gain at the ends of each board
+# part's tolerance, outside CI
+BOARD_CORNERS := tt,ss_cold,ff_hot
+
+board-tolerance: netlists layout
+	-signoff sim benches/records.toml lna_sparam --corner $(BOARD_CORNERS) --at lb_scale=0.9,0.95,1.05,1.1 --at le_scale=0.7,0.85,1.15,1.3 -j $(RECORD_JOBS) --out build/board/match
+	-signoff sim benches/records.toml receive --corner $(BOARD_CORNERS) --at lb_scale=0.95,1.05 --at le_scale=0.85,1.15 -j $(RECORD_JOBS) --out build/board/input
+	-signoff sim benches/records.toml receive --corner $(BOARD_CORNERS) --at choke_scale=0.8,1.2 -j $(RECORD_JOBS) --out build/board/chokes
+	$(PYTHON) -m model.records board build/board/match build/board/input build/board/chokes doc/board.rst
 
 # Datasheet tables and curves from the runs of make test (or of PLOT_RUNS)
 PLOT_RUNS ?= build/signoff/gimlet_front/spec

@@ -28,15 +28,15 @@ rtrim1_pad trim1_pad 0 1k
 rtrim0_pad trim0_pad 0 1k
 iport      0 pad_rf_in dc 0 ac 1
 cpad_rf2   pad_rf_in 0 100f
-lemitter2  pad_rf_e pad_lemitter_mid 1n
+lemitter2  pad_rf_e pad_lemitter_mid {1n*le_scale}
 rlemitter2 pad_lemitter_mid 0 0.33
 cpad_e2    pad_rf_e 0 100f
 rlo2       pad_lo_in 0 50
 cpad_lo2   pad_lo_in 0 100f
 rif2       pad_if_p pad_if_n 250
-lchoke_p2  pad_vreg pad_choke_p 10u
+lchoke_p2  pad_vreg pad_choke_p {10u*choke_scale}
 rchoke_p2  pad_choke_p pad_if_p 2
-lchoke_n2  pad_vreg pad_choke_n 10u
+lchoke_n2  pad_vreg pad_choke_n {10u*choke_scale}
 rchoke_n2  pad_choke_n pad_if_n 2
 cif_p2     pad_if_p 0 0.6p
 cif_n2     pad_if_n 0 0.6p

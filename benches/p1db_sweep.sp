@@ -20,7 +20,7 @@ vlo lo_emf 0 dc 0 sin(0 0.4477 1396.42e6)
 * Each power is a receive transient of its own, with the receive window.
 .save v(if_p) v(if_n)
 .control
-foreach power -50 -36 -30 -27 -24 -21 -18
+foreach power -50 -40 -35 -32 -30 -27 -24 -21 -18
   alterparam prf_dbm = $power
   reset
   tran 9.5p 140n 0 9.5p

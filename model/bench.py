@@ -29,8 +29,8 @@ SENSE = "vlna_sense"
 # LNA powers are available at the RF port. Mixer powers are the RF port powers
 # that would give the same lna_out drive through a linear LNA, and the lowest
 # is the receive bench's own, so G_mix is taken where the gains are compared.
-LNA_POWERS_DBM   = (-45.0, -30.0, -27.0, -24.0, -20.0)
-MIXER_POWERS_DBM = (-50.0, -27.0, -24.0, -21.0)
+LNA_POWERS_DBM   = (-45.0, -40.0, -35.0, -32.0, -30.0, -27.0, -24.0, -21.0, -18.0)
+MIXER_POWERS_DBM = (-50.0, -40.0, -35.0, -32.0, -30.0, -27.0, -24.0, -21.0)
 
 LNA_STEP      = 15e-12
 LNA_SETTLE    = 12e-9
@@ -124,20 +124,29 @@ print inoise_lna
 
     driven = measure.complex_columns(folder / "lna_driven.dat", ["port", "out"])
     injected = measure.complex_columns(folder / "lna_injected.dat", ["port", "out"])
-    signal = {key: measure.at_frequency(driven["scale"], driven[key], rf.SIGNAL_HZ) for key in ("port", "out")}
-    image = measure.at_frequency(driven["scale"], driven["port"], rf.IMAGE_HZ)
-    impedance = budget.output_impedance(measure.at_frequency(injected["scale"], injected["port"], rf.SIGNAL_HZ),
-                                        measure.at_frequency(injected["scale"], injected["out"], rf.SIGNAL_HZ))
-    thevenin = budget.thevenin_voltage(signal["port"], signal["out"], impedance)
+    figures = lna_port_figures(
+        driven={key: measure.at_frequency(driven["scale"], driven[key], rf.SIGNAL_HZ) for key in ("port", "out")},
+        image=measure.at_frequency(driven["scale"], driven["port"], rf.IMAGE_HZ),
+        injected={key: measure.at_frequency(injected["scale"], injected[key], rf.SIGNAL_HZ) for key in ("port", "out")})
+    figures["noise_factor"] = budget.noise_factor(measure.logged(log, "inoise_lna"))
+    return figures
 
-    # The source EMF is 1 V, so the available source voltage is 0.5 V.
+
+def lna_port_figures(driven, image, injected, emf=1.0):
+    """Gains, output impedance and short-circuit current of the LNA from its two AC runs.
+
+    `driven` holds lna_out's voltage and the current that the LNA delivers into it with the RF
+    source at `emf`; `injected` the same with the source at rest and 1 A pushed into lna_out.
+    The available source voltage is half the EMF.
+    """
+    impedance = budget.output_impedance(injected["port"], injected["out"])
+    thevenin = budget.thevenin_voltage(driven["port"], driven["out"], impedance)
     return {
-        "gain_signal": abs(signal["port"]) / 0.5,
-        "gain_image": abs(image) / 0.5,
+        "gain_signal": abs(driven["port"]) / (emf / 2),
+        "gain_image": abs(image) / (emf / 2),
         "output_impedance": impedance,
-        "short_circuit_per_emf": abs(thevenin / impedance),
-        "gain_available": budget.available_power_gain(thevenin, impedance, 1.0),
-        "noise_factor": budget.noise_factor(measure.logged(log, "inoise_lna")),
+        "short_circuit_per_emf": abs(thevenin / impedance) / emf,
+        "gain_available": budget.available_power_gain(thevenin, impedance, emf),
     }
 
 

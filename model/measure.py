@@ -13,6 +13,7 @@ from gimlet import settle, waveform
 from gimlet.waveform import MeasurementError
 
 COMPRESSION_DB = 1.0
+BRACKET_DB     = 3.0
 
 # A log line that makes a run worthless. A failed measure reads as one too,
 # because the model never leaves a figure at its previous value.
@@ -79,11 +80,12 @@ def extremes(path, names, name, start):
 
 
 # ---------------------------------------------------------------- compression
-def input_p1db_dbm(powers_dbm, gains_db, compression_db=COMPRESSION_DB):
+def input_p1db_dbm(powers_dbm, gains_db, compression_db=COMPRESSION_DB, bracket_db=BRACKET_DB):
     """Input power at which the gain first falls compression_db below its value at the lowest power.
 
-    The points may come in any order. A monotone cubic through them gives the crossing, and a
-    sweep that never compresses that far fails instead of reading as its last power.
+    The points may come in any order. A monotone cubic through them gives the crossing. A sweep
+    that never compresses that far fails instead of reading as its last power, and so does a
+    crossing between two points more than bracket_db apart, whose error message gives the bound.
     """
     powers = np.asarray(powers_dbm, dtype=float)
     gains = np.asarray(gains_db, dtype=float)
@@ -101,6 +103,10 @@ def input_p1db_dbm(powers_dbm, gains_db, compression_db=COMPRESSION_DB):
         raise MeasurementError(f"the gain fell by at most {-np.min(drop):.3g} dB up to {powers[-1]:g} dBm, "
                                f"so the sweep never reached {compression_db:g} dB of compression")
     last = beyond[0]
+    if powers[last] - powers[last - 1] > bracket_db:
+        raise MeasurementError(f"the gain falls by {compression_db:g} dB between {powers[last - 1]:g} and "
+                               f"{powers[last]:g} dBm, points more than {bracket_db:g} dB apart, so the "
+                               f"input P1dB is only bounded to that interval")
     curve = PchipInterpolator(powers, drop + compression_db)
     return float(brentq(curve, powers[last - 1], powers[last]))
 

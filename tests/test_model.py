@@ -144,22 +144,43 @@ def soft_limiter(powers_dbm, knee_dbm):
 def test_input_p1db_of_a_known_curve():
     knee = -20.0
     exact = knee + 10 * math.log10(10 ** 0.1 - 1)
-    powers = np.array([-50.0, -32.0, -28.0, -24.0, -20.0])
+    powers = np.array([-50.0, -32.0, -29.0, -26.0, -23.0, -20.0])
     assert measure.input_p1db_dbm(powers, soft_limiter(powers, knee)) == pytest.approx(exact, abs=0.2)
 
 
+def test_input_p1db_of_a_soft_limiter_on_the_model_sweep():
+    knee = -24.0
+    exact = knee + 10 * math.log10(10 ** 0.1 - 1)
+    powers = np.array([-50.0, -40.0, -35.0, -32.0, -30.0, -27.0, -24.0, -21.0])
+    assert exact == pytest.approx(-29.87, abs=0.01)
+    assert measure.input_p1db_dbm(powers, soft_limiter(powers, knee)) == pytest.approx(exact, abs=0.15)
+
+
+@pytest.mark.parametrize("powers", [[-50.0, -27.0, -24.0, -21.0], [-21.0, -24.0, -50.0, -27.0]])
+def test_input_p1db_bracketed_too_widely_gives_only_a_bound(powers):
+    gains = soft_limiter(np.array(powers), -24.0)
+    with pytest.raises(MeasurementError, match="between -50 and -27 dBm"):
+        measure.input_p1db_dbm(powers, gains)
+
+
+def test_input_p1db_bracket_of_exactly_three_db_is_taken():
+    powers = np.array([-50.0, -33.0, -30.0, -27.0])
+    gains = np.array([20.0, 19.5, 19.0, 17.0])
+    assert measure.input_p1db_dbm(powers, gains) == pytest.approx(-30.0, abs=1e-6)
+
+
 def test_input_p1db_ignores_the_order_of_the_points():
-    powers = np.array([-45.0, -30.0, -24.0, -18.0, -12.0])
+    powers = np.array([-45.0, -30.0, -27.0, -24.0, -21.0, -18.0, -15.0, -12.0])
     gains = soft_limiter(powers, -15.0)
-    order = np.array([3, 0, 4, 1, 2])
+    order = np.array([3, 0, 7, 4, 1, 6, 2, 5])
     assert measure.input_p1db_dbm(powers[order], gains[order]) == pytest.approx(measure.input_p1db_dbm(powers, gains))
     assert measure.input_p1db_dbm(powers[::-1], gains[::-1]) == pytest.approx(measure.input_p1db_dbm(powers, gains))
 
 
 def test_input_p1db_takes_the_first_crossing():
-    powers = [-40.0, -30.0, -20.0, -10.0, 0.0]
+    powers = [-40.0, -30.0, -28.0, -26.0, -24.0]
     gains = [20.0, 19.5, 18.0, 18.5, 15.0]
-    assert -30.0 < measure.input_p1db_dbm(powers, gains) < -20.0
+    assert -30.0 < measure.input_p1db_dbm(powers, gains) < -28.0
 
 
 def test_input_p1db_of_a_sweep_that_never_compresses_fails():
@@ -278,22 +299,68 @@ def write_sweep(folder, gains_db):
     return folder
 
 
-def test_sweep_gains_and_p1db_of_known_tones(cases):
-    folder = write_sweep(cases / "model" / "sweep_known", {-50: 25.0, -30: 24.7, -24: 24.0, -18: 21.0})
+def test_sweep_gains_and_p1db_of_known_tones(tmp_path):
+    folder = write_sweep(tmp_path / "sweep_known", {-50: 25.0, -30: 24.7, -27: 24.4, -24: 24.0, -21: 21.0})
     gains = sweep.sweep_gains(folder)
-    assert list(gains) == [-50.0, -30.0, -24.0, -18.0]
+    assert list(gains) == [-50.0, -30.0, -27.0, -24.0, -21.0]
     assert gains[-24.0] == pytest.approx(24.0, abs=0.05)
     assert measure.input_p1db_dbm(list(gains), list(gains.values())) == pytest.approx(-24.0, abs=0.05)
 
 
-def test_sweep_with_too_few_points_fails(cases):
-    folder = write_sweep(cases / "model" / "sweep_short", {-50: 25.0, -30: 24.7, -24: 24.0})
+def test_sweep_with_too_few_points_fails(tmp_path):
+    folder = write_sweep(tmp_path / "sweep_short", {-50: 25.0, -30: 24.7, -24: 24.0})
     with pytest.raises(MeasurementError, match="fewer than"):
         sweep.sweep_gains(folder)
 
 
-def test_sweep_with_a_garbled_file_fails(cases):
-    folder = write_sweep(cases / "model" / "sweep_garbled", {-50: 25.0, -30: 24.7, -24: 24.0, -18: 21.0})
+def test_sweep_with_a_garbled_file_fails(tmp_path):
+    folder = write_sweep(tmp_path / "sweep_garbled", {-50: 25.0, -30: 24.7, -24: 24.0, -18: 21.0})
     (folder / "sweep_-30.dat").write_text("0.0 nan\n1e-9 nan\n")
     with pytest.raises(MeasurementError):
         sweep.sweep_gains(folder)
+
+
+# ---------------------------------------------------------------- LNA port glue
+# A linear LNA: Thevenin voltage A E behind Z_out, loaded by the mixer's Z_load.
+SOURCE_GAIN = 4.0 - 3.0j
+Z_OUT = 120.0 + 40.0j
+Z_LOAD = 300.0 - 150.0j
+
+
+def linear_lna_runs(emf=1.0, sense_sign=1.0):
+    thevenin = SOURCE_GAIN * emf
+    driven_current = thevenin / (Z_OUT + Z_LOAD)
+    driven = {"port": driven_current * Z_LOAD, "out": sense_sign * driven_current}
+    port = 1.0 * Z_OUT * Z_LOAD / (Z_OUT + Z_LOAD)
+    injected = {"port": port, "out": sense_sign * -port / Z_OUT}
+    return driven, 0.5 * driven["port"], injected
+
+
+@pytest.mark.parametrize("emf", [1.0, 0.25])
+def test_lna_port_figures_of_a_known_source(emf):
+    driven, image, injected = linear_lna_runs(emf)
+    figures = bench.lna_port_figures(driven, image, injected, emf)
+    loaded = abs(SOURCE_GAIN * Z_LOAD / (Z_OUT + Z_LOAD))
+    assert figures["gain_signal"] == pytest.approx(2 * loaded)
+    assert figures["gain_image"] == pytest.approx(loaded)
+    assert figures["output_impedance"] == pytest.approx(Z_OUT)
+    assert figures["short_circuit_per_emf"] == pytest.approx(abs(SOURCE_GAIN / Z_OUT))
+    available = abs(SOURCE_GAIN) ** 2 / (8 * Z_OUT.real) / (1 / (8 * 50.0))
+    assert figures["gain_available"] == pytest.approx(available)
+
+
+def test_lna_port_figures_refuse_a_reversed_sense():
+    driven, image, injected = linear_lna_runs(sense_sign=-1.0)
+    with pytest.raises(MeasurementError, match="real part"):
+        bench.lna_port_figures(driven, image, injected)
+
+
+@pytest.mark.parametrize("power_dbm", [-50.0, -27.0])
+def test_mixer_drive_gives_the_driven_lna_output(power_dbm):
+    driven, image, injected = linear_lna_runs()
+    figures = bench.lna_port_figures(driven, image, injected)
+    emf = budget.emf_for_power(budget.dbm_to_watts(power_dbm))
+    current = emf * figures["short_circuit_per_emf"]
+    injected_port = current * Z_OUT * Z_LOAD / (Z_OUT + Z_LOAD)
+    assert abs(injected_port) == pytest.approx(emf * abs(driven["port"]))
+    assert abs(injected_port) != pytest.approx(emf / 2 * abs(driven["port"]))

@@ -1,0 +1,48 @@
+# ============================================================================
+# test_post.py   signs of the bench figures on known data
+# ============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from gimlet import post, rf
+
+FREQUENCY = np.linspace(0.1e9, 20e9, 200)
+
+
+def write_columns(path, scale, *columns):
+    table = []
+    for column in columns:
+        table += [scale, column]
+    np.savetxt(path, np.column_stack(table), fmt="%.9e")
+
+
+def printed(capsys):
+    figures = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+# ---------------------------------------------------------------- image rejection
+def write_sparam(folder, signal_gain, image_gain):
+    """An LNA whose output gain steps from image_gain to signal_gain halfway between the two."""
+    frequency = np.sort(np.concatenate([FREQUENCY, [rf.IMAGE_HZ, rf.SIGNAL_HZ]]))
+    middle = (rf.IMAGE_HZ + rf.SIGNAL_HZ) / 2
+    gain = np.where(frequency < middle, image_gain, signal_gain).astype(complex) * np.exp(1j * 0.3)
+    port = np.full(frequency.size, 0.3 + 0.1j)
+    write_columns(folder / "sparam_board.dat", frequency, port.real, port.imag, gain.real, gain.imag)
+    write_columns(folder / "sparam_pad.dat", FREQUENCY, np.full(FREQUENCY.size, 30.0), np.full(FREQUENCY.size, 5.0))
+
+
+@pytest.mark.parametrize("signal_gain, image_gain", [(8.0, 4.0), (4.0, 8.0)])
+def test_image_rejection_is_signal_over_image(tmp_path, capsys, signal_gain, image_gain):
+    write_sparam(tmp_path, signal_gain, image_gain)
+    post.lna_sparam(tmp_path)
+    figures = printed(capsys)
+    assert figures["image_rejection_db"] == pytest.approx(20 * math.log10(signal_gain / image_gain), abs=1e-4)
+    assert figures["s11_db"] == pytest.approx(20 * math.log10(abs(rf.s11_from_port_voltage([1.0], [0.3 + 0.1j])[0])),
+                                              abs=1e-4)

@@ -1,0 +1,77 @@
+# ============================================================================
+# test_records.py   board-part tolerance record
+# ============================================================================
+
+import pytest
+
+from gimlet.waveform import MeasurementError
+from model import records
+
+HEADER = "row,where,value,unit,netlist"
+
+
+def write_values(folder, lines):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text("\n".join([HEADER, *lines]) + "\n")
+    return folder
+
+
+def sweep(folder, s11_at, corners=records.CORNERS):
+    """S11 runs at L_b -5, +5, -10 and +10 % at each corner, s11_at giving the value of each scale."""
+    lines = [f"board_s11,{corner} lb_scale={scale:g},{s11_at(scale)},dB,schematic"
+             for corner in corners for scale in (0.95, 1.05, 0.9, 1.1)]
+    return write_values(folder, lines)
+
+
+@pytest.mark.parametrize("miss", [0.9, 1.1])
+def test_tolerance_stops_before_a_miss_at_either_end(tmp_path, miss):
+    folder = sweep(tmp_path / "run", lambda scale: -8.0 if scale == miss else -12.0)
+    tolerances = records.board_tolerances(records.board_values([folder]))
+    assert tolerances["lb_scale"] == pytest.approx(5.0)
+    assert tolerances["le_scale"] == 0.0
+
+
+def test_tolerance_of_a_sweep_met_everywhere(tmp_path):
+    folder = sweep(tmp_path / "run", lambda scale: -12.0)
+    assert records.board_tolerances(records.board_values([folder]))["lb_scale"] == pytest.approx(10.0)
+
+
+def test_tolerance_needs_every_corner(tmp_path):
+    folder = sweep(tmp_path / "run", lambda scale: -12.0, corners=("tt", "ff_hot"))
+    assert records.board_tolerances(records.board_values([folder]))["lb_scale"] == 0.0
+
+
+def test_gain_row_is_a_minimum(tmp_path):
+    lines = [f"board_gain,{corner} choke_scale={scale:g},{21.0 if scale == 0.5 else 23.0},dB,schematic"
+             for corner in records.CORNERS for scale in (0.8, 1.2, 0.5, 2.0)]
+    folder = write_values(tmp_path / "run", lines)
+    assert records.board_tolerances(records.board_values([folder]))["choke_scale"] == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("lines", [
+    ["board_s11,tt lb_scale=0.9,-12,dB"],
+    ["board_s11,tt cap_scale=0.9,-12,dB,schematic"],
+    ["other_row,tt lb_scale=0.9,-12,dB,schematic"],
+])
+def test_garbled_values_fail(tmp_path, lines):
+    folder = write_values(tmp_path / "run", lines)
+    with pytest.raises(MeasurementError):
+        records.board_values([folder])
+
+
+def test_missing_sweep_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="missing"):
+        records.board_values([tmp_path / "never"])
+
+
+def test_value_that_is_not_a_number_is_a_miss(tmp_path):
+    folder = sweep(tmp_path / "run", lambda scale: "nan" if scale == 1.05 else -12.0)
+    values = records.board_values([folder])
+    assert records.board_tolerances(values)["lb_scale"] == 0.0
+
+
+def test_step_needs_every_row_that_was_run(tmp_path):
+    match = sweep(tmp_path / "match", lambda scale: -12.0)
+    gain = write_values(tmp_path / "gain", [f"board_gain,{corner} lb_scale={scale:g},23.0,dB,schematic"
+                                            for corner in records.CORNERS for scale in (0.95, 1.05)])
+    assert records.board_tolerances(records.board_values([match, gain]))["lb_scale"] == pytest.approx(5.0)
