@@ -5,6 +5,7 @@
 import csv
 import math
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -15,6 +16,7 @@ GENERATOR = "gimlet/datasheet.py"
 BANNER = "=" * 76
 TYPICAL = ("tt", "tt vdd=3.0")
 LOCKED = ("tt", "ss_cold", "ff_hot")
+CONFIG = Path("signoff/gimlet_front.toml")
 
 
 @dataclass(frozen=True)
@@ -24,6 +26,7 @@ class Value:
     value: float
     unit: str
     run: str
+    netlist: str = ""
 
 
 @dataclass(frozen=True)
@@ -31,7 +34,7 @@ class Line:
     parameter: str
     rows: tuple
     unit: str
-    source: str
+    source: str          # transistors, model or schematic copy
     bench: str
     typical_row: str | None = None
     crossings: bool = True
@@ -41,42 +44,42 @@ class Line:
 # Each line takes every value of its rows over the locked corners (and the
 # crossings where the row runs there). Typical is the row's tt value.
 LINES = (
-    Line("Conversion gain at 179 MHz", ("conversion_gain", "gain_temperature_ends"), "dB", "extracted",
+    Line("Conversion gain at 179 MHz", ("conversion_gain", "gain_temperature_ends"), "dB", "transistors",
          "receive, spread", "conversion_gain"),
-    Line("Gain spread, 2.4 to 3.6 V and -40 to 85 C", ("gain_spread",), "dB", "extracted", "spread",
+    Line("Gain spread, 2.4 to 3.6 V and -40 to 85 C", ("gain_spread",), "dB", "transistors", "spread",
          "gain_spread", crossings=False),
     Line("Conversion gain, 10 mismatch samples", ("conversion_gain_mismatch", "gain_mismatch_slow_hot"), "dB",
-         "extracted", "receive", None, crossings=False),
-    Line("LNA noise figure at 1575.42 MHz", ("lna_noise_figure", "lna_noise_temperature_ends"), "dB", "extracted",
+         "transistors", "receive", None, crossings=False),
+    Line("LNA noise figure at 1575.42 MHz", ("lna_noise_figure", "lna_noise_temperature_ends"), "dB", "transistors",
          "lna_noise", "lna_noise_figure"),
-    Line("S11 at 1575.42 MHz, through L_b", ("s11", "s11_temperature_ends"), "dB", "extracted", "lna_sparam", "s11"),
-    Line("Largest S11 at the RF_IN pad, 0.1 to 20 GHz", ("lna_input_stability",), "dB", "extracted",
+    Line("S11 at 1575.42 MHz, through L_b", ("s11", "s11_temperature_ends"), "dB", "transistors", "lna_sparam", "s11"),
+    Line("Largest S11 at the RF_IN pad, 0.1 to 20 GHz", ("lna_input_stability",), "dB", "transistors",
          "lna_sparam", "lna_input_stability"),
-    Line("Image rejection at 1217.42 MHz", ("image_rejection",), "dB", "extracted", "lna_sparam",
+    Line("Image rejection at 1217.42 MHz", ("image_rejection",), "dB", "transistors", "lna_sparam",
          "image_rejection"),
     Line("Input 1 dB compression point", ("input_p1db",), "dBm", "model", "model", "input_p1db", crossings=False),
-    Line("Gain drop from -50 to -30 dBm", ("gain_drop",), "dB", "extracted", "vce", "gain_drop"),
+    Line("Gain drop from -50 to -30 dBm", ("gain_drop",), "dB", "transistors", "vce", "gain_drop"),
     Line("Model gain against transistors", ("model_agreement",), "dB", "model", "model", "model_agreement",
          crossings=False),
     Line("SSB noise figure, mixer noise estimated", ("ssb_noise_figure",), "dB", "model", "model",
          "ssb_noise_figure", crossings=False),
-    Line("Battery current at 3.0 V", ("supply_current",), "mA", "extracted", "receive", "supply_current",
+    Line("Battery current at 3.0 V", ("supply_current",), "mA", "transistors", "receive", "supply_current",
          crossings=False),
-    Line("Battery current with EN low", ("standby_current",), "uA", "extracted", "startup", None),
-    Line("Largest npn13G2 V_CE, RF at -30 dBm", ("vce_max",), "V", "extracted", "vce", None),
-    Line("Start-up time to 2 % of final", ("startup", "startup_mismatch"), "us", "extracted", "startup", None),
-    Line("Largest sg13_hv device voltage, start-up", ("startup_hv_stress",), "V", "extracted", "startup", None),
-    Line("Largest sg13_lv device voltage", ("startup_lv_stress", "rf_lv_stress"), "V", "extracted",
+    Line("Battery current with EN low", ("standby_current",), "uA", "transistors", "startup", None),
+    Line("Largest npn13G2 V_CE, RF at -30 dBm", ("vce_max",), "V", "transistors", "vce", None),
+    Line("Start-up time to 2 % of final", ("startup", "startup_mismatch"), "us", "transistors", "startup", None),
+    Line("Largest sg13_hv device voltage, start-up", ("startup_hv_stress",), "V", "transistors", "startup", None),
+    Line("Largest sg13_lv device voltage", ("startup_lv_stress", "rf_lv_stress"), "V", "transistors",
          "startup, vce", None),
-    Line("Regulator phase margin at 12 mA", ("regulator_pm_full",), "deg", "schematic", "ldo_loop",
+    Line("Regulator phase margin at 12 mA", ("regulator_pm_full",), "deg", "transistors", "ldo_loop",
          "regulator_pm_full"),
-    Line("Regulator phase margin at 1.2 mA", ("regulator_pm_tenth",), "deg", "schematic", "ldo_loop",
+    Line("Regulator phase margin at 1.2 mA", ("regulator_pm_tenth",), "deg", "transistors", "ldo_loop",
          "regulator_pm_tenth"),
-    Line("TIA phase margin", ("tia_phase_margin",), "deg", "schematic", "tia_loop", "tia_phase_margin",
+    Line("TIA phase margin", ("tia_phase_margin",), "deg", "schematic copy", "tia_loop", "tia_phase_margin",
          crossings=False),
-    Line("Delta-VBE loop margin below unity gain", ("dvbe_gain_margin",), "dB", "schematic", "dvbe_loop",
+    Line("Delta-VBE loop margin below unity gain", ("dvbe_gain_margin",), "dB", "schematic copy", "dvbe_loop",
          "dvbe_gain_margin", crossings=False),
-    Line("TIA kick residual after 1 ns", ("tia_kick_decay",), "%", "extracted", "tia_kick", "tia_kick_decay",
+    Line("TIA kick residual after 1 ns", ("tia_kick_decay",), "%", "transistors", "tia_kick", "tia_kick_decay",
          crossings=False),
 )
 
@@ -99,14 +102,18 @@ def read_values(path, run):
                 raise MeasurementError(f"{path}: {record['row']} at {record['where']} reads {record['value']!r}") from None
             if not math.isfinite(number):
                 raise MeasurementError(f"{path}: {record['row']} at {record['where']} is not finite")
-            values.append(Value(record["row"], record["where"], number, record["unit"], run))
+            values.append(Value(record["row"], record["where"], number, record["unit"], run,
+                                record.get("netlist") or ""))
     return values
 
 
+def chosen_values(line, values):
+    return [value for value in values if value.row in line.rows and (line.crossings or value.run == "locked")]
+
+
 def characteristic(line, values):
-    """(minimum, typical, maximum, where the minimum and maximum lie) of one line."""
-    chosen = [value for value in values if value.row in line.rows
-              and (line.crossings or value.run == "locked")]
+    """(minimum, typical, maximum) of one line, the extremes as Values."""
+    chosen = chosen_values(line, values)
     if not chosen:
         raise MeasurementError(f"no run gives {', '.join(line.rows)}")
     low = min(chosen, key=lambda value: value.value)
@@ -145,6 +152,39 @@ def enable_current(startup_folder):
     return min(currents), max(currents)
 
 
+# ---------------------------------------------------------------- netlists
+def cells(config=CONFIG):
+    """(drawn, schematic): the leaf cells of the configuration with and without a layout."""
+    path = Path(config)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing, so the drawn blocks are unknown")
+    listed = tomllib.loads(path.read_text()).get("cell", [])
+    if not listed:
+        raise MeasurementError(f"{path} lists no cell")
+    drawn = tuple(cell["name"] for cell in listed if "layout" in cell)
+    return drawn, tuple(cell["name"] for cell in listed if "layout" not in cell)
+
+
+def source_text(line, chosen, blocks):
+    """How a line's figures were made: signoff's netlist label and which blocks were extracted."""
+    if line.source == "model":
+        return "model"
+    if line.source == "schematic copy":
+        return "schematic copy of the core"
+    if line.source != "transistors":
+        raise MeasurementError(f"{line.parameter} has the unknown source {line.source!r}")
+    labels = sorted({value.netlist for value in chosen if value.netlist})
+    if not labels:
+        raise MeasurementError(f"{line.parameter} has no netlist label from signoff")
+    drawn, schematic = blocks
+    parts = [f"signoff: {', '.join(labels)}"]
+    if drawn:
+        parts.append(f"extracted {', '.join(drawn)}")
+    if schematic:
+        parts.append(f"schematic {', '.join(schematic)}")
+    return "; ".join(parts)
+
+
 # ---------------------------------------------------------------- output
 def place(value):
     return value.where if value.run == "locked" else f"{value.where} (crossing)"
@@ -160,7 +200,7 @@ def header(name, title):
             ".. make crossings. Edit the generator, not this file.", ""]
 
 
-def render_characteristics(values, enable):
+def render_characteristics(values, enable, blocks):
     lines = header("characteristics.rst", "generated characteristics table of the datasheet")
     lines += [".. list-table::", "   :header-rows: 1", "   :widths: 30 9 9 9 6 10 27", "",
               "   * - Parameter", "     - Min", "     - Typ", "     - Max", "     - Unit", "     - Source",
@@ -169,7 +209,8 @@ def render_characteristics(values, enable):
         low, typical, high = characteristic(line, values)
         spots = place(low) if low is high else f"{place(low)}; {place(high)}"
         lines += [f"   * - {line.parameter}", f"     - {number(low.value)}", f"     - {number(typical)}",
-                  f"     - {number(high.value)}", f"     - {line.unit}", f"     - {line.source}",
+                  f"     - {number(high.value)}", f"     - {line.unit}",
+                  f"     - {source_text(line, chosen_values(line, values), blocks)}",
                   f"     - {line.bench}: {spots}"]
     lines += ["   * - EN input current, enabled", f"     - {number(enable[0])}", "     - ",
               f"     - {number(enable[1])}", "     - uA", "     - extracted", "     - startup"]
@@ -194,7 +235,7 @@ def main(argv):
     locked, crossed, output = Path(argv[1]), Path(argv[2]), Path(argv[3])
     try:
         values = read_values(locked / "values.csv", "locked") + read_values(crossed / "values.csv", "crossing")
-        characteristics = render_characteristics(values, enable_current(locked / "startup"))
+        characteristics = render_characteristics(values, enable_current(locked / "startup"), cells())
         room = render_headroom(headroom(locked / "vce"))
     except MeasurementError as error:
         print(f"datasheet: {error}", file=sys.stderr)

@@ -7,11 +7,11 @@ import pytest
 from gimlet import datasheet
 from gimlet.waveform import MeasurementError
 
-GAIN = datasheet.Line("gain", ("conversion_gain", "gain_temperature_ends"), "dB", "extracted", "receive",
+GAIN = datasheet.Line("gain", ("conversion_gain", "gain_temperature_ends"), "dB", "transistors", "receive",
                       "conversion_gain")
-LOCKED_GAIN = datasheet.Line("gain", ("conversion_gain",), "dB", "extracted", "receive", "conversion_gain",
+LOCKED_GAIN = datasheet.Line("gain", ("conversion_gain",), "dB", "transistors", "receive", "conversion_gain",
                              crossings=False)
-DROP = datasheet.Line("drop", ("gain_drop",), "dB", "extracted", "vce", "gain_drop")
+DROP = datasheet.Line("drop", ("gain_drop",), "dB", "transistors", "vce", "gain_drop")
 
 
 @pytest.fixture
@@ -50,7 +50,7 @@ def test_missing_row_fails(values):
 
 
 def test_missing_typical_fails(values):
-    line = datasheet.Line("gain", ("gain_temperature_ends",), "dB", "extracted", "spread", "gain_temperature_ends")
+    line = datasheet.Line("gain", ("gain_temperature_ends",), "dB", "transistors", "spread", "gain_temperature_ends")
     with pytest.raises(MeasurementError, match="typical"):
         datasheet.characteristic(line, values)
 
@@ -76,3 +76,34 @@ def test_headroom_needs_every_corner(tmp_path):
                                                      "q5_vbc_max_v = 0.70\nq6_vbc_max_v = 0.45\n")
     with pytest.raises(MeasurementError, match="ss_cold"):
         datasheet.headroom(tmp_path)
+
+
+# ---------------------------------------------------------------- netlist marks
+BLOCKS = (("core",), ("ptat_bias", "regulator"))
+
+
+def test_source_names_signoff_label_and_the_drawn_blocks(values):
+    text = datasheet.source_text(GAIN, datasheet.chosen_values(GAIN, values), BLOCKS)
+    assert text == "signoff: schematic; extracted core; schematic ptat_bias, regulator"
+
+
+def test_source_of_model_and_loop_copies(values):
+    model = datasheet.Line("p1db", ("input_p1db",), "dBm", "model", "model")
+    copy = datasheet.Line("tia", ("tia_phase_margin",), "deg", "schematic copy", "tia_loop")
+    assert datasheet.source_text(model, [], BLOCKS) == "model"
+    assert datasheet.source_text(copy, [], BLOCKS) == "schematic copy of the core"
+
+
+def test_source_without_a_signoff_label_fails():
+    bare = [datasheet.Value("conversion_gain", "tt", 25.0, "dB", "locked")]
+    with pytest.raises(MeasurementError, match="no netlist label"):
+        datasheet.source_text(GAIN, bare, BLOCKS)
+
+
+def test_cells_read_the_layout_keys(tmp_path):
+    config = tmp_path / "macro.toml"
+    config.write_text('[[cell]]\nname = "bias"\nschematic = "b.spice"\n\n'
+                      '[[cell]]\nname = "core"\nschematic = "c.spice"\nlayout = "c.gds"\n')
+    assert datasheet.cells(config) == (("core",), ("bias",))
+    with pytest.raises(MeasurementError, match="missing"):
+        datasheet.cells(tmp_path / "none.toml")
