@@ -18,6 +18,8 @@ set ring_width   3.0
 set cap_side    57.7
 set cap_gap      3.0
 set vreg_gap     8.0
+set vss_x1      84.0
+set vss_x2     102.0
 
 # ---------------------------------------------------------------- helpers
 proc point {ports name} {
@@ -25,11 +27,12 @@ proc point {ports name} {
 }
 
 # Metals low..high over one box, with vias between them. TopMetal1 (6)
-# reaches 0.5 um past TopVia1 and every other metal 0.1 um past its vias.
+# reaches 0.5 um past its vias, TopMetal2 (7) 0.6 um and every other metal
+# 0.1 um.
 proc stack {low high x1 y1 x2 y2} {
     for {set level $low} {$level < $high} {incr level} {
         foreach metal [list $level [expr {$level + 1}]] {
-            set margin [expr {$metal == 6 ? 0.5 : 0.1}]
+            set margin [expr {$metal == 6 ? 0.5 : ($metal == 7 ? 0.6 : 0.1)}]
             rect metal$metal [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]
         }
         rect via$level $x1 $y1 $x2 $y2
@@ -72,10 +75,35 @@ set height [expr {$cap_top + 2.0 + 3.0 + 1.0 + $ring_width}]
 # The blocks' own tap rings and the mixer's VSS bus overlap this ring.
 tap_ring 0 0 $width $height $ring_width
 
-# Q3's emitter return joins the ring in Metal5 beside the LNA
+# Q3's emitter plate also joins the ring in Metal5 beside the LNA
 lassign [point $lna VSS_Q3] layer x y
 stack 2 5 0.4 [expr {$y - 4.0}] 2.3 [expr {$y + 4.0}]
 rect metal5 0.3 [expr {$y - 4.1}] [expr {$x + 1.0}] [expr {$y + 4.1}]
+
+# ---------------------------------------------------------------- VSS straps
+# Q3's and Q4's emitter currents reach the VSS pin on their own TopMetal2
+# straps, which meet only at the pin, so neither flows through the ring.
+lassign [point $lna VSS_Q3] layer q3_x q3_y
+set q3_low  [expr {$q3_y - 5.4}]
+set q3_high [expr {$q3_y + 4.0}]
+stack 5 7 [expr {$q3_x - 2.8}] $q3_low [expr {$q3_x + 19.8}] $q3_high
+rect metal7 0.3 [expr {$q3_low - 6.0}] $vss_x2 [expr {$q3_high + 0.6}]
+rect metal7 $vss_x1 0 $vss_x2 [expr {$q3_high + 0.6}]
+
+# Each Q4 slice drops from the mixer's VSS bus under its own emitter column
+foreach net {e4a e4b e4c} {
+    lassign [point $mixer $net] layer x
+    stack 3 7 [expr {$x - 7.0}] 2.8 [expr {$x + 7.0}] 10.4
+}
+lassign [point $mixer e4c] layer x
+rect metal7 $vss_x1 0 [expr {$x + 7.6}] 11.0
+
+# IF shunt bottom plates to the ring at the right edge
+foreach key {VSS_IFP VSS_IFN} {
+    lassign [point $mixer $key] layer x y
+    rect metal5 [expr {$x - 1.0}] [expr {$y - 4.0}] [expr {$width - 0.3}] [expr {$y + 4.0}]
+    stack 2 5 [expr {$width - 2.6}] [expr {$y - 3.9}] [expr {$width - 0.4}] [expr {$y + 3.9}]
+}
 
 # ---------------------------------------------------------------- LNA to mixer
 # lna_out leaves C_OUT's bottom plate in Metal5 and drops to the mixer's
@@ -172,7 +200,7 @@ pin VREG   metal6 $vreg_x $top
 pin I_LNA1 [lindex $i_lna1 0] [lindex $i_lna1 1] $top
 pin I_LNA2 [lindex $i_lna2 0] [lindex $i_lna2 1] $top
 pin I_MIX  [lindex $i_mix 0] [lindex $i_mix 1] $top
-pin VSS    metal1 [expr {$ring_width / 2.0}] [expr {$ring_width / 2.0}]
+pin VSS    metal7 [expr {($vss_x1 + $vss_x2) / 2.0}] 0.5
 
 foreach {name block key} {
     xlna_TIA_IN           lna   TIA_IN
@@ -189,6 +217,8 @@ foreach {name block key} {
     xmixer_er             mixer er
     xmixer_b5             mixer b5
     xmixer_b6             mixer b6
+    xmixer_vb_lo          mixer vb_lo
+    xmixer_base_r         mixer base_r
 } {
     lassign [point [set $block] $key] layer x y
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]

@@ -33,6 +33,8 @@ set mixer_parts {
     c_lo     cmim     {w=30e-6 l=30e-6}          1
     c_vb     cmim     {w=20e-6 l=20e-6}          1
     c_b6     cmim     {w=40e-6 l=40e-6}          1
+    c_ifp    cmim     {w=25.8e-6 l=25.8e-6}      1
+    c_ifn    cmim     {w=25.8e-6 l=25.8e-6}      1
 }
 
 # ---------------------------------------------------------------- helpers
@@ -365,6 +367,7 @@ proc draw_mixer {x0 y0} {
     mixer_paint metal1 [expr {$bx + 0.6}] [expr {$row - 1.26}] [expr {$bx + 2.9}] [expr {$row - 1.02}]
     mixer_paint metal1 [expr {$bx + 1.9}] [expr {$row - 3.1}] [expr {$bx + 2.9}] [expr {$row - 1.02}]
     mixer_stack 1 4 [expr {$bx + 1.9}] [expr {$row - 3.1}] [expr {$bx + 2.9}] [expr {$row - 1.6}]
+    set base_r [list metal4 [expr {$bx + 2.4}] [expr {$row - 2.35}]]
 
     set centre [expr {($right(q4a) + $start(q4r)) / 2.0}]
     mixer_put r_b4 $centre [expr {$row + 2.7}] 0 tc
@@ -579,11 +582,39 @@ proc draw_mixer {x0 y0} {
     mixer_paint metal1 $ring_left [expr {$y0 + 2.0}] $lo_x2 [expr {$y0 + 3.4}]
 
     # ------------------------------------------------------------ IF lines
-    set edge [mixer_grid [expr {max($lo_x2, $vreg_x2) + 0.5}]]
+    set shunt_x [mixer_grid [expr {max($lo_x2, $vreg_x2) + 2.0}]]
+    lassign [mixer_size c_ifp] shunt_w shunt_h
+    set edge [mixer_grid [expr {$shunt_x + $shunt_w + 1.0}]]
     foreach sign {-1 1} {
         lassign $if_band($sign) low high
         mixer_paint metal3 $if_x1 $low $edge $high
+        mixer_stack 3 4 $shunt_x $low $edge $high
         set if_y($sign) [expr {($low + $high) / 2.0}]
+    }
+
+    # ------------------------------------------------------------ IF shunts
+    # C_IFP hangs below IF_P and C_IFN stands above IF_N, mirrored about the
+    # IF axis. Their top plates drop onto the lines at staggered points,
+    # because the two TopMetal1 tabs would otherwise sit closer than TM1.b.
+    foreach {name sign tab} {c_ifp -1 0.0 c_ifn 1 10.0} {
+        lassign $if_band($sign) low high
+        if {$sign < 0} {
+            set box [mixer_put $name $shunt_x [expr {$low - 2.4 - $shunt_h}]]
+        } else {
+            set box [mixer_put $name $shunt_x [expr {$high + 2.4}]]
+        }
+        lassign [mixer_term $name top] layer tx1 ty1 tx2 ty2
+        set x1 [expr {$tx1 + $tab}]
+        set x2 [expr {$x1 + 8.0}]
+        mixer_stack 3 6 $x1 $low $x2 $high
+        if {$sign < 0} {
+            mixer_paint metal6 $x1 [expr {$ty2 - 1.0}] $x2 $high
+        } else {
+            mixer_paint metal6 $x1 $low $x2 [expr {$ty1 + 1.0}]
+        }
+        lassign [mixer_term $name bottom] layer bx1 by1 bx2 by2
+        mixer_paint metal5 [expr {$bx2 - 1.0}] $by1 [expr {$edge + 2.0}] [expr {$by1 + 8.0}]
+        set shunt_vss($sign) [list metal5 [expr {$edge + 1.0}] [expr {$by1 + 4.0}]]
     }
 
     # ------------------------------------------------------------ ports
@@ -600,6 +631,9 @@ proc draw_mixer {x0 y0} {
     dict set ports b5      [list metal5 [expr {($base_x1 + $base_x2) / 2.0}] [expr {$lo_top + 0.5}]]
     dict set ports b6      [list metal6 [expr {($base_x1 + $base_x2) / 2.0}] [expr {$ring_high + 3.0}]]
     dict set ports vb_lo   [list metal4 [expr {($vb_x1 + $vb_x2) / 2.0}] $axis]
+    dict set ports base_r  $base_r
+    dict set ports VSS_IFP $shunt_vss(-1)
+    dict set ports VSS_IFN $shunt_vss(1)
     foreach {transistor net} {q4a e4a q4b e4b q4c e4c q4r er} {
         dict set ports $net $emitter($transistor)
     }

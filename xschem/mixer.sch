@@ -14,6 +14,8 @@ T {switch, up to 3 mA near peak fT} 1540 -280 0 0 0.2 0.2 {}
 T {switch, mirror of Q5} 2000 -280 0 1 0.2 0.2 {}
 T {2 kOhm: damps the common mode of the IF chokes} 1490 -670 0 1 0.2 0.2 {}
 T {2 kOhm: equal to R_CMP} 2170 -670 0 0 0.2 0.2 {}
+T {1 pF: shunts LO and RF off IF_P, 890 Ohm at 179 MHz} 1440 -470 0 1 0.2 0.2 {}
+T {1 pF: mirror of C_IFP} 2120 -470 0 0 0.2 0.2 {}
 T {VB_LO divider top, 1.1 kOhm} 770 -690 0 1 0.2 0.2 {}
 T {VB_LO = 1.36 V with base currents} 950 -330 0 0 0.2 0.2 {}
 T {0.6 pF, quiet divider tap} 570 -410 0 1 0.2 0.2 {}
@@ -51,6 +53,10 @@ C {lab_pin.sym} 2020 -200 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1770 -60 0 0 {name=l4 sig_type=std_logic lab=tail}
 C {sg13g2_pr/rppd.sym} 1520 -640 0 0 {name=R_CMP w=0.5e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 2020 -640 0 0 {name=R_CMN w=0.5e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1460 -450 0 0 {name=C_IFP model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1460 -420 1 0 {name=l30 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2080 -450 0 0 {name=C_IFN model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 -420 1 0 {name=l31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 800 -660 0 0 {name=R_VBT w=1e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 800 -380 0 0 {name=R_VBB w=1e-6 l=130e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 600 -380 0 0 {name=C_VB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -113,8 +119,12 @@ N 1520 -610 1520 -520 {}
 N 1520 -520 1520 -230 {}
 N 2020 -610 2020 -520 {}
 N 2020 -520 2020 -230 {}
-N 1400 -520 1520 -520 {}
-N 2020 -520 2140 -520 {}
+N 1400 -520 1460 -520 {}
+N 1460 -520 1520 -520 {}
+N 1460 -520 1460 -480 {}
+N 2020 -520 2080 -520 {}
+N 2080 -520 2140 -520 {}
+N 2080 -520 2080 -480 {}
 N 800 -760 800 -690 {}
 N 800 -630 800 -500 {}
 N 800 -500 800 -410 {}
