@@ -323,6 +323,13 @@ proc draw_mixer {x0 y0} {
         mixer_paint via1 [expr {$cx1 + 0.06}] [expr {$sy2 + 0.06}] [expr {$cx2 - 0.06}] [expr {$row - 1.56}]
         mixer_paint metal1 [expr {min($ax1, $bx1)}] $by1 [expr {max($ax2, $bx2)}] $ay2
         mixer_paint metal1 $px1 [expr {$y0 + 2.0}] $px2 $py2
+
+        # Slice joints carry 1.2 mA at 85 C, so they get Metal2 and Via1
+        # arrays over their full width as well
+        if {$span > 4.0} {
+            mixer_stack 1 2 [expr {max($ax1, $bx1)}] $by1 [expr {min($ax2, $bx2)}] $ay2
+            mixer_stack 1 3 $px1 [expr {$y0 + 2.0}] $px2 $py2
+        }
     }
 
     # ------------------------------------------------------------ VSS bus

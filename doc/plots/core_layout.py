@@ -11,8 +11,10 @@ import klayout.lay as lay
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
 
 # Fill and marker layers hide the devices, so only these are drawn
-SHOWN = {(1, 0), (5, 0), (6, 0), (7, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (50, 0), (36, 0),
-         (125, 0), (126, 0), (129, 0), (133, 0), (134, 0), (31, 0), (14, 0), (28, 0), (24, 0), (128, 0)}
+DEVICES = {(1, 0), (5, 0), (6, 0), (7, 0), (14, 0), (24, 0), (28, 0), (31, 0), (36, 0), (128, 0), (129, 0)}
+METALS  = {(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)}
+VIAS    = {(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)}
+SHOWN   = DEVICES | METALS | VIAS
 
 
 def main(argv):
@@ -35,7 +37,7 @@ def main(argv):
         properties.visible = info is not None and (info.layer, info.datatype) in SHOWN
     view.max_hier()
     view.zoom_fit()
-    view.save_image(target, 900, 900)
+    view.save_image(target, 800, 700)
     box = layout.top_cell().dbbox()
     print(f"{os.path.basename(target)}: {box.width():.1f} x {box.height():.1f} um, {box.area() / 1e6:.4f} mm^2")
     return 0
