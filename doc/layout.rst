@@ -1,5 +1,5 @@
 .. ============================================================================
-.. layout.rst   drawn RF core, floorplan, matching and route resistance
+.. layout.rst   drawn RF core, floorplan, joints, returns and checks
 .. ============================================================================
 
 Core layout
@@ -9,14 +9,15 @@ Core layout
 -----------
 
 The cell core holds the LNA, the mixer and the 20 pF of VREG decoupling in
-281.8 x 235.7 um (0.066 mm²). ``make layout`` runs ``layout/core.tcl`` in
+311.3 x 235.7 um (0.073 mm²). ``make layout`` runs ``layout/core.tcl`` in
 Magic, which sources ``layout/lna.tcl`` and ``layout/mixer.tcl`` and writes
 ``build/layout/core.gds``. Every device is a kit PCell written to GDS by
 ``layout/devices.py`` and read into Magic after ``gds readonly true``. Routes
 are painted by the scripts. The LNA sits on the left, the mixer at the lower
-right, and the four decoupling plates in one row along the top. A substrate-tap
-ring in Metal1 and Metal2 runs round the whole cell on VSS, and each block's
-own tap rings overlap its inner edge.
+right, and the four decoupling plates in one row along the top. The IF shunt
+capacitors C_IFP and C_IFN stand at the mixer's right end, one on each side of
+the IF lines. A substrate-tap ring in Metal1 and Metal2 runs round the whole
+cell on VSS, and each block's own tap rings overlap its inner edge.
 
 The ports lie on the cell's edges as listed below.
 
@@ -32,7 +33,7 @@ The ports lie on the cell's edges as listed below.
      - left edge, beside the input stage
    * - LO_IN
      - TopMetal1
-     - bottom edge, at the mixer's right end
+     - bottom edge, under the switching pair
    * - IF_P, IF_N
      - Metal3
      - right edge, 4.7 um apart about the IF axis
@@ -46,15 +47,13 @@ The ports lie on the cell's edges as listed below.
      - Metal3
      - top edge
    * - VSS
-     - Metal1
-     - the outer ring
+     - TopMetal2
+     - bottom edge, x = 84 to 102 um, where the Q3 and Q4 return straps meet
 
-The nets that benches probe inside the core are labelled in the top cell with
-their extracted names (``lna_out``, ``xlna_TIA_IN``, ``xlna_TIA_OUT``,
-``xmixer_tail``, ``xmixer_e4a`` to ``xmixer_e4c``, ``xmixer_b5``,
-``xmixer_b6`` and the replica and mirror nodes). Without the labels the three
-Q4 emitters, which LVS cannot tell apart, came out of extraction as
-``emitter``, ``emitter_`` and ``emitter__``.
+The picture below is drawn by ``doc/plots/core_layout.py`` from
+``build/layout/core.gds`` with every metal and via layer shown.
+
+.. image:: plots/core_layout.png
 
 2 Matching and isolation
 ------------------------
@@ -65,18 +64,163 @@ beside M2 in one orientation. Q4's three slices stand in one row with the
 replica Q4r between the first and second slice, every emitter resistor upright
 with its top aligned. Q6 is the mirror image of Q5 about the IF axis, the two
 IF lines are mirror images of each other, and a tap ring surrounds the pair.
-The LO path (LO_IN, C_LO and b5) lies at the mixer's lower right, at least
-12 um from the RF bus with a VSS strap between them.
+C_IFP hangs below IF_P and C_IFN stands above IF_N at the same distance. Their
+TopMetal1 tabs land on the lines 10 um apart, because two tabs facing each
+other across the 1.2 um gap between the lines would break the TopMetal1
+spacing rule. The LO path (LO_IN, C_LO and b5) lies at the mixer's lower
+right, at least 12 um from the RF bus with a VSS strap between them.
 
-3 Route resistance
+3 Joints and straps
+-------------------
+
+Every joint and strap in the mixer and at the core level that carries DC
+current is drawn for its current at 85 °C. The currents are the operating
+point at ff_hot (ff, bcs passives, 3.6 V, 85 °C) on the schematic netlists.
+The limits are the maximum current densities of the SG13G2 process
+specification (section 2.15, rated for 11 years at 105 °C): Metal1 1 mA/um,
+Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um and TopMetal2 16 mA/um, with
+0.4 mA per Via1 to Via4 cut, 1.4 mA per TopVia1 cut and 10 mA per TopVia2 cut.
+The joints of the LNA's split resistors (R_L1, R_F) are listed with the LNA's
+redraw.
+
+The table gives each joint's current, its narrowest drawn section and the
+limit of that section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 36 20
+
+   * - Joint or strap
+     - Current
+     - Narrowest section
+     - Limit
+   * - Q4 emitter to R_E4S, each slice
+     - 1.16 mA
+     - Metal2 14.3 um, 330 Via1
+     - 28.6 mA
+   * - R_E4S to R_E4P, each slice
+     - 1.16 mA
+     - Metal1 and Metal2 9.96 um, Via1 array
+     - 29.9 mA
+   * - R_E4P to the VSS bus, each slice
+     - 1.16 mA
+     - Metal1 to Metal3 9.96 um, Via1 and Via2 arrays
+     - 49.8 mA
+   * - VSS bus to the Q4 return strap, each slice
+     - 1.16 mA
+     - 232 Via2 (295 Via1, 464 Via3 and Via4, 144 TopVia1, 21 TopVia2)
+     - 92.8 mA
+   * - Q4 collectors to the tail bus, all slices
+     - 3.48 mA
+     - Metal2 5.1 um
+     - 10.2 mA
+   * - tail riser and trunk to the pair
+     - 3.48 mA
+     - Metal2 5 um
+     - 10 mA
+   * - Q5 or Q6 emitter stub, mean
+     - 1.74 mA
+     - Metal2 1.56 um (the PCell's emitter strip)
+     - 3.1 mA
+   * - Q5 or Q6 collector to the IF line
+     - 1.74 mA
+     - Metal1 to Metal3 3.5 um
+     - 7 mA
+   * - IF line to the pin
+     - 1.74 mA
+     - Metal3 3.5 um
+     - 7 mA
+   * - LO_IN to R_LO, RMS at -3 dBm
+     - 3.2 mA
+     - TopMetal1 4 um
+     - 60 mA
+   * - VREG to the LNA
+     - 5.0 mA
+     - Metal4 4 um, 48 Via4 and 12 TopVia1
+     - 8 mA
+   * - VREG to R_CMP, R_CMN and R_VBT
+     - 0.05 mA
+     - Metal4 1.5 um
+     - 3 mA
+   * - R_VBB piece joints
+     - 0.05 mA
+     - Metal1 1 um
+     - 1 mA
+   * - R_BR piece joints
+     - under 0.01 mA
+     - Metal1 0.5 um
+     - 0.5 mA
+
+The Q5 and Q6 emitter stubs are the most heavily loaded section, at 56 % of
+their limit. They keep the PCell's strip height, because a step of a few
+nanometres at the joint is a Metal2 notch. The VREG feed of the LNA is the
+next at 62 %. The LO termination carries no DC, and its RMS current is far
+under the limit.
+
+A joint inside a split resistor is counted into that resistor. R_E4's rsil and
+rppd pieces are joined by 0.01 ohm, which is 0.04 % of R_E4 (23.7 ohm). The
+joints of R_VBB (33.8 kOhm, eight pieces) and R_BR (66.6 kOhm, four pieces)
+add about 0.2 and 0.3 ohm each. All three are below one 5 nm drawing step of
+the resistor's length, so the drawn lengths are those of the schematic.
+
+4 Returns
+---------
+
+The emitter currents of Q3 and Q4 reach the VSS pin on their own TopMetal2
+straps, which meet only at the pin, so neither current flows through the tap
+ring or through the other's strap. Q3's strap runs 16 um wide from Q3's Metal5
+emitter plate to the pin column and down the 18 um column to the bottom edge.
+Q4's strap runs 11 um wide along the bottom edge from the pin to the three
+slices, and each slice drops onto it from the mixer's VSS bus under its own
+emitter column. The tap ring still joins Q3's plate to the mixer's VSS bus,
+but at about 3.5 ohm against 0.12 ohm for each strap it carries about 15 uA.
+C_IFP and C_IFN return through the ring at the right edge, because they carry
+only LO and RF current.
+
+The resistances below take the typical sheet and via resistances of the
+process specification (Metal1 0.110, Metal2 to Metal5 0.088, TopMetal1 0.018
+and TopMetal2 0.011 ohm per square, 9 ohm per Via1 to Via4 cut, 2.2 ohm per
+TopVia1 cut and 1.1 ohm per TopVia2 cut). The metals rise by about 21 % at
+85 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 44
+
+   * - Return
+     - Current
+     - Resistance
+     - Build-up
+   * - Q3, emitter plate to the VSS pin
+     - 3.10 mA
+     - 0.12 ohm
+     - 297 TopVia1 and 44 TopVia2 over the plate, TopMetal2 16 um and 18 um, about 8 squares
+   * - Q4, common part to the VSS pin
+     - 3.48 mA
+     - 0.06 ohm
+     - TopMetal2 11 um, 5 squares to the first slice
+   * - Q4, each slice from its R_E4P to the strap
+     - 1.16 mA
+     - 0.18 ohm
+     - Metal1 9.96 um into the bus, stacked vias as in section 3
+   * - Q4, along the strap from the first to the third slice
+     - 2.32 to 1.16 mA
+     - 0.06 ohm
+     - TopMetal2 11 um, 5.4 squares
+
+Q3's return was 0.75 ohm through the 3 um ring before the strap, 8 % of
+1/gm3. It is now 0.12 ohm, 1.3 % of 1/gm3 (about 9.3 ohm), in series with
+the 0.11 ohm of Q3's own emitter stack. Each Q4 slice sees its 0.18 ohm drop,
+its 0.10 ohm emitter column and three times the 0.06 ohm common part, 0.46 ohm
+in all or 1.9 % of R_E4.
+
+5 Route resistance
 ------------------
 
-Only capacitance is extracted, so each route that carries signal or bias
-current is drawn wide and short enough to stay near or under 1 % of what it
-feeds. The estimates below take the kit's typical sheet resistances (Metal1
-0.110, Metal2 to Metal5 0.088, TopMetal1 0.018 and TopMetal2 0.011 ohm per
-square) and 9 ohm per Via1 to Via4 cut, 2.2 ohm per TopVia1 cut and 1.1 ohm per
-TopVia2 cut, with cut counts read from the written GDS.
+Only capacitance is extracted, so each signal and bias route is drawn wide
+and short enough to stay near or under 1 % of what it feeds. The estimates
+below use the same sheet and via resistances as section 4, with cut counts
+read from the written GDS.
 
 .. list-table::
    :header-rows: 1
@@ -94,10 +238,6 @@ TopVia2 cut, with cut counts read from the written GDS.
      - 0.13 ohm
      - 224-cut stacks across each device, TopMetal1 and TopMetal2
      - bases, 50 ohm source
-   * - Q4a, Q4b, Q4c emitter to the VSS bus (each)
-     - 0.10 ohm
-     - Metal2 column 14.3 um wide, 330 Via1 cuts, Metal1 pads
-     - R_E4, 23.7 ohm (0.4 %)
    * - Q4r emitter to the VSS bus
      - 0.86 ohm
      - Metal2 1.2 um wide, 39 Via1 cuts
@@ -107,9 +247,13 @@ TopVia2 cut, with cut counts read from the written GDS.
      - Metal2 trunk 5 um wide
      - 1/gm of the pair, about 17 ohm (0.6 %)
    * - IF_P, IF_N (each)
-     - 0.89 ohm
-     - 98 Via1 and Via2 cuts, Metal3 3.5 um wide
-     - 125 ohm per side (0.7 %)
+     - 1.3 ohm
+     - 98 Via1 and Via2 cuts, Metal3 3.5 um wide, Metal3 and Metal4 past the shunts
+     - 125 ohm per side (1.0 %)
+   * - IF shunt, top plate to its IF line
+     - 0.25 ohm
+     - TopMetal1 8 um tab, 24 TopVia1, about 120 Via3 and Via4
+     - C_IFP or C_IFN, 114 ohm at 1396 MHz (0.2 %)
    * - LO_IN to R_LO
      - 0.36 ohm
      - TopMetal1 4 um wide, stacks of 168 cuts
@@ -126,18 +270,10 @@ TopVia2 cut, with cut counts read from the written GDS.
      - 0.39 ohm
      - 465-cut stack, Metal3 plate
      - R_F, 69 ohm (0.6 %)
-   * - Q3's emitter to VSS
-     - 0.11 ohm
-     - 527-cut stack, Metal5 plate 12 um wide, joined to the ring in Metal5
-     - 1/gm3, about 9.3 ohm (1.2 %)
    * - R_DAMP to RF_E
      - 0.49 ohm
      - 287-cut stack, Metal5 strap
      - R_DAMP, 104 ohm (0.5 %)
-   * - VREG to R_L1
-     - 1.5 ohm
-     - Metal4 trunk 4 um wide
-     - R_L1, 378 ohm (0.4 %)
    * - REPLICA_EMITTER
      - 1.7 ohm
      - Metal2 1.8 um wide
@@ -147,20 +283,57 @@ TopVia2 cut, with cut counts read from the written GDS.
      - Metal2 1 to 1.2 um wide
      - R_E3B 1.06 kOhm, R_E3C 4.2 kOhm (0.3 %)
 
-Q3's emitter return is the one route over 1 %. It reaches 0.11 ohm only
-through the Metal5 joint to the core's ring beside the LNA, and 1/gm3 is its
-own small-signal figure, not a resistor that sets a ratio, so the gain moves
-by about 0.1 dB. RF_IN's 0.13 ohm is set by the via stacks on the bases, which
-already span each device's full width.
+6 Labels and extracted devices
+------------------------------
 
-4 Checks
+Every inner net that a bench or the model probes is labelled in the top cell
+with its extracted name, so that it keeps its name under a layout fault:
+``lna_out``, ``xlna_TIA_IN``, ``xlna_TIA_OUT``, ``xlna_REPLICA_BASE``,
+``xlna_REPLICA_EMITTER``, ``xlna_MIRROR_GATE``, ``xlna_MIRROR_EMITTER_B``,
+``xlna_MIRROR_EMITTER_C``, ``xmixer_tail``, ``xmixer_e4a`` to ``xmixer_e4c``,
+``xmixer_er``, ``xmixer_b5``, ``xmixer_b6``, ``xmixer_vb_lo`` (the model's
+switch bias) and ``xmixer_base_r`` (Q4r's base, a vce probe). Each of these
+names was found in ``build/extracted/core.spice`` after ``make netlists
+layout`` and ``signoff extract signoff/core.toml core``. Without the labels
+the three Q4 emitters, which LVS cannot tell apart, came out of extraction as
+``emitter``, ``emitter_`` and ``emitter__``.
+
+The extracted core holds the devices below, each simulated as its own
+instance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Device
+     - Count
+     - Note
+   * - npn13g2
+     - 12
+     - nx=10 for Q1a (two halves merged) and each Q4 slice, nx=8 for Q3, nx=4 for Q3b, Q5 and Q6, nx=1 for Q1b's halves, Q3c and Q4r
+   * - sg13_lv_pmos
+     - 24
+     - M1 and the 23 fingers of M2
+   * - rsil
+     - 18
+     - resistor pieces
+   * - rppd
+     - 36
+     - resistor pieces
+   * - cap_cmim
+     - 14
+     - C_IFP and C_IFN included
+   * - total
+     - 104
+     -
+
+7 Checks
 --------
 
 ``signoff run signoff/core.toml`` judges the drawn core with the kit's KLayout
 DRC deck, LVS against the lna and mixer schematics and ``netlist/core.spice``,
-and extraction. The extracted netlist was read once after each change. Every
-npn13G2 carries its emitter count (nx=10 for each Q4 slice and for Q1a, whose
-two halves extraction merges, nx=8 for Q3, nx=4 for Q3b, Q5 and Q6, nx=1 for
-Q1b, Q3c and Q4r). Two planted layout faults guard the check: Q5's and Q6's
-collector lines crossed on their way to the IF pins, and Q5 drawn with three
-emitters. Both fail lvs in signoff/core.toml.
+and extraction. Two planted layout faults guard the check. Q5's and Q6's
+collector lines crossed on their way to the IF pins fail lvs because b5 and
+b6 are then wired differently, and Q5 drawn with three emitters fails lvs on
+its emitter count. The R_E4 layer fault changes the mixer schematic and its
+layout together, so it still passes LVS and fails only the model's P1dB.
