@@ -140,3 +140,31 @@ regulator schematic by context, so after the redraw ``patch`` rejected the
 hunk and the fault could not run, which signoff counts as a failed check.
 The patch was made again against the redrawn sheet. A fault patch that edits
 a schematic must be rebuilt whenever that sheet is redrawn.
+
+9 RF overload and the core's returns
+------------------------------------
+
+**The IF pins carried more LO and RF than IF.** At -30 dBm and ss_cold each
+IF pin carried 325 mV of LO and 190 mV of common-mode RF beside 165 mV of IF,
+because above 1 GHz each pin saw only its 0.6 pF and R_CMP. C_IFP and C_IFN
+(1 pF cap_cmim, 890 ohm at 179 MHz) now shunt each pin to VSS. They cost
+0.19 dB of conversion gain (``receive`` at tt on the extracted core, 25.92 dB
+before and 25.73 dB after), and the largest npn13G2 V_CE at -30 dBm fell from
+1.42 to 1.30 V (``vce`` at ss_cold, 3.6 V, extracted core).
+
+**The Q3 and Q4 emitter currents shared the tap ring.** About 6.6 mA at 85 C
+returned through the 3 um ring to a VSS label in the cell's corner, 0.75 ohm
+from Q3's emitter plate. Q3 and Q4 now reach a TopMetal2 VSS pin on their own
+straps, 0.12 ohm from Q3's plate and 0.06 ohm common to the Q4 slices
+(``doc/layout.rst``).
+
+**vb_lo and base_r had no labels in the top cell.** Both kept their names in
+a clean extraction, because LVS named them, but under a layout fault the model
+bench would have lost vb_lo and the vce bench base_r. Both are labelled now,
+and every probed name was found in the extracted netlist.
+
+**A fault patch applied in a scratch copy under build/ changed nothing.**
+``git apply`` run inside a folder of the project's own work tree skips every
+path outside that folder without a message, so the scratch copy kept the
+clean layout and its LVS matched. The core's fault patches are now checked
+in scratch copies with ``patch -p1``, and each failed for its named reason.
