@@ -19,8 +19,9 @@ vrf rf_emf 0 dc 0 sin(0 {vrf_emf} 1575.42e6 {rf_onset})
 vlo lo_emf 0 dc 0 sin(0 0.4477 1396.42e6)
 
 * ---------------------------------------------------------------- analysis
-* Time points: 14,737 at -50 and -30 dBm, 21,053 for the burst, each under
-* 30,000. The burst starts 30 ns into its run, after the operating point, so
+* Time points: 14,737 at -50 and -30 dBm and about 25,000 for the burst
+* (15,790 at the step limit, the rest while it overdrives Q4), each under
+* 30,000. The burst starts 20 ns into its run, after the operating point, so
 * its onset overshoot is inside the window.
 .save v(if_p) v(if_n)
 .control
@@ -38,9 +39,9 @@ let time_points = length(time)
 set nominal = $curplot
 
 alterparam prf_dbm = -10
-alterparam rf_onset = 30n
+alterparam rf_onset = 20n
 reset
-tran 9.5p 200n 0 9.5p
+tran 9.5p 150n 0 9.5p
 let time_points = length(time)
 set overload = $curplot
 setplot $nominal
