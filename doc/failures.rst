@@ -150,7 +150,18 @@ because above 1 GHz each pin saw only its 0.6 pF and R_CMP. C_IFP and C_IFN
 (1 pF cap_cmim, 890 ohm at 179 MHz) now shunt each pin to VSS. They cost
 0.19 dB of conversion gain (``receive`` at tt on the extracted core, 25.92 dB
 before and 25.73 dB after), and the largest npn13G2 V_CE at -30 dBm fell from
-1.42 to 1.30 V (``vce`` at ss_cold, 3.6 V, extracted core).
+CI's 1.42 V to 1.30 V (``vce`` at ss_cold, 3.6 V, extracted core).
+
+**A -10 dBm burst still drives Q5 past 1.6 V at its onset.** The shunts
+brought the steady burst from 1.9 to 1.52 V at ss_cold, but in the first
+3 ns of the burst the IF common mode rises from 1.4 to 2.25 V while the tail
+rises by 0.5 V, and Q5 reaches 1.88 V at ss_cold, 2.06 V at tt and 2.24 V at
+ff_hot (``vce``, extracted core). The swing is common-mode charge that the
+10 uH chokes cannot deliver in a few nanoseconds, and a shunt to VSS loads
+the differential IF as well. A 2 pF shunt reached 1.65 V at ss_cold for
+0.48 dB of gain, which the slow-hot mismatch row cannot spare, so the design
+keeps 1 pF and the row stands in ``signoff/pending``
+(``doc/attempts/vce_overload-1.md`` and ``-2.md``).
 
 **The Q3 and Q4 emitter currents shared the tap ring.** About 6.6 mA at 85 C
 returned through the 3 um ring to a VSS label in the cell's corner, 0.75 ohm
