@@ -156,9 +156,13 @@ CI's 1.42 V to 1.30 V (``vce`` at ss_cold, 3.6 V, extracted core).
 brought the steady burst from 1.9 to 1.52 V at ss_cold, but in the first
 3 ns of the burst the IF common mode rises from 1.4 to 2.25 V while the tail
 rises by 0.5 V, and Q5 reaches 1.88 V at ss_cold, 2.06 V at tt and 2.24 V at
-ff_hot (``vce``, extracted core). The swing is common-mode charge that the
-10 uH chokes cannot deliver in a few nanoseconds, and a shunt to VSS loads
-the differential IF as well. A 2 pF shunt reached 1.65 V at ss_cold for
+ff_hot (``vce``, extracted core). The burst steps Q4's rectified mean current,
+and the step rings the common-mode tank of the two 10 uH chokes and the pin
+capacitance (about 40 to 50 MHz, near 1.2 kOhm characteristic impedance),
+which R_CMP and R_CMN damp only to a Q near 1. A 20 ns envelope ramp still
+gave 2.08 V at ff_hot (burst deck, 3.6 V), so the ring is not an artefact of
+an abrupt onset. A shunt to VSS lowers the ring only as the square root of
+its capacitance and loads the differential IF as well. A 2 pF shunt reached 1.65 V at ss_cold for
 0.48 dB of gain, which the slow-hot mismatch row cannot spare, so the design
 keeps 1 pF and the row stands in ``signoff/pending``
 (``doc/attempts/vce_overload-1.md`` and ``-2.md``).

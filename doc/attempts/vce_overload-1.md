@@ -12,9 +12,12 @@ started 30 ns into a 200 ns transient with the LO at -3 dBm.
 | largest npn13G2 V_CE, -30 dBm | 1.42 V (CI) | 1.30 V | `vce` at ss_cold, 3.6 V |
 | conversion gain | 25.92 dB | 25.73 dB | `receive` at tt |
 
-The limit is the kit's 1.6 V. The steady state now meets it and the onset
+The limit is the kit's 1.6 V. The settled burst now meets it and the onset
 does not. At the onset the IF common mode rises from 1.4 to 2.25 V within
 2.5 ns while the tail rises from 0.43 to 0.93 V, and it then rings down to
-0.15 V before it settles over about 100 ns. The shunts slow that swing but
-cannot stop it, because it is common-mode charge that the 10 uH chokes cannot
-deliver quickly.
+0.15 V before it settles over about 100 ns. The ring is the common-mode tank
+of the two 10 uH chokes and the pin capacitance, excited by the step of Q4's
+rectified mean current. The committed bench (burst from 20 to 150 ns) gives
+2.06 V at tt (3.0 V) and 2.24 V at ff_hot (3.6 V). With the burst's envelope
+ramped over 20 ns instead of stepped, ff_hot at 3.6 V still reaches 2.08 V
+(burst deck), so the ring does not come from the abrupt onset alone.
