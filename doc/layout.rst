@@ -332,8 +332,23 @@ instance.
 
 ``signoff run signoff/core.toml`` judges the drawn core with the kit's KLayout
 DRC deck, LVS against the lna and mixer schematics and ``netlist/core.spice``,
-and extraction. Two planted layout faults guard the check. Q5's and Q6's
-collector lines crossed on their way to the IF pins fail lvs because b5 and
-b6 are then wired differently, and Q5 drawn with three emitters fails lvs on
-its emitter count. The R_E4 layer fault changes the mixer schematic and its
-layout together, so it still passes LVS and fails only the model's P1dB.
+and extraction. Three planted faults guard the drawn core. Each was applied
+with ``patch -p1`` to a scratch copy of the project and built with ``make
+netlists layout``, with the results below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 30 42
+
+   * - Fault
+     - Run
+     - Result
+   * - crossed_if_collectors
+     - lvs, signoff/core.toml
+     - fails, b5 and b6 wired differently in the layout and the schematic
+   * - q5_three_emitters
+     - lvs, signoff/core.toml
+     - fails, XQ5 has 4 emitters in the schematic and 3 in the layout
+   * - re4_rppd_as_rsil
+     - lvs, signoff/core.toml, then ``model`` at tt
+     - LVS matches, input P1dB -32.59 dBm against -30 dBm
