@@ -155,7 +155,7 @@ CI's 1.42 V to 1.30 V (``vce`` at ss_cold, 3.6 V, extracted core).
 **A -10 dBm burst still drives Q5 past 1.6 V at its onset.** The shunts
 brought the steady burst from 1.9 to 1.52 V at ss_cold, but in the first
 3 ns of the burst the IF common mode rises from 1.4 to 2.25 V while the tail
-rises by 0.5 V, and Q5 reaches 1.88 V at ss_cold, 2.06 V at tt and 2.24 V at
+rises by 0.5 V, and Q5 reaches 1.90 V at ss_cold, 2.06 V at tt and 2.24 V at
 ff_hot (``vce``, extracted core). The burst steps Q4's rectified mean current,
 and the step rings the common-mode tank of the two 10 uH chokes and the pin
 capacitance (about 40 to 50 MHz, near 1.2 kOhm characteristic impedance),

@@ -18,6 +18,6 @@ does not. At the onset the IF common mode rises from 1.4 to 2.25 V within
 0.15 V before it settles over about 100 ns. The ring is the common-mode tank
 of the two 10 uH chokes and the pin capacitance, excited by the step of Q4's
 rectified mean current. The committed bench (burst from 20 to 150 ns) gives
-2.06 V at tt (3.0 V) and 2.24 V at ff_hot (3.6 V). With the burst's envelope
+1.90 V at ss_cold (3.6 V), 2.06 V at tt (3.0 V) and 2.24 V at ff_hot (3.6 V). With the burst's envelope
 ramped over 20 ns instead of stepped, ff_hot at 3.6 V still reaches 2.08 V
 (burst deck), so the ring does not come from the abrupt onset alone.
