@@ -46,3 +46,23 @@ def test_image_rejection_is_signal_over_image(tmp_path, capsys, signal_gain, ima
     assert figures["image_rejection_db"] == pytest.approx(20 * math.log10(signal_gain / image_gain), abs=1e-4)
     assert figures["s11_db"] == pytest.approx(20 * math.log10(abs(rf.s11_from_port_voltage([1.0], [0.3 + 0.1j])[0])),
                                               abs=1e-4)
+
+
+# ---------------------------------------------------------------- gain drop
+def write_if_tone(path, rf_dbm, gain_db):
+    """A 179 MHz IF tone at this conversion gain over the RF power's available voltage, with LO leakage."""
+    time = np.linspace(0.0, 140e-9, 14001)
+    amplitude = 10 ** (gain_db / 20) * math.sqrt(2 * 50 * 1e-3 * 10 ** (rf_dbm / 10))
+    signal = amplitude * np.sin(2 * math.pi * post.IF_HZ * time) + 0.05 * np.sin(2 * math.pi * 1396.42e6 * time)
+    write_columns(path, time, signal)
+
+
+@pytest.mark.parametrize("small_db, large_db", [(25.0, 24.4), (24.4, 25.0)])
+def test_gain_drop_is_small_signal_less_large_signal(tmp_path, capsys, small_db, large_db):
+    write_if_tone(tmp_path / "vce_small.dat", -50.0, small_db)
+    write_if_tone(tmp_path / "vce.dat", -30.0, large_db)
+    post.vce(tmp_path)
+    figures = printed(capsys)
+    assert figures["gain_small_db"] == pytest.approx(small_db, abs=0.01)
+    assert figures["gain_db"] == pytest.approx(large_db, abs=0.01)
+    assert figures["gain_drop_db"] == pytest.approx(small_db - large_db, abs=0.02)
