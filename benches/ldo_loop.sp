@@ -17,9 +17,9 @@ xq_mix  i_mix  i_mix  0 0 npn13G2 Nx=1
 xcdec   vreg 0 cap_cmim w=57.7e-6 l=57.7e-6 m=4
 
 * ---------------------------------------------------------------- load
-* 116.7 Ohm draws 12 mA from 1.4 V; the sweep steps it to 1167 Ohm for 1.2 mA
-rload vreg 0 116.7
-iload vreg 0 dc 0 pwl(0 0 20u 0 21u 10.8m 60u 10.8m 61u 0)
+* 93.3 Ohm draws the rated 15 mA from 1.4 V, and 933 Ohm one tenth of it
+rload vreg 0 93.3
+iload vreg 0 dc 0 pwl(0 0 20u 0 21u 13.5m 60u 13.5m 61u 0)
 
 * ---------------------------------------------------------------- probe
 vprobe sense vreg dc 0 ac 1
@@ -31,7 +31,7 @@ iprobe 0 vreg dc 0 ac 0
 let point = 0
 foreach load full tenth
   if point > 0
-    alter rload = 1167
+    alter rload = 933
   end
   alter vprobe ac = 1
   alter iprobe ac = 0
@@ -58,5 +58,15 @@ meas tran vreg_high max v(vreg) from=60u to=80u
 let step_droop_mv = 1000*(vreg_before - vreg_low)
 let step_overshoot_mv = 1000*(vreg_high - vreg_before)
 print step_droop_mv step_overshoot_mv
+
+* dropout at full load: the battery at which VREG has fallen 2 % from its
+* value at 3.6 V, less VREG there
+alter rload = 93.3
+dc vbat 3.6 1.4 -5m
+meas dc vreg_top find v(vreg) at=3.6
+let vreg_edge = 0.98*vreg_top
+meas dc vbat_edge when v(vreg)=vreg_edge fall=1
+let dropout_v = vbat_edge - vreg_edge
+print vreg_top dropout_v
 .endc
 .end

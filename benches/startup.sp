@@ -1,4 +1,4 @@
-* startup: battery ramp from 0 V, then EN low and high again
+* startup: battery ramp, EN toggle, then battery edges of 50 ns and 2 us with EN high
 
 * ============================================================================
 * startup.sp   settling, overshoot and device stress over power-up
@@ -9,8 +9,12 @@
 .include board.inc
 
 * ---------------------------------------------------------------- supplies
-* The transient starts from a dead battery. Events are 40 us apart.
-vbat    vbat 0 dc {vdd} pwl(0 0 2u {vdd})
+* Events are 40 us apart: battery ramp at 0, EN low at 40 us and high at
+* 80 us, then the battery is removed for 9 us before each fresh connection,
+* in 50 ns at 130 us and in 2 us at 180 us. VREF stays up throughout, as a
+* chip bandgap on another supply would.
+vbat    vbat 0 dc {vdd} pwl(0 0 2u {vdd} 120u {vdd} 121u 0 130u 0 130.05u {vdd}
++                           170u {vdd} 171u 0 180u 0 182u {vdd})
 vvref   vref_source 0 {vref}
 rvref   vref_source vref 10k
 ven     en_source 0 dc 1.2 pwl(0 1.2 40u 1.2 40.001u 0 80u 0 80.001u 1.2)
@@ -23,10 +27,12 @@ vrf     rf_emf 0 dc 0
 vlo     lo_emf 0 dc 0
 
 * ---------------------------------------------------------------- analysis
-* The probe files add the terminals of every npn13G2, sg13_hv and sg13_lv device.
+* 220 us at a 10 ns ceiling is about 23,000 time points, under the budget of
+* 30,000 for one run. The probe files add the terminals of every npn13G2,
+* sg13_hv and sg13_lv device.
 .save v(vreg) v(xdut.xbias.vr) v(xdut.xbias.ve) i(vbat) i(ven)
 .control
-tran 10n 120u 0 10n
+tran 10n 220u 0 10n
 let ptat_v = v(xdut.xbias.vr) - v(xdut.xbias.ve)
 let vreg_v = v(vreg)
 wrdata startup.dat vreg_v ptat_v
@@ -34,9 +40,13 @@ meas tran ibat_standby avg i(vbat) from=70u to=80u
 let ioff_ua = -1e6*ibat_standby
 meas tran ien_enabled avg i(ven) from=30u to=40u
 let en_current_ua = -1e6*ien_enabled
+meas tran vreg_ramp_v max v(vreg) from=0 to=40u
+meas tran vreg_enable_v max v(vreg) from=80u to=120u
+meas tran vreg_fast_edge_v max v(vreg) from=130u to=170u
+meas tran vreg_slow_edge_v max v(vreg) from=180u to=220u
 let vreg_peak_v = vecmax(v(vreg))
 let time_points = length(time)
-print ioff_ua en_current_ua vreg_peak_v time_points
+print ioff_ua en_current_ua vreg_ramp_v vreg_enable_v vreg_fast_edge_v vreg_slow_edge_v vreg_peak_v time_points
 .endc
 .include ../build/bench/vce_probes.spice
 .include ../build/bench/stress_probes.spice

@@ -30,16 +30,13 @@ T {W/L=2: I_EA pin 1.0 to 1.1 V at 20 uA} 200 -200 0 0 0.2 0.2 {}
 T {146k: soft start with C_SOFT} 450 -630 0 0 0.2 0.2 {}
 T {10 pF: tau 1.6 us with 10k source} 450 -490 0 0 0.2 0.2 {}
 T {1/500 of M_PASS} 2360 -835 0 1 0.2 0.2 {}
-T {1200u: 0.4 V dropout at 12 mA} 2690 -892 0 0 0.2 0.2 {}
+T {1200u in 24 fingers: 0.5 V dropout at 15 mA} 2690 -892 0 0 0.2 0.2 {}
 T {1/500 of M_GUARD} 2290 -710 0 1 0.2 0.2 {}
-T {gate on VSS: takes the battery in standby. Body on VBAT keeps MID near 0.9 V there.} 2690 -650 0 0 0.2 0.2 {}
-T {25k: limit near 24 mA} 2370 -550 0 1 0.2 0.2 {}
+T {30 fingers, gate on VSS: takes the battery in standby. Body on VBAT keeps MID near 0.9 V there.} 2690 -650 0 0 0.2 0.2 {}
+T {20k: limit near 30 mA} 2370 -550 0 1 0.2 0.2 {}
 T {5.5 pF: 5 MHz crossover} 3050 -950 0 0 0.2 0.2 {}
 T {1.5k: zero on the output pole} 3050 -790 0 0 0.2 0.2 {}
-T {pass gate route} 3350 -950 0 0 0.2 0.2 {}
 T {7 x 7.35 pF: 51 pF on VREG} 3230 -470 0 0 0.2 0.2 {}
-T {VREG route} 3380 -640 0 0 0.2 0.2 {}
-T {SENSE route} 2920 -400 0 1 0.2 0.2 {}
 T {25k unit, separate instances for ratio} 3070 -370 0 1 0.2 0.2 {}
 T {25k unit} 3070 -270 0 1 0.2 0.2 {}
 T {25k unit} 3070 -170 0 1 0.2 0.2 {}
@@ -47,6 +44,16 @@ T {25k unit} 3070 -70 0 1 0.2 0.2 {}
 T {25k unit} 3070 30 0 1 0.2 0.2 {}
 T {25k unit} 3070 130 0 1 0.2 0.2 {}
 T {25k unit: 8 uA divider} 3070 230 0 1 0.2 0.2 {}
+T {-- Gate hold --} 1980 -330 0 0 0.3 0.3 {}
+T {0.5/10 each: a few nA, HOLD at 3/7 of VBAT} 2120 -175 0 0 0.2 0.2 {}
+T {0.2 pF: HOLD follows the ladder, not VBAT, on fast edges} 2120 250 0 0 0.2 0.2 {}
+T {20u, stacked: clamps PGATE at VBAT against C_MILLER on a 50 ns edge} 2400 250 0 0 0.2 0.2 {}
+T {matches M_KEEP_FB: 2.5 uA lifts HOLD once BIAS_OK} 2540 -30 0 0 0.2 0.2 {}
+T {4/1 pair: 2.5 uA into HOLD} 2540 -175 0 0 0.2 0.2 {}
+T {-- Soft-start clear --} 300 0 0 0 0.3 0.3 {}
+T {gate on VREF while BIAS_OK is low: no battery current} 540 55 0 0 0.2 0.2 {}
+T {10u: empties C_SOFT in under 0.1 us} 680 150 0 0 0.2 0.2 {}
+T {1/1: holds CLEAR low once BIAS_OK} 540 240 0 0 0.2 0.2 {}
 C {iopin.sym} 100 -1060 0 1 {name=p1 lab=VBAT}
 C {iopin.sym} 100 200 0 1 {name=p2 lab=VSS}
 C {ipin.sym} 100 -680 0 0 {name=p3 lab=VREF}
@@ -102,9 +109,9 @@ C {sg13g2_pr/cap_cmim.sym} 300 -460 0 0 {name=C_SOFT model=cap_cmim w=81.6e-6 l=
 C {lab_pin.sym} 420 -530 0 1 {name=l30 sig_type=std_logic lab=VREF_SS}
 C {lab_pin.sym} 300 -430 1 0 {name=l31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2420 -880 0 1 {name=M_SENSE l=0.45u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2580 -880 0 0 {name=M_PASS l=0.45u w=1200u ng=120 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2580 -880 0 0 {name=M_PASS l=0.45u w=1200u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2420 -700 0 1 {name=M_SENSE_GUARD l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2580 -700 0 0 {name=M_GUARD l=0.45u w=1500u ng=150 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2580 -700 0 0 {name=M_GUARD l=0.45u w=1500u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2400 -880 0 0 {name=l32 sig_type=std_logic lab=VBAT}
 C {lab_pin.sym} 2400 -700 0 0 {name=l33 sig_type=std_logic lab=VBAT}
 C {lab_pin.sym} 2600 -880 0 1 {name=l34 sig_type=std_logic lab=VBAT}
@@ -115,21 +122,15 @@ C {lab_pin.sym} 2440 -700 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2560 -700 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 2400 -760 0 0 {name=l40 sig_type=std_logic lab=SENSE_MID}
 C {lab_wire.sym} 2600 -760 0 0 {name=l41 sig_type=std_logic lab=MID}
-C {sg13g2_pr/rppd.sym} 2400 -520 0 0 {name=R_LIMIT w=1e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2400 -520 0 0 {name=R_LIMIT w=1e-6 l=76.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 2400 -600 0 0 {name=l42 sig_type=std_logic lab=LIMIT}
 C {lab_pin.sym} 2400 -490 1 0 {name=l43 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2900 -920 2 1 {name=C_MILLER model=cap_cmim w=60.5e-6 l=60.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 2900 -760 2 1 {name=R_NULL w=2e-6 l=11.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 2900 -840 0 0 {name=l44 sig_type=std_logic lab=MILLER}
-C {sg13g2_pr/cap_cpara.sym} 3200 -920 0 0 {name=C_WIRE1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 3200 -890 1 0 {name=l45 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 3200 -570 0 0 {name=C_REG model=cap_cmim w=70e-6 l=70e-6 m=7 spiceprefix=X}
-C {sg13g2_pr/cap_cpara.sym} 3350 -570 0 0 {name=C_WIRE2 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 3200 -540 1 0 {name=l46 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3350 -540 1 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 2600 -640 0 0 {name=l48 sig_type=std_logic lab=VREG}
-C {sg13g2_pr/cap_cpara.sym} 2950 -370 0 0 {name=C_WIRE3 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2950 -340 1 0 {name=l49 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 3100 -340 0 0 {name=R_DIV1 w=1e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 3100 -240 0 0 {name=R_DIV2 w=1e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 3100 -290 0 0 {name=l50 sig_type=std_logic lab=FB}
@@ -144,6 +145,53 @@ C {lab_wire.sym} 3100 110 0 0 {name=l54 sig_type=std_logic lab=DIV5}
 C {sg13g2_pr/rppd.sym} 3100 260 0 0 {name=R_DIV7 w=1e-6 l=96e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 3100 210 0 0 {name=l55 sig_type=std_logic lab=DIV6}
 C {lab_pin.sym} 3100 290 1 0 {name=l56 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2100 -230 0 1 {name=l101 sig_type=std_logic lab=VBAT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 -160 0 0 {name=M_HOLD_LADDER1 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 -80 0 0 {name=M_HOLD_LADDER2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 0 0 0 {name=M_HOLD_LADDER3 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 80 0 0 {name=M_HOLD_LADDER4 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 160 0 0 {name=M_HOLD_LADDER5 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 240 0 0 {name=M_HOLD_LADDER6 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 320 0 0 {name=M_HOLD_LADDER7 l=10u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 390 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2200 200 0 0 {name=C_HOLD model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 230 0 1 {name=l103 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2360 60 0 0 {name=M_HOLD_TOP l=0.45u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2360 160 0 0 {name=M_HOLD_BOTTOM l=0.45u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2380 0 0 1 {name=l104 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 2380 60 0 1 {name=l105 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 2380 160 0 1 {name=l106 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 2380 230 0 1 {name=l107 sig_type=std_logic lab=PGATE}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -140 0 1 {name=M_HOLD_OFF l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2300 -200 0 0 {name=l108 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 2300 -140 0 0 {name=l109 sig_type=std_logic lab=VBAT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -140 0 0 {name=M_HOLD_REF l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 -200 0 1 {name=l110 sig_type=std_logic lab=VBAT}
+C {lab_pin.sym} 2520 -140 0 1 {name=l111 sig_type=std_logic lab=VBAT}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -10 0 0 {name=M_HOLD_SINK l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2480 -10 0 0 {name=l112 sig_type=std_logic lab=I_EA}
+C {lab_pin.sym} 2520 -10 0 1 {name=l113 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2520 50 0 1 {name=l114 sig_type=std_logic lab=TAIL_EN}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 100 0 0 {name=M_CLEAR_ON l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 40 0 1 {name=l115 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 520 100 0 1 {name=l116 sig_type=std_logic lab=VREF}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 220 0 0 {name=M_CLEAR_OFF l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 220 0 1 {name=l117 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 280 0 1 {name=l118 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 160 0 0 {name=l119 sig_type=std_logic lab=BIAS_OK}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 160 0 0 {name=M_CLEAR l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 160 0 1 {name=l120 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 100 0 1 {name=l121 sig_type=std_logic lab=VREF_SS}
+C {lab_pin.sym} 660 220 0 1 {name=l122 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2100 -120 0 0 {name=l200 sig_type=std_logic lab=HOLD_LADDER1}
+C {lab_wire.sym} 2100 -40 0 0 {name=l201 sig_type=std_logic lab=HOLD_LADDER2}
+C {lab_wire.sym} 2100 40 0 0 {name=l202 sig_type=std_logic lab=HOLD_LADDER3}
+C {lab_wire.sym} 2150 120 0 0 {name=l203 sig_type=std_logic lab=HOLD}
+C {lab_wire.sym} 2100 200 0 0 {name=l204 sig_type=std_logic lab=HOLD_LADDER4}
+C {lab_wire.sym} 2100 280 0 0 {name=l205 sig_type=std_logic lab=HOLD_LADDER5}
+C {lab_wire.sym} 2380 110 0 0 {name=l206 sig_type=std_logic lab=HOLD_MID}
+C {lab_wire.sym} 2485 -80 0 0 {name=l207 sig_type=std_logic lab=HOLD_BIAS}
+C {lab_wire.sym} 570 160 0 0 {name=l208 sig_type=std_logic lab=CLEAR}
 N 100 200 200 200 {}
 N 100 -1060 860 -1060 {}
 N 860 -1060 1120 -1060 {}
@@ -219,8 +267,6 @@ N 2900 -600 3200 -600 {}
 N 3200 -600 3350 -600 {}
 N 3350 -600 3720 -600 {}
 N 2900 -730 2900 -600 {}
-N 2900 -980 3200 -980 {}
-N 3200 -980 3200 -950 {}
 N 2800 -400 2950 -400 {}
 N 2950 -400 3100 -400 {}
 N 3100 -400 3100 -370 {}
@@ -230,3 +276,65 @@ N 3100 -110 3100 -70 {}
 N 3100 -10 3100 30 {}
 N 3100 90 3100 130 {}
 N 3100 190 3100 230 {}
+N 2100 -230 2100 -190 {}
+N 2060 -160 2060 -130 {}
+N 2060 -130 2100 -130 {}
+N 2100 -190 2100 -160 {}
+N 2100 -130 2100 -110 {}
+N 2060 -80 2060 -50 {}
+N 2060 -50 2100 -50 {}
+N 2100 -110 2100 -80 {}
+N 2100 -50 2100 -30 {}
+N 2060 0 2060 30 {}
+N 2060 30 2100 30 {}
+N 2100 -30 2100 0 {}
+N 2100 30 2100 50 {}
+N 2060 80 2060 110 {}
+N 2060 110 2100 110 {}
+N 2100 50 2100 80 {}
+N 2100 110 2100 120 {}
+N 2100 120 2100 130 {}
+N 2060 160 2060 190 {}
+N 2060 190 2100 190 {}
+N 2100 130 2100 160 {}
+N 2100 190 2100 210 {}
+N 2060 240 2060 270 {}
+N 2060 270 2100 270 {}
+N 2100 210 2100 240 {}
+N 2100 270 2100 290 {}
+N 2060 320 2060 350 {}
+N 2060 350 2100 350 {}
+N 2100 290 2100 320 {}
+N 2100 350 2100 390 {}
+N 2100 120 2200 120 {}
+N 2200 120 2300 120 {}
+N 2200 120 2200 170 {}
+N 2300 -110 2300 60 {}
+N 2300 60 2300 120 {}
+N 2300 120 2300 160 {}
+N 2300 60 2340 60 {}
+N 2300 160 2340 160 {}
+N 2380 30 2380 0 {}
+N 2380 90 2380 130 {}
+N 2380 190 2380 230 {}
+N 2300 -170 2300 -200 {}
+N 2520 -170 2520 -200 {}
+N 2340 -140 2450 -140 {}
+N 2450 -140 2480 -140 {}
+N 2450 -140 2450 -80 {}
+N 2450 -80 2520 -80 {}
+N 2520 -110 2520 -80 {}
+N 2520 -80 2520 -40 {}
+N 2520 20 2520 50 {}
+N 520 70 520 40 {}
+N 520 250 520 280 {}
+N 520 130 520 160 {}
+N 520 160 520 190 {}
+N 520 160 620 160 {}
+N 480 100 440 100 {}
+N 440 100 440 160 {}
+N 440 160 440 220 {}
+N 440 220 480 220 {}
+N 400 160 440 160 {}
+N 660 130 660 100 {}
+N 660 190 660 220 {}
