@@ -20,7 +20,7 @@ all: netlists layout
 
 # ---------------------------------------------------------------- netlists
 # xschem exits 1 without a netlist where HOME has no .xschem folder.
-netlists: $(NETLISTS) $(PROBES) $(CUTS) build/netlist/bias_blocks.spice
+netlists: $(NETLISTS) $(PROBES) $(CUTS) build/netlist/bias_blocks.spice build/netlist/ptat_bias_block.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
@@ -34,6 +34,10 @@ $(PROBES) &: $(NETLISTS) netlist/core.spice netlist/gimlet_front.spice benches/d
 # their schematics, as plain subcircuits.
 build/netlist/bias_blocks.spice: build/netlist/ptat_bias.spice build/netlist/regulator.spice
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
+
+# The drawn regulator's own sign-off takes the bias generator alone.
+build/netlist/ptat_bias_block.spice: build/netlist/ptat_bias.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 $(CUTS) &: $(NETLISTS) netlist/core.spice netlist/gimlet_front.spice gimlet/loopcut.py gimlet/netlist.py
 	$(PYTHON) -m gimlet.loopcut build/bench

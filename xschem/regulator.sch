@@ -48,7 +48,8 @@ T {-- Gate hold --} 1980 -330 0 0 0.3 0.3 {}
 T {0.5/10 each: a few nA, HOLD at 3/7 of VBAT} 2120 -175 0 0 0.2 0.2 {}
 T {0.2 pF: HOLD follows the ladder, not VBAT, on fast edges} 2120 250 0 0 0.2 0.2 {}
 T {20u, stacked: clamps PGATE at VBAT against C_MILLER on a 50 ns edge} 2400 250 0 0 0.2 0.2 {}
-T {matches M_KEEP_FB: 2.5 uA lifts HOLD once BIAS_OK} 2540 -30 0 0 0.2 0.2 {}
+T {gate on VBAT: M_HOLD_SINK under 3.3 V in standby} 2540 -30 0 0 0.2 0.2 {}
+T {matches M_KEEP_FB: 2.5 uA lifts HOLD once BIAS_OK} 2540 60 0 0 0.2 0.2 {}
 T {4/1 pair: 2.5 uA into HOLD} 2540 -175 0 0 0.2 0.2 {}
 T {-- Soft-start clear --} 300 0 0 0 0.3 0.3 {}
 T {gate on VREF while BIAS_OK is low: no battery current} 540 55 0 0 0.2 0.2 {}
@@ -105,7 +106,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 300 -280 0 0 {name=M_BIAS l=2u w=4u ng=1 m=1 mode
 C {lab_pin.sym} 320 -250 1 0 {name=l28 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 -280 0 1 {name=l29 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 300 -600 0 0 {name=R_SOFT w=0.5e-6 l=288e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/cap_cmim.sym} 300 -460 0 0 {name=C_SOFT model=cap_cmim w=81.6e-6 l=81.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -460 0 0 {name=C_SOFT model=cap_cmim w=57.7e-6 l=57.7e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 420 -530 0 1 {name=l30 sig_type=std_logic lab=VREF_SS}
 C {lab_pin.sym} 300 -430 1 0 {name=l31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2420 -880 0 1 {name=M_SENSE l=0.45u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -168,10 +169,14 @@ C {lab_pin.sym} 2300 -140 0 0 {name=l109 sig_type=std_logic lab=VBAT}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -140 0 0 {name=M_HOLD_REF l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2520 -200 0 1 {name=l110 sig_type=std_logic lab=VBAT}
 C {lab_pin.sym} 2520 -140 0 1 {name=l111 sig_type=std_logic lab=VBAT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -10 0 0 {name=M_HOLD_SINK l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2480 -10 0 0 {name=l112 sig_type=std_logic lab=I_EA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 -10 0 0 {name=M_HOLD_CASCODE l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 70 0 0 {name=M_HOLD_SINK l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2480 -10 0 0 {name=l112 sig_type=std_logic lab=VBAT}
 C {lab_pin.sym} 2520 -10 0 1 {name=l113 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2520 50 0 1 {name=l114 sig_type=std_logic lab=TAIL_EN}
+C {lab_pin.sym} 2520 130 0 1 {name=l114 sig_type=std_logic lab=TAIL_EN}
+C {lab_pin.sym} 2480 70 0 0 {name=l300 sig_type=std_logic lab=I_EA}
+C {lab_pin.sym} 2520 70 0 1 {name=l301 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 2520 30 0 0 {name=l302 sig_type=std_logic lab=HOLD_CASCODE}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 100 0 0 {name=M_CLEAR_ON l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 40 0 1 {name=l115 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 520 100 0 1 {name=l116 sig_type=std_logic lab=VREF}
@@ -325,7 +330,8 @@ N 2450 -140 2450 -80 {}
 N 2450 -80 2520 -80 {}
 N 2520 -110 2520 -80 {}
 N 2520 -80 2520 -40 {}
-N 2520 20 2520 50 {}
+N 2520 20 2520 40 {}
+N 2520 100 2520 130 {}
 N 520 70 520 40 {}
 N 520 250 520 280 {}
 N 520 130 520 160 {}
