@@ -60,7 +60,7 @@ MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/layout/regulator.gds
 
 build/layout/core.gds: layout/core.tcl layout/lna.tcl layout/mixer.tcl layout/place.tcl layout/devices.py
 	@mkdir -p build/layout
@@ -68,6 +68,13 @@ build/layout/core.gds: layout/core.tcl layout/lna.tcl layout/mixer.tcl layout/pl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 < /dev/null \
 	  || { tail -20 build/layout/core.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/core.log; echo "magic wrote no $@"; exit 1; }
+
+build/layout/regulator.gds: layout/regulator.tcl layout/place.tcl layout/devices.py
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/regulator.tcl > build/layout/regulator.log 2>&1 < /dev/null \
+	  || { tail -20 build/layout/regulator.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/regulator.log; echo "magic wrote no $@"; exit 1; }
 
 doc/plots/core_layout.png: build/layout/core.gds doc/plots/core_layout.py
 	$(PYTHON_EXE) doc/plots/core_layout.py $< $@

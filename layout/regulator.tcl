@@ -343,7 +343,7 @@ set caps [list \
     c_soft_1    57.7   [expr {2.0 + 2 * $cap_pitch}] 2.0 \
     c_soft_2    57.7   211.0                     2.0 \
     c_miller    60.5   [expr {2.0 + 2 * $cap_pitch}] 89.0 \
-    c_hold      12.0   214.0                     89.0 \
+    c_hold      12.0   233.0                     70.0 \
 ]
 foreach {name side x y} $caps {
     set cell [device_cell cmim [list w=${side}u l=${side}u]]
@@ -368,7 +368,7 @@ foreach y [list 27.0 [expr {27.0 + $cap_pitch}] [expr {27.0 + 2 * $cap_pitch}]] 
 }
 rect metal5 [expr {70.0 + $cap_pitch}] 27.0 [expr {2.0 + 2 * $cap_pitch + 2.0}] 47.0
 rect metal5 [expr {70.0 + $cap_pitch}] 170.0 [expr {2.0 + 2 * $cap_pitch + 2.0}] 190.0
-rect metal5 216.0 59.0 224.0 91.0
+rect metal5 235.0 59.0 243.0 71.0
 rect metal5 207.0 20.0 212.0 40.0
 
 # VREG tops: TopMetal1 bridges over the same gaps
@@ -421,12 +421,14 @@ rect metal5 [lindex $plate(c_soft_2) 2] 10.0 [expr {$spine_x(VSS) + 1.2}] 14.0
 plate_drop VSS 12.0 0
 rect metal6 [expr {[lindex $plate(c_soft_2) 2] - 5.0}] 40.0 [expr {$spine_x(VREF_SS) + 2.0}] 45.0
 plate_drop VREF_SS 42.5 1
-rect metal5 [lindex $plate(c_miller) 2] 136.0 [expr {$spine_x(PGATE) + 1.2}] 140.0
-plate_drop PGATE 138.0 0
-rect metal6 [expr {[lindex $plate(c_miller) 2] - 5.0}] 112.0 [expr {$spine_x(MILLER) + 2.0}] 117.0
-plate_drop MILLER 114.5 1
-rect metal6 [expr {[lindex $plate(c_hold) 2] - 5.0}] 92.0 [expr {$spine_x(HOLD) + 2.0}] 97.0
-plate_drop HOLD 94.5 1
+lassign $plate(c_miller) x1 y1 x2 y2
+rect metal5 $x2 [expr {$y2 - 4.5}] [expr {$spine_x(PGATE) + 1.2}] [expr {$y2 - 0.5}]
+plate_drop PGATE [expr {$y2 - 2.5}] 0
+set y [expr {($y1 + $y2) / 2.0}]
+rect metal6 [expr {$x2 - 5.0}] [expr {$y - 2.5}] [expr {$spine_x(MILLER) + 2.0}] [expr {$y + 2.5}]
+plate_drop MILLER $y 1
+rect metal6 [expr {[lindex $plate(c_hold) 2] - 5.0}] 74.0 [expr {$spine_x(HOLD) + 2.0}] 79.0
+plate_drop HOLD 76.5 1
 
 # ---------------------------------------------------------------- pass stack
 # M_PASS and M_GUARD side by side. Each strip is Metal1 to Metal3 over its
