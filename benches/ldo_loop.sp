@@ -5,9 +5,13 @@
 * ============================================================================
 
 * ---------------------------------------------------------------- blocks
-xbias vbat 0 en trim0 trim1 trim2 i_lna1 i_lna2 i_mix i_ea bias_ok ptat_bias
-xreg  vbat 0 vref i_ea bias_ok sense vreg regulator
+xbias vbat_in 0 en trim0 trim1 trim2 i_lna1 i_lna2 i_mix i_ea bias_ok ptat_bias
+xreg  vbat_in 0 vref i_ea bias_ok sense vreg regulator
 .include supplies.inc
+
+* ---------------------------------------------------------------- dropout
+* The battery seen by the blocks falls from {vdd} to 1.6 V after 110 us.
+vdrop vbat vbat_in dc 0 pwl(0 0 110u 0 200u {vdd-1.6})
 
 * ---------------------------------------------------------------- core stand-in
 * The core's replicas take the bias outputs and its 20 pF of cap_cmim sit on VREG.
@@ -19,14 +23,14 @@ xcdec   vreg 0 cap_cmim w=57.7e-6 l=57.7e-6 m=4
 * ---------------------------------------------------------------- load
 * 93.3 Ohm draws the rated 15 mA from 1.4 V, and 933 Ohm one tenth of it
 rload vreg 0 93.3
-iload vreg 0 dc 0 pwl(0 0 20u 0 21u 13.5m 60u 13.5m 61u 0)
+iload vreg 0 dc 0 pwl(0 0 20u 0 21u 13.5m 60u 13.5m 61u 0 100u 0 101u 13.5m)
 
 * ---------------------------------------------------------------- probe
 vprobe sense vreg dc 0 ac 1
 iprobe 0 vreg dc 0 ac 0
 
 * ---------------------------------------------------------------- analysis
-.save v(vreg) v(sense) i(vprobe)
+.save v(vreg) v(sense) v(vbat_in) i(vprobe)
 .control
 let point = 0
 foreach load full tenth
@@ -50,8 +54,10 @@ foreach load full tenth
   let point = point + 1
 end
 
-* load step between one-tenth and full load
-tran 10n 100u 0 10n
+* load step between one-tenth and full load, then the battery ramp at full
+* load. 200 us at a 10 ns ceiling is about 20,000 time points, under the
+* budget of 30,000 for one run.
+tran 10n 200u 0 10n
 meas tran vreg_before avg v(vreg) from=15u to=20u
 meas tran vreg_low min v(vreg) from=20u to=40u
 meas tran vreg_high max v(vreg) from=60u to=80u
@@ -59,14 +65,12 @@ let step_droop_mv = 1000*(vreg_before - vreg_low)
 let step_overshoot_mv = 1000*(vreg_high - vreg_before)
 print step_droop_mv step_overshoot_mv
 
-* dropout at full load: the battery at which VREG has fallen 2 % from its
-* value at 3.6 V, less VREG there
-alter rload = 93.3
-dc vbat 3.6 1.4 -5m
-meas dc vreg_top find v(vreg) at=3.6
-let vreg_edge = 0.98*vreg_top
-meas dc vbat_edge when v(vreg)=vreg_edge fall=1
+* dropout: the battery at which VREG has fallen 2 % from its value at full
+* load, less VREG there
+meas tran vreg_loaded avg v(vreg) from=105u to=110u
+let vreg_edge = 0.98*vreg_loaded
+meas tran vbat_edge find v(vbat_in) when v(vreg)=vreg_edge fall=1 td=110u
 let dropout_v = vbat_edge - vreg_edge
-print vreg_top dropout_v
+print vreg_loaded dropout_v
 .endc
 .end

@@ -140,3 +140,47 @@ regulator schematic by context, so after the redraw ``patch`` rejected the
 hunk and the fault could not run, which signoff counts as a failed check.
 The patch was made again against the redrawn sheet. A fault patch that edits
 a schematic must be rebuilt whenever that sheet is redrawn.
+
+9 Battery connection
+--------------------
+
+**VREG reached 2.59 V when the battery was connected in 50 ns.** With EN
+high at ff_hot and 3.6 V, the 50 ns edge of the ``startup`` bench took VREG
+to 2.59 V, Q3c to a V_CE of 2.36 V and an sg13_lv device to 2.12 V, and at
+2.4 V VREG still reached 1.53 V (extracted core, regulator on its schematic).
+Only R_HOLD (245 kOhm) held the pass gate up, so C_MILLER and the pass
+device's gate-drain capacitance pulled PGATE down with the edge, and C_SOFT
+stayed charged from VREF while the battery was away, so the reference never
+ramped. The gate is now held by M_HOLD_TOP and M_HOLD_BOTTOM, whose gate
+HOLD sits at 3/7 of VBAT on a string of seven diode-connected devices and on
+C_HOLD. The string draws a few nA and needs no bias, and HOLD is lifted to
+VBAT by a 2.5 uA copy of I_EA once BIAS_OK is asserted. C_SOFT is emptied by
+M_CLEAR, whose gate is taken to VREF through M_CLEAR_ON while BIAS_OK is low,
+so the reference ramps from zero at every battery connection and every EN
+rise.
+
+**A discharge gate fed from VBAT was too slow when cold.** The first clear
+circuit set M_CLEAR's gate with a diode string from VBAT like the hold. At
+ss_cold its string current was so small that the gate had risen by only
+0.22 V after 40 us of standby, so C_SOFT was still charged at the next EN
+rise (stand-in bench of the regulator and bias generator, schematic, not in
+CI). VREF is present whenever the reference is needed, so it now drives the
+gate through M_CLEAR_ON, which BIAS_OK turns off.
+
+**The hold current sink saw 3.29 V in standby.** M_HOLD_SINK first drained
+HOLD_BIAS directly, which its PMOS diode pulls to VBAT with the tail off, so
+its drain-source voltage reached 3.29 V at tt and 3.47 V at ff_hot, both at
+3.6 V (``startup``, schematic). M_HOLD_CASCODE, gate on VBAT like M_CAS_FB,
+now takes that voltage.
+
+10 Regulator layout
+-------------------
+
+**C_SOFT broke the kit's largest MIM area.** A single 81.6 um plate is
+6659 um², above the 5625 um² a cap_cmim may have (MIM.g). C_SOFT is now two
+plates of 57.7 um in parallel, in the schematic and in the layout.
+
+**The pass devices were out of reach of a well tie.** With one ntap strip at
+the left of the pass stack, and one under the mirror row, fingers more than
+20 um from a tie failed LU.a. Ties now run between M_PASS and M_GUARD, right
+of M_GUARD, and above and below the mirror row.
