@@ -28,7 +28,7 @@ T {matches M_KEEP_FB} 1830 -312 0 1 0.2 0.2 {}
 T {wide switch: no tail current until BIAS_OK} 1510 -72 0 0 0.2 0.2 {}
 T {W/L=2: I_EA pin 1.0 to 1.1 V at 20 uA} 200 -200 0 0 0.2 0.2 {}
 T {146k: soft start with C_SOFT} 450 -630 0 0 0.2 0.2 {}
-T {10 pF: tau 1.6 us with 10k source} 450 -490 0 0 0.2 0.2 {}
+T {2 x 5 pF, under the MIM area limit: tau 1.6 us with 10k source} 450 -490 0 0 0.2 0.2 {}
 T {1/500 of M_PASS} 2360 -835 0 1 0.2 0.2 {}
 T {1200u in 24 fingers: 0.5 V dropout at 15 mA} 2690 -892 0 0 0.2 0.2 {}
 T {1/500 of M_GUARD} 2290 -710 0 1 0.2 0.2 {}
@@ -52,7 +52,7 @@ T {gate on VBAT: M_HOLD_SINK under 3.3 V in standby} 2540 -30 0 0 0.2 0.2 {}
 T {matches M_KEEP_FB: 2.5 uA lifts HOLD once BIAS_OK} 2540 60 0 0 0.2 0.2 {}
 T {4/1 pair: 2.5 uA into HOLD} 2540 -175 0 0 0.2 0.2 {}
 T {-- Soft-start clear --} 300 0 0 0 0.3 0.3 {}
-T {gate on VREF while BIAS_OK is low: no battery current} 540 55 0 0 0.2 0.2 {}
+T {1/1: takes CLEAR to VREF while BIAS_OK is low, no battery current} 540 55 0 0 0.2 0.2 {}
 T {10u: empties C_SOFT in under 0.1 us} 680 150 0 0 0.2 0.2 {}
 T {1/1: holds CLEAR low once BIAS_OK} 540 240 0 0 0.2 0.2 {}
 C {iopin.sym} 100 -1060 0 1 {name=p1 lab=VBAT}
