@@ -184,3 +184,21 @@ plates of 57.7 um in parallel, in the schematic and in the layout.
 the left of the pass stack, and one under the mirror row, fingers more than
 20 um from a tie failed LU.a. Ties now run between M_PASS and M_GUARD, right
 of M_GUARD, and above and below the mirror row.
+
+**The extracted regulator lost its operating point at ss_cold.** With the
+regulator extracted, every ``op`` of ``ldo_loop`` at ss_cold failed through
+gmin, source and transient stepping, so no loop gain was computed. The
+resistor pieces' joints and other extracted nets reach the rest of the
+circuit through high-resistance paths only, and the Newton matrix went
+singular. The deck now sets ``rshunt=1e12``, which put the operating point
+within reach and moved the margins at tt by under 0.02 deg. A DC sweep of
+the battery for the dropout failed the same way at tt, so dropout is now
+read from a battery ramp in the transient.
+
+**The extracted regulator made every whole-macro transient slower.** The
+``startup`` run at tt took 7.5 minutes with the regulator extracted against
+about 2 minutes with it on its schematic, with the same 22,800 time points.
+A stand-in bench of the regulator and the bias generator alone ran 63 s on
+the schematic and 142 s extracted, 121 s with the 54 pass and guard fingers
+merged back into two devices, and 124 s without the 640 extracted coupling
+capacitors, so the fingers and the coupling capacitance share the cost.
