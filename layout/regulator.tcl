@@ -84,8 +84,6 @@ set spine_width       0.4
 set row_left          4.0
 set pass_fingers      24
 set guard_fingers     30
-set bus_height        10.0
-set cap_side          70.0
 set cap_pitch         74.0
 
 # ---------------------------------------------------------------- helpers
@@ -432,9 +430,9 @@ plate_drop HOLD 76.5 1
 
 # ---------------------------------------------------------------- pass stack
 # M_PASS and M_GUARD side by side. Each strip is Metal1 to Metal3 over its
-# whole finger and carries a fiftieth of the load at most, so the stack is
+# whole finger and carries a twelfth of the load at most, so the stack is
 # 1.3 um of metal for 1.25 mA. Buses are Metal4 under Metal5, 16 um wide.
-set bus_height 16.0
+set bus_height   16.0
 set y_pass [expr {$cap_top + 30.0}]
 set x_pass [expr {$row_left + 4.0}]
 set pass_pitch 0.83
