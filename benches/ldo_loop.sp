@@ -1,4 +1,4 @@
-* ldo_loop: regulator loop gain at full and one-tenth load, and a load step
+* ldo_loop: regulator loop gain at 15 and 1.5 mA, a load step between them, and dropout
 
 * ============================================================================
 * ldo_loop.sp   Tian probe between VREG and the divider's sense input
