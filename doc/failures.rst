@@ -202,3 +202,6 @@ A stand-in bench of the regulator and the bias generator alone ran 63 s on
 the schematic and 142 s extracted, 121 s with the 54 pass and guard fingers
 merged back into two devices, and 124 s without the 640 extracted coupling
 capacitors, so the fingers and the coupling capacitance share the cost.
+A whole-macro ``receive`` run at tt took 6.3 minutes with 14,747 time points,
+against about 90 s before, so the regulator is still too costly to simulate
+extracted, and CI would exceed its 30 minutes. This is not yet repaired.
