@@ -20,7 +20,7 @@ all: netlists layout
 
 # ---------------------------------------------------------------- netlists
 # xschem exits 1 without a netlist where HOME has no .xschem folder.
-netlists: $(NETLISTS) $(PROBES) $(CUTS) build/netlist/bias_blocks.spice
+netlists: $(NETLISTS) $(PROBES) $(CUTS) build/netlist/bias_blocks.spice build/netlist/ptat_bias_block.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
@@ -34,6 +34,10 @@ $(PROBES) &: $(NETLISTS) netlist/core.spice netlist/gimlet_front.spice benches/d
 # their schematics, as plain subcircuits.
 build/netlist/bias_blocks.spice: build/netlist/ptat_bias.spice build/netlist/regulator.spice
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $^ > $@
+
+# The drawn regulator's own sign-off takes the bias generator alone.
+build/netlist/ptat_bias_block.spice: build/netlist/ptat_bias.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
 $(CUTS) &: $(NETLISTS) netlist/core.spice netlist/gimlet_front.spice gimlet/loopcut.py gimlet/netlist.py
 	$(PYTHON) -m gimlet.loopcut build/bench
@@ -56,7 +60,7 @@ MAGICRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PYTHON_EXE
 
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/layout/regulator.gds
 
 build/layout/core.gds: layout/core.tcl layout/lna.tcl layout/mixer.tcl layout/place.tcl layout/devices.py
 	@mkdir -p build/layout
@@ -64,6 +68,13 @@ build/layout/core.gds: layout/core.tcl layout/lna.tcl layout/mixer.tcl layout/pl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/core.log 2>&1 < /dev/null \
 	  || { tail -20 build/layout/core.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/core.log; echo "magic wrote no $@"; exit 1; }
+
+build/layout/regulator.gds: layout/regulator.tcl layout/place.tcl layout/devices.py
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/regulator.tcl > build/layout/regulator.log 2>&1 < /dev/null \
+	  || { tail -20 build/layout/regulator.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/regulator.log; echo "magic wrote no $@"; exit 1; }
 
 doc/plots/core_layout.png: build/layout/core.gds doc/plots/core_layout.py
 	$(PYTHON_EXE) doc/plots/core_layout.py $< $@
