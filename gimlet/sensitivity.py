@@ -39,7 +39,7 @@ GROUPS = {
                                       "MN_X", "MN_PX", "MP_X"]},
     "ptat_resistor":   {"ptat_bias": ["R_PTAT", "R_TRIM[0-2]", "M_TRIM[0-2]", "M_EN"]},
     "output_mirrors":  {"ptat_bias": ["(MP|MC1|MC2)_(LNA1|LNA2|MIX|EA)"]},
-    "lna_input":       {"lna": ["Q1a_\\d+", "Q1b_\\d+", "R_E1B", "R_B1B"]},
+    "lna_input":       {"lna": ["Q1a_\\d\\[\\d+\\]", "Q1b_\\d\\[\\d+\\]", "R_E1B", "R_B1B"]},
     "lna_tia":         {"lna": ["Q3", "Q3b", "Q3c", "M1", "M2", "R_E3B", "R_E3C", "R_F", "R_L1"]},
     "mixer_tail":      {"mixer": ["Q4[a-c]", "Q4r", "R_E4\\w+", "R_ER\\w", "R_BR"]},
     "switching_pair":  {"mixer": ["Q5", "Q6", "R_VB[TB]", "R_B5", "R_B6", "R_CM[PN]"]},

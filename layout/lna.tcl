@@ -4,13 +4,15 @@
 
 # ---------------------------------------------------------------- devices
 # A resistor longer than its row is drawn as straight pieces in series, joined
-# on Metal1, which LVS merges back into one device. R_DAMP, R_E1B, R_L1 and R_F
-# need an odd count of pieces and R_B1B an even one, so that each end lands
-# where its route arrives.
+# by straps at their heads, which LVS merges back into one device. R_DAMP,
+# R_E1B, R_L1 and R_F need an odd count of pieces and R_B1B an even one, so
+# that each end lands where its route arrives. The input row holds the Q1a
+# and Q1b units between two dummies (q1d).
 #        name        pcell    parameters                   pieces
 set lna_parts {
-    q1a          npn13G2  {Nx=5}                       1
+    q1a          npn13G2  {Nx=1}                       1
     q1b          npn13G2  {Nx=1}                       1
+    q1d          npn13G2  {Nx=1}                       1
     q3           npn13G2  {Nx=8}                       1
     q3b          npn13G2  {Nx=4}                       1
     q3c          npn13G2  {Nx=1}                       1
@@ -20,7 +22,7 @@ set lna_parts {
     c_out        cmim     {w=45u l=45u}                1
     c_gate       cmim     {w=40u l=40u}                1
     r_damp       rsil     {w=2u l=28.6u}               1
-    r_e1b        rsil     {w=2u l=96u}                 5
+    r_e1b        rsil     {w=2u l=199u}                9
     r_l1         rsil     {w=2u l=107.8u}              5
     r_f          rsil     {w=8u l=77.7u}               3
     r_b1b        rppd     {w=0.5u l=231u}              10
@@ -30,6 +32,15 @@ set lna_parts {
     m1           pmos     {w=1.5u l=0.5u ng=1}         1
     m2           pmos     {w=185.84u l=0.5u ng=23}     1
 }
+
+# Order of the input row from left to right: a dummy, three Q1a units, the
+# five Q1b units, three Q1a units and a dummy, so both share one centroid.
+#
+# signoff rebuilds each npn13G2 from the emitters that share its nets. It
+# keeps the drawn units apart only while their total emitter count is no Nx
+# that the core's schematics use, so Q1a has 6 emitters and Q1b 5, never 8
+# or 10.
+set lna_row {q1d q1a q1a q1a q1b q1b q1b q1b q1b q1a q1a q1a q1d}
 
 # ---------------------------------------------------------------- table
 proc lna_part {name} {
@@ -149,9 +160,14 @@ proc lna_ring {diffusion contact args} {
 }
 
 # The pieces of one resistor side by side from x at pitch p, in series
-# through Metal1 joints, starting at the `start` end of the leftmost piece.
-# Returns the x of the rightmost piece.
-proc lna_chain {name x y p start} {
+# through joints at their heads, starting at the `start` end of the leftmost
+# piece. Returns the x of the rightmost piece.
+#
+# A joint is a Metal1 plate `plate` um tall laid over both heads, so the
+# current leaves each contact bar straight into the plate rather than along
+# the 0.26 um head strip. Where `stack` names the joint's side (top, bottom
+# or both), a Metal2 plate and a Via1 array double it.
+proc lna_chain {name x y p start {plate 0.26} {stack 0}} {
     lassign [lna_eval $x $y $p] x y p
     set w [lna_size $name w]
     set l [lna_piece $name]
@@ -161,9 +177,19 @@ proc lna_chain {name x y p start} {
     for {set k 0} {$k < $n} {incr k} {
         lna_place ${name}_[expr {$k + 1}] $name [expr {$x + $k * $p}] $y
         if {$k == $n - 1} break
-        set y1 [expr {$end eq "top" ? $y + $l + $head : $y - $head - 0.26}]
-        lna_box [expr {$x + $k * $p + 0.02}] $y1 [expr {$x + ($k + 1) * $p + $w - 0.02}] [expr {$y1 + 0.26}]
+        set y1 [expr {$end eq "top" ? $y + $l + $head : $y - $head - $plate}]
+        set y2 [expr {$y1 + $plate}]
+        set x1 [expr {$x + $k * $p + 0.02}]
+        set x2 [expr {$x + ($k + 1) * $p + $w - 0.02}]
+        lna_box $x1 $y1 $x2 $y2
         paint metal1
+        if {$stack in [list both $end]} {
+            lna_box $x1 $y1 $x2 $y2
+            paint metal2
+            set inner [expr {$end eq "top" ? $y1 + 0.4 : $y1 + 0.1}]
+            lna_box [expr {$x1 + 0.1}] $inner [expr {$x2 - 0.1}] [expr {$inner + $plate - 0.5}]
+            paint via1
+        }
         set end [expr {$end eq "top" ? "bottom" : "top"}]
     }
     return [expr {$x + ($n - 1) * $p}]
@@ -187,6 +213,7 @@ proc draw_lna {x0 y0} {
     # ------------------------------------------------ sizes
     set span_a [expr {1.85 * ([lna_size q1a Nx] - 1)}]
     set span_b [expr {1.85 * ([lna_size q1b Nx] - 1)}]
+    lna_check {[lna_size q1b Nx] == 1 && [lna_size q1d Nx] == 1} "q1b and q1d are drawn as single-emitter units"
     set span_3 [expr {1.85 * ([lna_size q3 Nx] - 1)}]
     set span_3b [expr {1.85 * ([lna_size q3b Nx] - 1)}]
     set span_3c [expr {1.85 * ([lna_size q3c Nx] - 1)}]
@@ -200,12 +227,22 @@ proc draw_lna {x0 y0} {
     set yT 69.0
     set yM 91.0
     set x_ring_a [expr {4.6 + $cw(c_be) + 2.2}]
-    set qa1 [expr {$x_ring_a + 6.35}]
-    set qb1 [expr {$qa1 + $span_a + 7.7}]
-    set qb2 [expr {$qb1 + $span_b + 7.7}]
-    set qa2 [expr {$qb2 + $span_b + 7.7}]
-    set x_ring_a2 [expr {$qa2 + $span_a + 5.35}]
-    set gap [expr {($qb1 + $span_b + $qb2) / 2.0}]
+
+    # input row at a 1 um gap between device outlines
+    set x [expr {$x_ring_a + 5.35}]
+    foreach name $::lna_row {
+        lappend row_x $x
+        lappend row_$name $x
+        set x [expr {$x + 1.85 * ([lna_size $name Nx] - 1) + 7.7}]
+    }
+    set x_ring_a2 [expr {[lindex $row_x end] + 4.35}]
+    set half [expr {[llength $row_q1b] / 2}]
+    lna_check {[llength $row_q1b] % 2 == 1} "the Q1b units need an odd count, one of them on the row's centre"
+    set qa1 [lindex $row_q1a 0]
+    set qb1 [lindex $row_q1b 0]
+    set gap [lindex $row_q1b $half]
+    set qb2 [lindex $row_q1b [expr {$half + 1}]]
+    set qb_end [lindex $row_q1b end]
 
     # ------------------------------------------------ left column
     set y_be [expr {$yA + 4.0 - $cl(c_be)}]
@@ -259,20 +296,21 @@ proc draw_lna {x0 y0} {
     lna_vias {$x_b1c - 0.4} 32.6 {$x_b1c + 0.4} 33.7 1 4
 
     # R_E1B: VSS at the bottom of the leftmost piece, REPLICA_EMITTER at the
-    # top of the rightmost one, which sits under the gap between the Q1b halves
+    # top of the rightmost one, which sits under the centre Q1b unit
     set w_e1b [lna_size r_e1b w]
     set p_e1b [expr {$w_e1b + 2}]
     set y_e1b [expr {31.2 - [lna_piece r_e1b]}]
     set x_e1b [expr {$gap - $w_e1b / 2 - ([lna_pieces r_e1b] - 1) * $p_e1b}]
     lna_check {$y_e1b >= 4.5} "r_e1b is too long for its row"
     lna_check {$x_e1b - 0.18 >= $x_b1 + $w_b1 + 1.5} "r_e1b does not fit between r_b1 and the Q1b gap"
-    lna_chain r_e1b $x_e1b $y_e1b $p_e1b bottom
+    lna_check {$y_e1b - 1.1 >= 4.5} "r_e1b's joints reach the VSS ring"
+    lna_chain r_e1b $x_e1b $y_e1b $p_e1b bottom 1.0
     lna_rect metal1 {$x_e1b + 0.02} 2 {$x_e1b + $w_e1b - 0.02} {$y_e1b - 0.07}
     lna_rect metal1 {$gap - max($w_e1b / 2, 1.0) + 0.02} 31.27 {$gap + max($w_e1b / 2, 1.0) - 0.02} 32.3
     lna_rect via1 {$gap - 0.9} 31.37 {$gap + 0.9} 32.2
 
-    # R_B1B: REPLICA_BASE at the top of the leftmost piece, under Q1b_2's
-    # base, and I_LNA1 at the top of the rightmost one
+    # R_B1B: REPLICA_BASE at the top of the leftmost piece, under the base of
+    # the Q1b unit right of the centre, and I_LNA1 at the top of the rightmost one
     set w_b1b [lna_size r_b1b w]
     set y_b1b [expr {31.1 - [lna_piece r_b1b]}]
     lna_check {$y_b1b >= 4.5} "r_b1b is too long for its row"
@@ -285,15 +323,23 @@ proc draw_lna {x0 y0} {
     lna_vias {$x_b1b_endc - 0.4} 32.6 {$x_b1b_endc + 0.4} 33.7 1 4
 
     # ------------------------------------------------ row A: input stage
-    # Q1a and Q1b halves in one row, in a substrate-tap ring
-    lna_place q1a_1 q1a $qa1 $yA
-    lna_place q1b_1 q1b $qb1 $yA
-    lna_place q1b_2 q1b $qb2 $yA
-    lna_place q1a_2 q1a $qa2 $yA
+    # Q1a and Q1b units in one common-centroid row, in a substrate-tap ring
+    set index 0
+    foreach name $::lna_row x $row_x {
+        lna_place ${name}_[incr index] $name $x $yA
+    }
     lna_ring ptap ptapc $x_ring_a 34.2 {$x_ring_a2 + 1} 52 1.0
     lna_rect metal1 $x_ring_a2 2 {$x_ring_a2 + 1} 34.2
 
-    foreach x [list $qa1 $qa2] {
+    # dummies: collector up and base down to the ring, emitter onto the base
+    foreach x $row_q1d {
+        lna_rect metal1 {$x - 0.925} {$yA + 1.01} {$x + 0.925} 51.2
+        lna_rect metal1 {$x - 0.975} 35.0 {$x + 0.975} {$yA - 1.02}
+        lna_rect metal2 {$x - 0.4} {$yA - 2.9} {$x + 0.4} {$yA - 0.785}
+        lna_rect via1 {$x - 0.3} {$yA - 2.8} {$x + 0.3} {$yA - 2.2}
+    }
+
+    foreach x $row_q1a {
         # collector up to the TIA_IN bus
         lna_rect metal1 {$x - 0.925} {$yA + 1.01} {$x + $span_a + 0.925} {$yA + 6.5}
         lna_vias {$x - 0.825} {$yA + 4.6} {$x + $span_a + 0.825} {$yA + 6.4} 1 3
@@ -307,19 +353,19 @@ proc draw_lna {x0 y0} {
         lna_rect metal2 {$x - 3.2} {$yA - 3.4} {$x + $span_a + 3.2} {$yA + 4.1}
         lna_vias {$x - 3.1} {$yA - 3.3} {$x + $span_a + 3.1} {$yA + 4.0} 2 5
     }
-    lna_rect metal3 {$qa1 - 0.925} {$yA + 4.5} {$qa2 + $span_a + 0.925} {$yA + 6.5}
+    set x_a_end [expr {[lindex $row_q1a end] + $span_a}]
+    lna_rect metal3 {$qa1 - 0.925} {$yA + 4.5} {$x_a_end + 0.925} {$yA + 6.5}
 
-    # RF_IN in TopMetal1 from the left edge over C_BE's top plate to both
-    # bases, doubled in TopMetal2 for less than 50 um, because a longer run
+    # RF_IN in TopMetal1 from the left edge over C_BE's top plate to every
+    # base, doubled in TopMetal2 for less than 50 um, because a longer run
     # beside RF_E's TopMetal2 would need 5 um of space
-    set x_a_end [expr {$qa2 + $span_a}]
     lna_rect metal6 0.5 {$yA - 12.0} {$x_a_end + 1.4} {$yA - 3.7}
     set x_tm2 [expr {min($x_a_end + 1.4, 49.5)}]
     lna_rect metal7 0.5 {$yA - 12.0} $x_tm2 {$yA - 4.0}
     lna_vias {4.6 + $cw(c_be) + 2.0} {$yA - 11.4} {$x_tm2 - 0.6} {$yA - 4.6} 6 7
     set port(RF_IN) [list metal7 1.5 [expr {$yA - 6}]]
 
-    # RF_E in Metal5, TopMetal1 and TopMetal2, from both emitters to C_BE's
+    # RF_E in Metal5, TopMetal1 and TopMetal2, from every emitter to C_BE's
     # bottom plate and the left edge. Only TopMetal2 passes over the TIA_IN
     # bus, to keep the collector-emitter coupling of Q1a small.
     lna_rect metal5 {4.6 + $cw(c_be)} {$yA - 3.4} {$x_a_end + 3.3} {$yA + 4.1}
@@ -328,24 +374,24 @@ proc draw_lna {x0 y0} {
     lna_vias {4.6 + $cw(c_be) + 2.6} {$yA - 1.3} {$x_a_end} {$yA + 3.5} 6 7
     set port(RF_E) [list metal7 1.5 [expr {$yA + 1}]]
 
-    foreach x [list $qb1 $qb2] {
-        lna_rect metal1 {$x - 0.925} {$yA + 1.01} {$x + $span_b + 0.925} {$yA + 3.6}
-        lna_rect metal1 {$x - 0.975} {$yA - 3.2} {$x + $span_b + 0.975} {$yA - 1.02}
+    foreach x $row_q1b {
+        lna_rect metal1 {$x - 0.925} {$yA + 1.01} {$x + 0.925} {$yA + 3.6}
+        lna_rect metal1 {$x - 0.975} {$yA - 3.2} {$x + 0.975} {$yA - 1.02}
     }
 
     # Q1b collectors: I_LNA1, up to Metal4 above the RF_E stacks
-    lna_rect metal1 {$qb1 - 0.925} {$yA + 2.6} {$qb2 + $span_b + 0.925} {$yA + 3.6}
+    lna_rect metal1 {$qb1 - 0.925} {$yA + 2.6} {$qb_end + 0.925} {$yA + 3.6}
     lna_vias {$gap - 0.5} {$yA + 2.7} {$gap + 0.5} {$yA + 3.5} 1 4
     lna_rect metal4 {$gap - 0.6} {$yA + 2.6} {$gap + 0.6} {$yA + 7.4}
 
     # Q1b bases: REPLICA_BASE, down in Metal2 to R_B1B
-    lna_rect metal1 {$qb1 - 0.975} {$yA - 3.2} {$qb2 + $span_b + 0.975} {$yA - 2.4}
+    lna_rect metal1 {$qb1 - 0.975} {$yA - 3.2} {$qb_end + 0.975} {$yA - 2.4}
     lna_rect via1 {$qb2 - 0.4} {$yA - 3.2} {$qb2 + 0.4} {$yA - 2.4}
     lna_rect metal2 {$qb2 - 0.4} 31.3 {$qb2 + 0.4} {$yA - 2.4}
     set port(REPLICA_BASE) [list metal2 $qb2 36.5]
 
-    # Q1b emitters: REPLICA_EMITTER, joined in the gap and down in Metal2 to R_E1B
-    lna_rect metal2 {$qb1 + $span_b + 0.925} {$yA - 0.785} {$qb2 - 0.925} {$yA + 0.77}
+    # Q1b emitters: REPLICA_EMITTER, joined along the group and down in Metal2 to R_E1B
+    lna_rect metal2 {$qb1} {$yA - 0.785} {$qb_end} {$yA + 0.77}
     lna_rect metal2 {$gap - 0.9} 31.27 {$gap + 0.9} {$yA - 0.785}
     set port(REPLICA_EMITTER) [list metal2 $gap 36.5]
 
@@ -368,8 +414,10 @@ proc draw_lna {x0 y0} {
     # and TIA_IN at the bottom of the rightmost one
     set w_f [lna_size r_f w]
     set x_f [expr {$xq + $span_3 + 7.55}]
-    lna_check {58.5 + [lna_piece r_f] + 0.33 <= 84.8} "r_f is too long for its row"
-    set x_f_end [lna_chain r_f $x_f 58.5 {$w_f + 2} top]
+    lna_check {58.5 + [lna_piece r_f] + 0.07 + 3.0 <= 87.5} "r_f is too long for its row"
+
+    # The bottom joint stays on Metal1 because the TIA_IN bus below is Metal2.
+    set x_f_end [lna_chain r_f $x_f 58.5 {$w_f + 2} top 3.0 top]
     lna_rect metal1 {$x_f + 0.02} {58.5 + [lna_piece r_f]} {$x_f + $w_f - 0.02} 87.4
     lna_vias {$x_f + 0.12} 84.6 {$x_f + $w_f - 0.12} 87.3 1 3
     lna_rect metal1 {$x_f_end + 0.02} 53 {$x_f_end + $w_f - 0.02} 58.43
@@ -378,11 +426,11 @@ proc draw_lna {x0 y0} {
     # R_L1: TIA_IN at the bottom of the leftmost piece, VREG at the top of the rightmost one
     set w_l1 [lna_size r_l1 w]
     set x_l1 [expr {$x_f_end + $w_f + 4}]
-    lna_check {60 + [lna_piece r_l1] + 0.33 <= 82.0} "r_l1 is too long for its row"
-    set x_l1_end [lna_chain r_l1 $x_l1 60 {$w_l1 + 2} bottom]
+    lna_check {60 + [lna_piece r_l1] + 0.07 + 2.0 <= 84.0} "r_l1 is too long for its row"
+    set x_l1_end [lna_chain r_l1 $x_l1 60 {$w_l1 + 2} bottom 2.0 both]
     lna_rect metal1 {$x_l1 + 0.02} 53 {$x_l1 + $w_l1 - 0.02} 59.93
     lna_rect via1 {$x_l1 + 0.12} 53.1 {$x_l1 + $w_l1 - 0.12} 57.4
-    lna_rect metal1 {$x_l1_end + 0.02} {60 + [lna_piece r_l1]} {$x_l1_end + $w_l1 + 2.3} 83.2
+    lna_rect metal1 {$x_l1_end + 0.02} {60 + [lna_piece r_l1]} {$x_l1_end + $w_l1 + 2.3} 83.7
     lna_rect metal1 {$x_l1_end + $w_l1 + 0.4} 76 {$x_l1_end + $w_l1 + 2.3} 83.2
     lna_vias {$x_l1_end + 0.12} 82.0 {$x_l1_end + $w_l1 - 0.1} 83.1 1 4
     lna_vias {$x_l1_end + $w_l1 + 0.5} 76.1 {$x_l1_end + $w_l1 + 2.2} 83.1 1 4
@@ -395,19 +443,17 @@ proc draw_lna {x0 y0} {
     set port(TIA_IN) [list metal3 [expr {$qa1 + 1}] 54]
 
     # ------------------------------------------------ trunks and right column
-    set x_i [expr {max($x_ring_a2 + 2.25, $x_l1_end + $w_l1 + 2.8, $x_b1b_endc + 2)}]
+    # The I_LNA1 trunk rises between two Q1b units, where the row has no
+    # Metal4 of its own.
+    set x_i [expr {$x_l1_end + $w_l1 + 2.8}]
     set x_v [expr {10 + $cw(c_gate) + 2.0}]
     set x_out [expr {$x_i + 4.5}]
-    lna_check {$cw(c_out) >= 10} "c_out is too narrow for its TopMetal1 strap"
-    lna_check {5 + $cl(c_out) + 0.6 <= 82} "c_out reaches row T"
+    set y_out 55.0
+    lna_check {$x_i >= $qb1 && $x_i + 2 <= $qb_end} "the I_LNA1 trunk does not land over the Q1b units"
+    lna_check {$x_i + 2.6 <= $x_out - 0.6} "the I_LNA1 trunk meets C_OUT"
 
-    # C_OUT: TIA_OUT on top, OUT below
-    lna_place c_out c_out $x_out 5
-    set x_strap [expr {$x_out + $cw(c_out) / 2}]
-    lna_rect metal6 {$x_strap - 5} {5 + $cl(c_out) - 1} {$x_strap + 5} 87.5
-    lna_rect metal5 {$x_strap - 2} 84 {$x_strap + 2} 87.5
-    lna_vias {$x_strap - 1.5} 84.5 {$x_strap + 1.5} 87.0 5 6
-    lna_vias {$x_strap - 1.9} 84.1 {$x_strap + 1.9} 87.4 3 5
+    # C_OUT: TIA_OUT on top, OUT below, beside row T above the input row
+    lna_place c_out c_out $x_out $y_out
 
     # ------------------------------------------------ row M: M1 and M2
     # Fingers at pitch p; strip k of M2 is a source (VREG) when even, a drain (TIA_OUT) when odd
@@ -456,14 +502,14 @@ proc draw_lna {x0 y0} {
 
     # TIA_OUT bus in Metal3, under the Metal2 drain bus of M2, with a
     # TopMetal1 bus from C_OUT's top plate landed on Q3's collector
-    lna_rect metal3 {$xq - 0.925} 84 {$x_strap + 2} 87.5
+    lna_rect metal3 {$xq - 0.925} 84 {$x_f + $w_f} 87.5
     lna_rect metal3 {$xq - 0.925} 78 {$x_f + $w_f} 87.5
-    lna_rect metal6 {$xq - 0.925} 76 {$x_strap + 5} 84
+    lna_rect metal6 {$xq - 0.925} 76 {$x_out + 10} 84
     lna_vias {$xq - 0.425} 79.5 {$xq + $span_3 + 0.425} 83.0 3 6
     set last_drain [expr {$fingers % 2 ? $fingers : $fingers - 1}]
     lna_rect metal2 {$x_m2 + $p} 86 {$x_m2 + $last_drain * $p + 0.3} 87.5
     lna_rect via2 {$x_m2 + $p + 0.1} 86.1 {$x_m2 + $last_drain * $p + 0.2} 87.4
-    set port(TIA_OUT) [list metal3 [expr {$x_strap - 6}] 85.5]
+    set port(TIA_OUT) [list metal3 [expr {$x_f - 2}] 85.5]
 
     # MIRROR_GATE: gate strap up in Metal3 to C_GATE's bottom plate
     lna_rect metal1 7.0 {$yM + $finger + 0.25} 8.0 {$yM + $finger + 1.25}
@@ -534,6 +580,7 @@ proc draw_lna {x0 y0} {
     set x_rep [expr {$x_i + 18.5}]
     set y_rep [expr {$y_well + 12}]
     lna_check {$x_i >= $x_3c + $span_3c + 1.5} "the I_LNA1 trunk meets Q3c's collector stack"
+    lna_check {$y_out + $cl(c_out) + 0.6 <= $y_rep - 0.6 - 1.0} "c_out reaches c_replica"
     lna_place c_replica c_replica $x_rep $y_rep
     lna_rect metal6 {$x_i + 8.5} {$y_rep + 8} {$x_rep + 2} {$y_rep + 13}
     lna_rect metal5 {$x_i + 8.5} {$y_rep + 8} {$x_i + 12.5} {$y_rep + 13}
@@ -549,9 +596,13 @@ proc draw_lna {x0 y0} {
     lna_rect metal5 {$x_rep + $cw(c_replica)} {$y_rep + 3} {$W - 0.3} {$y_rep + $cl(c_replica) - 3}
     lna_vias {$W - 1.6} {$y_rep + 3.1} {$W - 0.4} {$y_rep + $cl(c_replica) - 3.1} 2 5
 
-    # OUT: C_OUT's bottom plate out to the right edge
-    lna_rect metal5 {$x_out + $cw(c_out)} {5 + $cl(c_out) / 2 - 5} {$W - 0.5} {5 + $cl(c_out) / 2 + 5}
-    set port(OUT) [list metal5 [expr {$W - 1}] [expr {5 + $cl(c_out) / 2}]]
+    # OUT: C_OUT's bottom plate down the right edge, over the row's dummy,
+    # to the point where core.tcl takes lna_out
+    set y_port 27.5
+    lna_check {$x_ring_a2 + 1 <= $W - 3.0} "the input row reaches the VSS ring"
+    lna_check {$x_a_end + 4.3 <= $x_out + $cw(c_out) - 2} "the OUT strap meets RF_E"
+    lna_rect metal5 {$x_out + $cw(c_out) - 2} {$y_port - 5} {$W - 0.5} {$y_out + 10}
+    set port(OUT) [list metal5 [expr {$W - 1}] $y_port]
 
     # R_E3B and R_E3C tops up to the ring
     lna_rect metal1 {$x_e3bc - 0.48} {$y_g + 7 + $l_e3b} {$x_e3bc + 0.48} {$H - 2}
@@ -562,7 +613,7 @@ proc draw_lna {x0 y0} {
     lna_vias {$x_v + 0.1} {$y_vreg + 0.1} {$x_v + 3.9} {$y_vreg + 2.9} 2 4
     lna_rect metal4 {min($x_v, $x_l1_end)} 79.5 {max($x_v + 4, $x_l1_end + $w_l1 + 2.3)} 83.2
     lna_rect metal4 {$gap - 0.6} {$yA + 6.6} {$x_i + 2} {$yA + 7.4}
-    lna_rect metal4 {$x_b1c - 0.5} 32.5 {$x_i + 2} 33.8
+    lna_rect metal4 {$x_b1c - 0.5} 32.5 {max($x_i + 2, $x_b1b_endc + 0.5)} 33.8
     lna_rect metal4 $x_i 32.5 {$x_i + 2} $H
     lna_rect metal3 {$x_v + 5} {$y_g + 5} {$x_v + 6} $H
     set port(VREG) [list metal4 [expr {$x_v + 2}] [expr {$H - 0.5}]]
