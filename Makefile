@@ -14,7 +14,7 @@ CUTS      := build/bench/cut_tia.spice build/bench/cut_dvbe.spice
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER    ?= tt
 
-.PHONY: all netlists netlist-save schematic-check layout receive sim mismatch crossings datasheet-tables plots test pytest signoff pending clean
+.PHONY: all netlists netlist-save schematic-check layout receive sim mismatch mismatch-extracted crossings datasheet-tables plots test pytest signoff pending clean
 
 all: netlists layout
 
@@ -78,6 +78,17 @@ sim: netlists layout
 # Ten mismatch samples of receive at tt for each device group, on the schematics
 mismatch: netlists
 	$(PYTHON) -m gimlet.sensitivity --fresh -j 3
+
+# Thirty mismatch samples of receive on the extracted core at tt and at ss
+# with wcs passives, 2.4 V and 85 C, outside CI. The summary fails unless
+# every sample ran.
+MISMATCH_SAMPLES ?= 30
+MISMATCH_OUT     := build/mismatch_extracted
+
+mismatch-extracted: netlists layout
+	-signoff sim signoff/gimlet_front.toml receive --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_OUT)/tt
+	-signoff sim signoff/gimlet_front.toml receive --corner ss_cold --at temp=85 --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_OUT)/slow_hot
+	$(PYTHON) -m gimlet.sensitivity --expect $(MISMATCH_SAMPLES) --samples-of $(MISMATCH_OUT)/tt $(MISMATCH_OUT)/slow_hot
 
 # Crossed corners, outside CI. signoff sim's status is ignored so that a
 # run with a miss is still written into doc/crossings.rst, and the script

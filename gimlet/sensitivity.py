@@ -338,6 +338,46 @@ def report(groups, out=OUT):
     return text
 
 
+# ---------------------------------------------------------------- sampled runs
+def sample_gains(folder, bench="receive"):
+    """gain_db of every mismatch sample under a signoff sim --out folder, by sample number."""
+    gains = {}
+    for log in sorted((ROOT / folder).glob(f"spec/{bench}/*_sample_*/post.log")):
+        number = int(re.search(r"_sample_(\d+)$", log.parent.name).group(1))
+        found = re.findall(r"^gain_db = (\S+)$", log.read_text(), re.M)
+        if len(found) != 1:
+            raise MeasurementError(f"{log} holds {len(found)} gain_db lines")
+        gains[number] = float(found[0])
+    if len(gains) < 2:
+        raise MeasurementError(f"{folder} holds {len(gains)} mismatch samples of {bench}")
+    return gains
+
+
+def netlist_label(folder):
+    """signoff's label of the netlists behind a run (schematic or extracted)."""
+    path = ROOT / folder / "spec" / "values.csv"
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        labels = {row["netlist"] for row in csv.DictReader(handle)}
+    if len(labels) != 1:
+        raise MeasurementError(f"{path} mixes netlists {sorted(labels)}")
+    return labels.pop()
+
+
+def sample_report(folders, expected):
+    """Mean, sigma, range and mean less three sigma of each folder's samples."""
+    lines = [f"{'run':<34} {'netlist':<10} {'n':>3} {'mean':>7} {'sigma':>6} {'min':>7} {'max':>7} {'mean-3s':>8}"]
+    for folder in folders:
+        gains = sample_gains(folder)
+        if len(gains) != expected:
+            raise MeasurementError(f"{folder} holds {len(gains)} of {expected} samples")
+        mean, sigma, low, high = summary(gains)
+        lines.append(f"{str(folder):<34} {netlist_label(folder):<10} {len(gains):3d} {mean:7.2f} {sigma:6.3f} "
+                     f"{low:7.2f} {high:7.2f} {mean - 3 * sigma:8.2f}")
+    return "\n".join(lines) + "\n"
+
+
 # ---------------------------------------------------------------- main
 def splits_of(words):
     """(block, instance, count, overrides) from BLOCK:INSTANCE=COUNT[,NAME=VALUE...]."""
@@ -361,9 +401,14 @@ def main(argv=None):
     parser.add_argument("--tag", default="", help="folder prefix of a trial with splits")
     parser.add_argument("--fresh", action="store_true", help="copy the netlists again before the runs")
     parser.add_argument("--report-only", action="store_true")
+    parser.add_argument("--samples-of", nargs="+", metavar="FOLDER", help="summarise signoff sim runs with samples")
+    parser.add_argument("--expect", type=int, default=30, help="sample count that each --samples-of run must hold")
     args = parser.parse_args(argv)
 
     try:
+        if args.samples_of:
+            print(sample_report([Path(folder) for folder in args.samples_of], args.expect), end="")
+            return
         splits = splits_of(args.split)
         if splits and not args.tag:
             raise MeasurementError("a trial with splits needs a --tag")

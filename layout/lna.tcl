@@ -22,9 +22,9 @@ set lna_parts {
     c_out        cmim     {w=45u l=45u}                1
     c_gate       cmim     {w=40u l=40u}                1
     r_damp       rsil     {w=2u l=28.6u}               1
-    r_e1b        rsil     {w=2u l=199u}                9
-    r_l1         rsil     {w=2u l=107.8u}              5
-    r_f          rsil     {w=8u l=77.7u}               3
+    r_e1b        rsil     {w=2u l=218.25u}             9
+    r_l1         rsil     {w=2u l=107.6u}              5
+    r_f          rsil     {w=8u l=77.1u}               3
     r_b1b        rppd     {w=0.5u l=231u}              10
     r_b1         rppd     {w=0.5u l=15.4u}             1
     r_e3b        rppd     {w=1u l=3.85u}               1

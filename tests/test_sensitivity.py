@@ -105,3 +105,28 @@ def test_garbled_split_option_fails():
         sensitivity.splits_of(["ptat_bias:Q1"])
     with pytest.raises(MeasurementError, match="known block"):
         sensitivity.splits_of(["bias:Q1=8"])
+
+
+# ---------------------------------------------------------------- sampled runs
+def sampled_run(root, gains, netlist="extracted"):
+    for number, gain in gains.items():
+        folder = root / "spec" / "receive" / f"tt_sample_{number}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text("" if gain is None else f"gain_db = {gain}\nidd_ma = 7.7\n")
+    (root / "spec" / "values.csv").write_text(f"row,where,value,unit,netlist\nfunction_tt,tt,24.0,dB,{netlist}\n")
+    return root
+
+
+def test_sample_report_gives_sigma_and_three_sigma_floor(tmp_path):
+    run = sampled_run(tmp_path / "run", {1: 24.0, 2: 25.0, 3: 26.0})
+    line = sensitivity.sample_report([run], 3).splitlines()[1].split()
+    assert line[1:] == ["extracted", "3", "25.00", "1.000", "24.00", "26.00", "22.00"]
+
+
+def test_sample_without_a_gain_or_a_missing_sample_fails(tmp_path):
+    run = sampled_run(tmp_path / "run", {1: 24.0, 2: None, 3: 26.0})
+    with pytest.raises(MeasurementError, match="0 gain_db lines"):
+        sensitivity.sample_report([run], 3)
+    run = sampled_run(tmp_path / "short", {1: 24.0, 2: 25.0})
+    with pytest.raises(MeasurementError, match="2 of 3 samples"):
+        sensitivity.sample_report([run], 3)

@@ -25,10 +25,10 @@ T {1.4 pF: shunts replica noise away from the base} 220 570 0 1 0.15 0.15 {}
 T {15 x R_B1: cancels the Q1a base current drop} 920 650 0 0 0.15 0.15 {}
 T {three replica units, 20 uA each} 570 690 0 1 0.15 0.15 {}
 T {two replica units, 20 uA each} 1410 688 0 0 0.15 0.15 {}
-T {712 ohm: VT ln 12.5 for 250 vs 20 uA per emitter} 1550 810 0 0 0.15 0.15 {}
+T {780 ohm: VT ln 12.5 for 250 vs 20 uA per emitter, with its joints} 1550 810 0 0 0.15 0.15 {}
 T {Nx=8: 2.8 mA, far below ikf} 1700 60 0 0 0.15 0.15 {}
-T {378 ohm: carries Q1a current at 27 C} 1500 -145 0 0 0.15 0.15 {}
-T {69 ohm: loaded Z_T near 45 ohm} 1850 -300 0 0 0.15 0.15 {}
+T {378 ohm with its joints: carries Q1a current at 27 C} 1500 -145 0 0 0.15 0.15 {}
+T {69 ohm with its joints: loaded Z_T near 45 ohm} 1850 -300 0 0 0.15 0.15 {}
 T {3 pF: 34 ohm at 1575 MHz into the mixer base} 2000 10 0 0 0.15 0.15 {}
 T {lv diode at 25 uA, because hv PMOS needs over 1.2 V VSG} 1220 -640 0 1 0.15 0.15 {}
 T {115 times M1: 2.8 mA PTAT into Q3, 23 fingers of 8.08 um, widened 7.7 % for M1's narrow finger} 1900 -600 0 0 0.15 0.15 {}
@@ -66,15 +66,15 @@ C {sg13g2_pr/npn13G2.sym} 1300 700 0 0 {name=Q1b_2[1:0] model=npn13G2 spiceprefi
 C {lab_pin.sym} 680 700 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 700 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1060 700 0 0 {name=l12 sig_type=std_logic lab=REPLICA_BASE}
-C {sg13g2_pr/rsil.sym} 1400 840 0 0 {name=R_E1B w=2e-6 l=199e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1400 840 0 0 {name=R_E1B w=2e-6 l=218.25e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 870 1 0 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1000 780 0 0 {name=l14 sig_type=std_logic lab=REPLICA_EMITTER}
 C {sg13g2_pr/npn13G2.sym} 1800 -80 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 1820 -80 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 -50 1 0 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rsil.sym} 1480 -200 0 0 {name=R_L1 w=2e-6 l=107.8e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1480 -200 0 0 {name=R_L1 w=2e-6 l=107.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1480 -300 0 1 {name=l17 sig_type=std_logic lab=VREG}
-C {sg13g2_pr/rsil.sym} 1620 -250 0 0 {name=R_F w=8e-6 l=77.7e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1620 -250 0 0 {name=R_F w=8e-6 l=77.1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1980 -100 0 0 {name=C_OUT model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -560 0 1 {name=M1 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -560 0 0 {name=M2 l=0.5u w=185.84u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}
