@@ -10,7 +10,7 @@
 # and Q1b units between two dummies (q1d).
 #        name        pcell    parameters                   pieces
 set lna_parts {
-    q1a          npn13G2  {Nx=1}                       1
+    q1a          npn13G2  {Nx=2}                       1
     q1b          npn13G2  {Nx=1}                       1
     q1d          npn13G2  {Nx=1}                       1
     q3           npn13G2  {Nx=8}                       1
@@ -22,7 +22,7 @@ set lna_parts {
     c_out        cmim     {w=45u l=45u}                1
     c_gate       cmim     {w=40u l=40u}                1
     r_damp       rsil     {w=2u l=28.6u}               1
-    r_e1b        rsil     {w=2u l=218.25u}             9
+    r_e1b        rsil     {w=2u l=112.25u}             5
     r_l1         rsil     {w=2u l=107.6u}              5
     r_f          rsil     {w=8u l=77.1u}               3
     r_b1b        rppd     {w=0.5u l=231u}              10
@@ -34,13 +34,13 @@ set lna_parts {
 }
 
 # Order of the input row from left to right: a dummy, three Q1a units, the
-# five Q1b units, three Q1a units and a dummy, so both share one centroid.
+# three Q1b units, three Q1a units and a dummy, so both share one centroid.
 #
 # signoff rebuilds each npn13G2 from the emitters that share its nets. It
 # keeps the drawn units apart only while their total emitter count is no Nx
-# that the core's schematics use, so Q1a has 6 emitters and Q1b 5, never 8
+# that the core's schematics use, so Q1a has 12 emitters and Q1b 3, never 8
 # or 10.
-set lna_row {q1d q1a q1a q1a q1b q1b q1b q1b q1b q1a q1a q1a q1d}
+set lna_row {q1d q1a q1a q1a q1b q1b q1b q1a q1a q1a q1d}
 
 # ---------------------------------------------------------------- table
 proc lna_part {name} {

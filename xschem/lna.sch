@@ -15,7 +15,7 @@ T {Transimpedance stage} 1900 -440 0 0 0.3 0.3 {}
 T {----------------------------------------} 1900 -410 0 0 0.3 0.3 {}
 T {Q3 bias} 1000 -960 0 0 0.3 0.3 {}
 T {----------------------------------------} 1000 -930 0 0 0.3 0.3 {}
-T {three of Q1a's six units, Nx=1: 250 uA each} 810 -12 0 0 0.15 0.15 {}
+T {three of Q1a's six units, Nx=2: twelve emitters keep r_b low} 810 -12 0 0 0.15 0.15 {}
 T {other three units: each is its own area draw} 1210 -12 0 0 0.15 0.15 {}
 T {0.65 pF: gm1 Le/C from 30 ohm slow-hot to 59 ohm fast-cold} 600 200 0 0 0.15 0.15 {}
 T {0.1 pF: centres the L_b resonance} 270 -60 0 1 0.15 0.15 {}
@@ -23,9 +23,9 @@ T {100 ohm across the bond wire keeps pad-plane resistance positive} 1270 170 0 
 T {8 kohm: bias feed, adds under 0.1 dB of noise} 390 140 0 1 0.15 0.15 {}
 T {1.4 pF: shunts replica noise away from the base} 220 570 0 1 0.15 0.15 {}
 T {15 x R_B1: cancels the Q1a base current drop} 920 650 0 0 0.15 0.15 {}
-T {three replica units, 20 uA each} 570 690 0 1 0.15 0.15 {}
-T {two replica units, 20 uA each} 1410 688 0 0 0.15 0.15 {}
-T {780 ohm: VT ln 12.5 for 250 vs 20 uA per emitter, with its joints} 1550 810 0 0 0.15 0.15 {}
+T {two replica units, 33 uA each} 570 690 0 1 0.15 0.15 {}
+T {third replica unit, each its own area draw} 1410 688 0 0 0.15 0.15 {}
+T {400 ohm: VT ln 3.75 for 125 vs 33 uA per emitter, with its joints} 1550 810 0 0 0.15 0.15 {}
 T {Nx=8: 2.8 mA, far below ikf} 1700 60 0 0 0.15 0.15 {}
 T {378 ohm with its joints: carries Q1a current at 27 C} 1500 -145 0 0 0.15 0.15 {}
 T {69 ohm with its joints: loaded Z_T near 45 ohm} 1850 -300 0 0 0.15 0.15 {}
@@ -45,8 +45,8 @@ C {ipin.sym} 100 500 0 0 {name=p104 lab=I_LNA1}
 C {ipin.sym} 100 -460 0 0 {name=p105 lab=I_LNA2}
 C {opin.sym} 2120 -20 0 0 {name=p106 lab=OUT}
 C {lab_pin.sym} 200 1000 0 1 {name=l1 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q1a_1[2:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 1100 0 0 0 {name=Q1a_2[2:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 700 0 0 0 {name=Q1a_1[2:0] model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1100 0 0 0 {name=Q1a_2[2:0] model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 720 0 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1250 -80 0 0 {name=l4 sig_type=std_logic lab=TIA_IN}
@@ -61,12 +61,12 @@ C {lab_wire.sym} 330 500 0 0 {name=l8 sig_type=std_logic lab=I_LNA1}
 C {sg13g2_pr/cap_cmim.sym} 250 530 0 0 {name=C_REPLICA model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 560 1 0 {name=l9 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 900 600 0 0 {name=R_B1B w=0.5e-6 l=231e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/npn13G2.sym} 700 700 0 1 {name=Q1b_1[2:0] model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/npn13G2.sym} 1300 700 0 0 {name=Q1b_2[1:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 700 700 0 1 {name=Q1b_1[1:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1300 700 0 0 {name=Q1b_2[0:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 680 700 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 700 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1060 700 0 0 {name=l12 sig_type=std_logic lab=REPLICA_BASE}
-C {sg13g2_pr/rsil.sym} 1400 840 0 0 {name=R_E1B w=2e-6 l=218.25e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1400 840 0 0 {name=R_E1B w=2e-6 l=112.25e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 870 1 0 {name=l13 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1000 780 0 0 {name=l14 sig_type=std_logic lab=REPLICA_EMITTER}
 C {sg13g2_pr/npn13G2.sym} 1800 -80 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=8}
