@@ -77,16 +77,17 @@ sim: netlists layout
 
 # Ten mismatch samples of receive at tt for each device group, on the schematics
 mismatch: netlists
-	$(PYTHON) -m gimlet.sensitivity --fresh -j 3
+	$(PYTHON) -m gimlet.sensitivity --fresh -j 2
 
 # Thirty mismatch samples of receive on the extracted core at tt and at ss
 # with wcs passives, 2.4 V and 85 C, outside CI. The summary fails unless
-# every sample ran.
+# every sample ran. The tt run names its temperature, because the rows held
+# at 85 C would otherwise add thirty more samples at tt and 85 C.
 MISMATCH_SAMPLES ?= 30
 MISMATCH_OUT     := build/mismatch_extracted
 
 mismatch-extracted: netlists layout
-	-signoff sim signoff/gimlet_front.toml receive --corner tt --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_OUT)/tt
+	-signoff sim signoff/gimlet_front.toml receive --corner tt --at temp=27 --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_OUT)/tt
 	-signoff sim signoff/gimlet_front.toml receive --corner ss_cold --at temp=85 --samples $(MISMATCH_SAMPLES) -j 2 --out $(MISMATCH_OUT)/slow_hot
 	$(PYTHON) -m gimlet.sensitivity --expect $(MISMATCH_SAMPLES) --samples-of $(MISMATCH_OUT)/tt $(MISMATCH_OUT)/slow_hot
 

@@ -140,3 +140,28 @@ regulator schematic by context, so after the redraw ``patch`` rejected the
 hunk and the fault could not run, which signoff counts as a failed check.
 The patch was made again against the redrawn sheet. A fault patch that edits
 a schematic must be rebuilt whenever that sheet is redrawn.
+
+9 Input stage and its joints
+----------------------------
+
+**The extracted core simulated Q1a as one device.** The gain spread more on
+the extracted core than on the schematics (ten samples at tt gave 0.65 dB,
+thirty schematic samples 0.46 dB). signoff rebuilds every npn13G2 of a drawn
+cell from the emitters that share its four nets, and where their count
+equals an Nx that the core's schematics use, it writes one device of that
+Nx. Q1a's two drawn halves held 10 emitters, the Nx of each Q4 slice, so the
+extracted Q1a was one instance with one area draw against Q1b's two, a ratio
+sigma of 12.2 % instead of 10 %. The input stage is now six Q1a units and
+five Q1b units, counts that no Nx of the core equals, and the extracted
+netlist holds eleven separate devices. A first draft of four Q1a units of
+Nx=2 came out as one device of Nx=8, the Nx of Q3.
+
+**R_L1's joints carried four times the Metal1 limit.** Each piece of R_L1
+was joined to the next by the 0.26 um Metal1 head strips of the PCells,
+which the kit's process specification rates at 0.36 mA, against 1.5 mA.
+Along R_F's 8 um heads the same strips added about 3 Ohm per joint of
+current-crowding resistance, which capacitance-only extraction leaves out.
+Every rsil joint is now a plate over both heads, so the current leaves each
+contact bar straight into it. R_L1's plates and the top plate of R_F carry
+Metal2 and a Via1 array as well, and the estimated joint resistance is taken
+off the lengths of R_L1 and R_F.

@@ -396,7 +396,7 @@ def main(argv=None):
     every = [*GROUPS, REST, TOTAL]
     parser = argparse.ArgumentParser(prog="python3 -m gimlet.sensitivity")
     parser.add_argument("groups", nargs="*", default=every)
-    parser.add_argument("-j", "--jobs", type=int, default=3)
+    parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--split", action="append", default=[], metavar="BLOCK:INSTANCE=COUNT[,NAME=VALUE]")
     parser.add_argument("--tag", default="", help="folder prefix of a trial with splits")
     parser.add_argument("--fresh", action="store_true", help="copy the netlists again before the runs")
