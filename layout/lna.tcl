@@ -598,7 +598,7 @@ proc draw_lna {x0 y0} {
 
     # OUT: C_OUT's bottom plate down the right edge, over the row's dummy,
     # to the point where core.tcl takes lna_out
-    set y_port 27.5
+    set y_port 27.0
     lna_check {$x_ring_a2 + 1 <= $W - 3.0} "the input row reaches the VSS ring"
     lna_check {$x_a_end + 4.3 <= $x_out + $cw(c_out) - 2} "the OUT strap meets RF_E"
     lna_rect metal5 {$x_out + $cw(c_out) - 2} {$y_port - 5} {$W - 0.5} {$y_out + 10}
