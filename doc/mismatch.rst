@@ -437,14 +437,208 @@ on 30 samples (receive at tt on the schematics, seeds 1 to 30).
      - 0.46
      - every run
 
-The built core halves the spread, but the 0.3 dB aimed at is not reached.
-With the ΔVBE term at about 0.24 dB, the LNA input pair (0.27 dB) and the
-mixer tail (0.16 dB) are now as large, and splitting them (D and E above,
-which change the drawn core) would give about 0.38 dB. Below that the kit's
-model needs many more HBT instances in the ΔVBE core, and eight parallel unit
-instances already left ngspice without an operating point. Every sample of
-the mismatch rows stays far above 22 dB.
+The built core halves the spread on the schematics, but the 0.3 dB aimed at
+is not reached. With the ΔVBE term at about 0.24 dB, the LNA input pair
+(0.27 dB) and the mixer tail (0.16 dB) are now as large. Below that the
+kit's model needs many more HBT instances in the ΔVBE core, and eight
+parallel unit instances already left ngspice without an operating point.
+CI's ten samples of the same design on the extracted core gave a gain sigma
+of 0.65 dB at tt and 0.69 dB at ss with wcs passives, 2.4 V and 85 °C, where
+the mean of 23.95 dB less three sigma is 21.9 dB. Every one of those samples
+stays above 22 dB, but the three-sigma floor at slow and hot does not.
+Section 8 explains the larger spread of the extracted core, and section 9
+gives the input stage that replaced the two-against-two replica.
 
 The start-up bench now takes its PTAT target from the settled transient,
 because its separate operating point landed in the zero-current state in two
 samples at ss_cold while the transient started normally.
+
+8 Resized core and the extracted netlist
+----------------------------------------
+
+The sensitivity run was repeated on the resized ΔVBE core of section 7, with
+the input stage as it was then drawn (Q1a as two instances of Nx=5 against
+two Q1b of Nx=1), for the four groups that had mattered (receive at tt,
+schematic, seeds 1 to 10). The table below gives the gain of each group over
+its ten samples. The nominal gain of the same netlists is 25.79 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 17 19
+
+   * - Group
+     - Gain sigma (dB)
+     - Gain min (dB)
+     - Gain max (dB)
+     - Gain mean (dB)
+   * - dvbe_hbt
+     - 0.178
+     - 25.61
+     - 26.16
+     - 25.86
+   * - lna_input
+     - 0.206
+     - 25.28
+     - 25.97
+     - 25.74
+   * - mixer_tail
+     - 0.167
+     - 25.49
+     - 25.93
+     - 25.72
+   * - lna_tia
+     - 0.096
+     - 25.59
+     - 25.94
+     - 25.78
+   * - root sum of the four
+     - 0.33
+     -
+     -
+     -
+
+The input pair is now the largest term, and the ΔVBE core and the mixer
+tail follow close behind. Q4's replica (mixer_tail, 0.167 dB) belongs to
+the mixer and was not changed. The 0.206 dB of the input pair is a Q1a
+current error near 5 %, half of the 10 % ratio error, because R_B1's drop
+follows Q1a's base current and takes back part of the error.
+
+The extracted core spreads more than this because of how its netlist is
+built. signoff rebuilds every npn13G2 of a drawn cell from the emitters that
+share its four nets. Where their count equals an Nx that the core's
+schematics use, it writes one device of that Nx, and otherwise one device
+for each drawn instance. Q1a's two halves held 10 emitters, the Nx of each
+Q4 slice, so the extracted Q1a was one instance with one area draw against
+Q1b's two, a ratio sigma of 0.1 sqrt(1 + 1/2) = 12.2 %. The schematic
+figures above therefore understate the extracted input pair.
+
+9 Unit input stage
+------------------
+
+Q1a is now six npn13G2 units of Nx=2 and Q1b three units of Nx=1. They are
+drawn in one row inside the input stage's tap ring, with a dummy at each end
+and the three Q1b units in the middle (dummy, three Q1a, three Q1b, three
+Q1a, dummy), so that Q1a and Q1b share one centroid. Each unit is its own
+area draw, so the ratio sigma of the input stage falls from 10 % to
+0.1 sqrt(1/6 + 1/3) = 7.1 %. Q1a keeps twelve emitters at 125 uA each, close
+to the ten at 150 uA of the two Nx=5 halves, which keeps its base resistance
+and with it the gain, S11 and noise figure. R_E1B is 112.25 um for the
+density ratio of 3.75 between Q1a and Q1b, which sets Q1a at 1.510 mA at tt
+and 1.254 mA at ss_cold (operating point, schematic, 1.510 and 1.250 mA
+before).
+
+Six units of Nx=1 against five Q1b units were tried first and give a
+smaller ratio sigma of 6.1 %, but their base resistance cost 0.58 dB of gain
+(receive at tt, schematic) and raised the noise figure at ss and 85 °C from
+2.76 to 3.10 dB. The unit counts follow from section 8. Q1a's 12 emitters
+and Q1b's 3 are no Nx of the core, so the extracted netlist keeps all nine
+devices apart, which was confirmed by reading it. Four units of Nx=2 would
+have been rebuilt as one device of Nx=8, the Nx of Q3.
+
+The RF figures of the new stage are below (lna_sparam and lna_noise on the
+extracted core, bias and regulator from their schematics), against the
+figures before the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure, worst over tt, ss_cold and ff_hot at their own and both end temperatures
+     - Limit
+     - Before
+     - Unit input stage
+   * - S11 at 1575.42 MHz
+     - -9 dB
+     - -11.98 dB
+     - -11.16 dB (ss_cold, 85 °C)
+   * - LNA noise figure
+     - 3.5 dB
+     - 2.76 dB
+     - 2.76 dB (ss_cold, 85 °C)
+   * - Largest S11 at the RF_IN pad, 0.1 to 20 GHz
+     - 0 dB
+     - -0.15 dB
+     - -0.16 dB (ss_cold)
+
+The nominal conversion gain is unchanged: 25.37 dB at tt and 23.97 dB at
+ss_cold, both at 85 °C, against 25.36 and 23.97 dB before (receive,
+schematic). R_L1 and R_F are drawn 0.2 and 0.6 um shorter, which takes off
+the estimated resistance of their new joints (about 0.7 and 0.5 Ohm). The
+simulation sees no joint, so it reads the gain about 0.1 dB low. The TIA
+loop keeps a phase margin of 64.1 deg and a kick residual of 0.61 % at
+ff_hot (tia_loop on the schematic copy, tia_kick on the extracted core).
+
+10 Gain under mismatch on the extracted core
+--------------------------------------------
+
+``make mismatch-extracted`` runs receive on the extracted core, with the bias
+generator and the regulator from their schematics, at tt and at ss with wcs
+passives, 2.4 V and 85 °C, for 30 samples with seeds 1 to 30, and prints the
+table below. Seeds 1 to 10 are CI's samples, so the first ten samples of
+each run give the figures that CI's rows judge. The first two lines are
+CI's ten samples of the design before the unit input stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 12 12 12 20
+
+   * - Run
+     - Samples
+     - Mean (dB)
+     - Sigma (dB)
+     - Lowest (dB)
+     - Mean less three sigma (dB)
+   * - tt, CI's samples, before
+     - 10
+     -
+     - 0.65
+     - 24.36
+     -
+   * - ss_cold at 85 °C, CI's samples, before
+     - 10
+     - 23.95
+     - 0.69
+     - 22.33
+     - 21.9
+   * - tt, CI's samples
+     - 10
+     - 25.81
+     - 0.49
+     - 24.79
+     - 24.33
+   * - tt, seeds 1 to 30
+     - 30
+     - 25.76
+     - 0.42
+     - 24.79
+     - 24.51
+   * - ss_cold at 85 °C, CI's samples
+     - 10
+     - 23.77
+     - 0.54
+     - 22.62
+     - 22.15
+   * - ss_cold at 85 °C, seeds 1 to 30
+     - 30
+     - 23.72
+     - 0.44
+     - 22.62
+     - 22.40
+
+On CI's ten samples the mean less three sigma at slow and hot is now
+22.15 dB, above the 22 dB that the project row gain_mismatch_slow_hot_3sigma
+holds, and every sample stays above 22 dB (lowest 22.62 dB, sample 1). The
+gain sigma is 0.49 dB at tt and 0.54 dB at slow and hot on CI's samples, and
+0.42 and 0.44 dB on 30 samples, so the 0.35 dB aimed at is not reached. The
+nominal gain of the extracted core is 25.85 dB at tt and 23.80 dB at slow
+and hot. signoff labels these runs "schematic", because the bias generator
+and the regulator have no layout yet.
+
+Across the 30 samples at tt the gain follows the battery current with a
+correlation of 0.85 (least-squares slope 1.5 dB per mA, current sigma
+0.23 mA), and the part of the gain that does not follow the current has a
+sigma of 0.22 dB. The input pair and the TIA move the gain without moving
+the battery current, so the larger share now comes from the terms that do,
+the ΔVBE core and the mixer tail, where Q4 copies Q4r as three slices
+against one instance. Neither was changed here, and more units in the ΔVBE
+core have left ngspice without an operating point (section 7).

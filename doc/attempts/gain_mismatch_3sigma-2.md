@@ -17,10 +17,14 @@ regulator from their schematics), from `make mismatch-extracted`.
 |-----|---------|----------------|-----------------|-------------|----------------------------|
 | tt, CI's samples (seeds 1 to 10) | 10 | 25.81 | 0.49 | 24.79 | 24.33 |
 | tt, seeds 1 to 30 | 30 | 25.76 | 0.42 | 24.79 | 24.51 |
-| ss, wcs, 2.4 V, 85 C, CI's samples | 10 | @SH10MEAN@ | @SH10SIG@ | @SH10MIN@ | @SH10FLOOR@ |
-| ss, wcs, 2.4 V, 85 C, seeds 1 to 30 | 30 | @SH30MEAN@ | @SH30SIG@ | @SH30MIN@ | @SH30FLOOR@ |
+| ss, wcs, 2.4 V, 85 C, CI's samples | 10 | 23.77 | 0.54 | 22.62 | 22.15 |
+| ss, wcs, 2.4 V, 85 C, seeds 1 to 30 | 30 | 23.72 | 0.44 | 22.62 | 22.40 |
 
 Before this change CI's samples gave 0.65 dB at tt and 0.69 dB at slow and
 hot, where the mean less three sigma was 21.9 dB.
 
-@OUTCOME@
+The three-sigma floor at slow and hot reached 22.15 dB on CI's samples and
+22.40 dB on 30 samples, so the project row holds. The sigma reached 0.49 dB
+(tt) and 0.54 dB (slow and hot) on CI's samples, against the 0.35 dB aimed
+at. The gain now follows the battery current (correlation 0.85 at tt), which
+the ΔVBE core and the mixer's Q4r replica set, and neither was changed.
