@@ -24,7 +24,7 @@ T {8 kohm: bias feed, adds under 0.1 dB of noise} 390 140 0 1 0.15 0.15 {}
 T {1.4 pF: shunts replica noise away from the base} 220 570 0 1 0.15 0.15 {}
 T {15 x R_B1: cancels the Q1a base current drop} 920 650 0 0 0.15 0.15 {}
 T {two replica units, 33 uA each} 570 690 0 1 0.15 0.15 {}
-T {third replica unit, each its own area draw} 1410 688 0 0 0.15 0.15 {}
+T {third replica unit, its own area draw} 1410 688 0 0 0.15 0.15 {}
 T {400 ohm: VT ln 3.75 for 125 vs 33 uA per emitter, with its joints} 1550 810 0 0 0.15 0.15 {}
 T {Nx=8: 2.8 mA, far below ikf} 1700 60 0 0 0.15 0.15 {}
 T {378 ohm with its joints: carries Q1a current at 27 C} 1500 -145 0 0 0.15 0.15 {}
