@@ -566,7 +566,9 @@ schematic). R_L1 and R_F are drawn 0.2 and 0.6 um shorter, which takes off
 the estimated resistance of their new joints (about 0.7 and 0.5 Ohm). The
 simulation sees no joint, so it reads the gain about 0.1 dB low. The TIA
 loop keeps a phase margin of 64.1 deg and a kick residual of 0.61 % at
-ff_hot (tia_loop on the schematic copy, tia_kick on the extracted core).
+ff_hot (tia_loop on the schematic copy, tia_kick on the extracted core). At
+-30 dBm the largest npn13G2 V_CE is 1.42 V (ss_cold, 3.6 V) and the gain
+drops by at most 0.56 dB (ff_hot, 3.0 V), as before (vce, extracted core).
 
 10 Gain under mismatch on the extracted core
 --------------------------------------------
