@@ -569,6 +569,8 @@ loop keeps a phase margin of 64.1 deg and a kick residual of 0.61 % at
 ff_hot (tia_loop on the schematic copy, tia_kick on the extracted core). At
 -30 dBm the largest npn13G2 V_CE is 1.42 V (ss_cold, 3.6 V) and the gain
 drops by at most 0.56 dB (ff_hot, 3.0 V), as before (vce, extracted core).
+The model's input P1dB is -29.17 dBm at ff_hot and -28.53 dBm at ss_cold
+(model on the extracted core's blocks).
 
 10 Gain under mismatch on the extracted core
 --------------------------------------------
