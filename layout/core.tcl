@@ -18,8 +18,8 @@ set ring_width   3.0
 set cap_side    57.7
 set cap_gap      3.0
 set vreg_gap     8.0
-set vss_x1      84.0
-set vss_x2     102.0
+set vss_x1     124.0
+set vss_x2     142.0
 
 # ---------------------------------------------------------------- helpers
 proc point {ports name} {
