@@ -20,7 +20,7 @@ all: netlists layout
 
 # ---------------------------------------------------------------- netlists
 # xschem exits 1 without a netlist where HOME has no .xschem folder.
-netlists: $(NETLISTS) $(PROBES) $(CUTS) build/netlist/bias_blocks.spice build/netlist/ptat_bias_block.spice
+netlists: $(NETLISTS) $(PROBES) $(CUTS) build/netlist/bias_blocks.spice build/netlist/ptat_bias_block.spice build/netlist/regulator_drawn.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
@@ -29,6 +29,11 @@ build/netlist/%.spice: xschem/%.sch
 
 $(PROBES) &: $(NETLISTS) netlist/core.spice netlist/gimlet_front.spice benches/dut.inc gimlet/probes.py gimlet/netlist.py
 	$(PYTHON) -m gimlet.probes build/bench
+
+# The drawn regulator is compared in LVS without the wire estimates that
+# stand in for its extraction in the macro's runs.
+build/netlist/regulator_drawn.spice: build/netlist/regulator.spice
+	sed -e '/^XC_WIRE/d' $< > $@
 
 # The core's own sign-off takes the bias generator and the regulator from
 # their schematics, as plain subcircuits.

@@ -30,9 +30,6 @@ vprobe sense vreg dc 0 ac 1
 iprobe 0 vreg dc 0 ac 0
 
 * ---------------------------------------------------------------- analysis
-* The extracted regulator's operating point at ss_cold converges only with a
-* 1 TOhm shunt on every node, which moves the margins at tt by under 0.02 deg.
-.option rshunt=1e12
 .save v(vreg) v(sense) v(vbat_in) i(vprobe)
 .control
 let point = 0

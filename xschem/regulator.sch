@@ -344,3 +344,13 @@ N 440 220 480 220 {}
 N 400 160 440 160 {}
 N 660 130 660 100 {}
 N 660 190 660 220 {}
+T {wiring from the drawn regulator's extraction} 3900 -1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3950 -940 0 0 {name=C_WIRE1 model=cparasitic C=400f spiceprefix=X}
+C {lab_pin.sym} 3950 -970 0 0 {name=l201 sig_type=std_logic lab=PGATE}
+C {lab_pin.sym} 3950 -910 0 0 {name=l202 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4150 -940 0 0 {name=C_WIRE2 model=cparasitic C=1p spiceprefix=X}
+C {lab_pin.sym} 4150 -970 0 0 {name=l203 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 4150 -910 0 0 {name=l204 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 4350 -940 0 0 {name=C_WIRE3 model=cparasitic C=750f spiceprefix=X}
+C {lab_pin.sym} 4350 -970 0 0 {name=l205 sig_type=std_logic lab=VREG}
+C {lab_pin.sym} 4350 -910 0 0 {name=l206 sig_type=std_logic lab=VSS}
