@@ -35,6 +35,8 @@ set mixer_parts {
     c_b6     cmim     {w=40e-6 l=40e-6}          1
     c_ifp    cmim     {w=25.8e-6 l=25.8e-6}      1
     c_ifn    cmim     {w=25.8e-6 l=25.8e-6}      1
+    m_clp    pmos     {w=160u l=0.13u ng=8}      1
+    m_cln    pmos     {w=160u l=0.13u ng=8}      1
 }
 
 # ---------------------------------------------------------------- helpers
@@ -229,6 +231,83 @@ proc mixer_term {instance terminal} {
 proc mixer_origin {instance} {
     global mixer_devices
     return [lindex $mixer_devices(mix_$instance) 3]
+}
+
+# ---------------------------------------------------------------- clamps
+# An IF clamp is drawn in its own frame: x from the left edge of its active
+# area and u from the IF end of its fingers, away from the line (sign -1
+# below it, 1 above it).
+proc mixer_clamp_paint {layer frame x1 u1 x2 u2} {
+    lassign $frame x0 base sign
+    mixer_paint $layer [expr {$x0 + $x1}] [expr {$base + $sign * $u1}] \
+        [expr {$x0 + $x2}] [expr {$base + $sign * $u2}]
+}
+
+proc mixer_clamp_width {name} {
+    lassign [mixer_row $name] pcell params
+    set length [mixer_um [mixer_param $params l]]
+    return [expr {[mixer_param $params ng] * ($length + 0.38) + 0.3 + 5.2}]
+}
+
+# Places a clamp 1 um off the IF line from low to high and returns its VREG
+# bus. Even strips are IF sources and join the line through a Metal2 bar,
+# odd strips are VREG drains tied to the gate strap at the far end.
+proc mixer_clamp {name x sign low high} {
+    lassign [mixer_row $name] pcell params
+    set length  [mixer_um [mixer_param $params l]]
+    set fingers [mixer_param $params ng]
+    set finger  [expr {[mixer_um [mixer_param $params w]] / $fingers}]
+    set pitch   [expr {$length + 0.38}]
+    set width   [expr {$fingers * $pitch + 0.3}]
+    set base    [expr {$sign < 0 ? $low - 1.0 : $high + 1.0}]
+    set frame   [list $x $base $sign]
+    mixer_place_origin mix_$name $pcell $params $x [expr {$sign < 0 ? $base - $finger : $base}]
+
+    # strips
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set left [expr {$k * $pitch}]
+        set right [expr {$left + 0.3}]
+        mixer_clamp_paint via1 $frame [expr {$left + 0.02}] 0.1 [expr {$right - 0.02}] [expr {$finger - 0.1}]
+        if {$k % 2 == 0} {
+            mixer_clamp_paint metal1 $frame $left 0 $right $finger
+            mixer_clamp_paint metal2 $frame $left -0.3 $right [expr {$finger - 0.1}]
+        } else {
+            mixer_clamp_paint metal1 $frame $left 0 $right [expr {$finger + 0.75}]
+            mixer_clamp_paint metal2 $frame $left 0.1 $right [expr {$finger + 1.5}]
+        }
+    }
+
+    # source bar onto the IF line
+    mixer_clamp_paint metal2 $frame 0 -1.0 $width -0.3
+    mixer_stack 2 3 $x $low [expr {$x + $width}] $high
+
+    # gate strap
+    set reach [expr {0.34 + ($fingers - 1) * $pitch + $length}]
+    mixer_clamp_paint poly   $frame 0.34 [expr {$finger + 0.18}] $reach [expr {$finger + 0.78}]
+    mixer_clamp_paint pc     $frame 0.4  [expr {$finger + 0.28}] [expr {$reach - 0.06}] [expr {$finger + 0.68}]
+    mixer_clamp_paint metal1 $frame 0.34 [expr {$finger + 0.25}] $reach [expr {$finger + 0.75}]
+
+    # VREG bus and well
+    mixer_clamp_paint metal2 $frame -0.2 [expr {$finger + 1.5}] [expr {$width + 0.2}] [expr {$finger + 5.3}]
+    mixer_clamp_paint via1   $frame 0.3 [expr {$finger + 4.5}] [expr {$width - 0.3}] [expr {$finger + 4.9}]
+    mixer_clamp_paint nwell  $frame -2.6 -0.6 [expr {$width + 2.6}] [expr {$finger + 5.8}]
+
+    # Well ties run along both sides as well as the far end, because a
+    # 20 um finger leaves its IF end more than 20 um from the end tie (LU.a).
+    foreach {x1 u1 x2 u2} [list -1.6 [expr {$finger + 4.2}] [expr {$width + 1.6}] [expr {$finger + 5.2}] \
+            -1.6 0 -0.6 [expr {$finger + 4.2}] [expr {$width + 0.6}] 0 [expr {$width + 1.6}] [expr {$finger + 4.2}]] {
+        mixer_clamp_paint ntap   $frame $x1 $u1 $x2 $u2
+        mixer_clamp_paint metal1 $frame $x1 $u1 $x2 $u2
+    }
+    mixer_clamp_paint ntapc $frame -1.4 [expr {$finger + 4.4}] [expr {$width + 1.4}] [expr {$finger + 5.0}]
+    foreach {x1 x2} [list -1.4 -0.8 [expr {$width + 0.8}] [expr {$width + 1.4}]] {
+        mixer_clamp_paint ntapc $frame $x1 0.2 $x2 [expr {$finger + 4.4}]
+    }
+    set u1 [expr {$base + $sign * ($finger + 1.5)}]
+    set u2 [expr {$base + $sign * ($finger + 5.3)}]
+    set bus [list [expr {$x - 0.2}] [expr {min($u1, $u2)}] [expr {$x + $width + 0.2}] [expr {max($u1, $u2)}]]
+    mixer_stack 2 4 {*}$bus
+    return $bus
 }
 
 # ---------------------------------------------------------------- ladders
@@ -589,14 +668,27 @@ proc draw_mixer {x0 y0} {
     mixer_paint metal1 $ring_left [expr {$y0 + 2.0}] $lo_x2 [expr {$y0 + 3.4}]
 
     # ------------------------------------------------------------ IF lines
-    set shunt_x [mixer_grid [expr {max($lo_x2, $vreg_x2) + 2.0}]]
+    set clamp_x [mixer_grid [expr {max($lo_x2, $vreg_x2) + 2.0}]]
+    set clamp_w [mixer_clamp_width m_clp]
+    set shunt_x [mixer_grid [expr {$clamp_x + $clamp_w + 3.0}]]
     lassign [mixer_size c_ifp] shunt_w shunt_h
     set edge [mixer_grid [expr {$shunt_x + $shunt_w + 1.0}]]
     foreach sign {-1 1} {
         lassign $if_band($sign) low high
         mixer_paint metal3 $if_x1 $low $edge $high
-        mixer_stack 3 4 $shunt_x $low $edge $high
+        mixer_stack 3 4 $clamp_x $low $edge $high
         set if_y($sign) [expr {($low + $high) / 2.0}]
+    }
+
+    # ------------------------------------------------------------ IF clamps
+    # M_CLP hangs below IF_P and M_CLN stands above IF_N, mirrored about the
+    # IF axis between the VREG line and the shunts.
+    foreach {name sign} {m_clp -1 m_cln 1} {
+        lassign $if_band($sign) low high
+        set bus [mixer_clamp $name [expr {$clamp_x + 2.6}] $sign $low $high]
+        lassign $bus bx1 by1 bx2 by2
+        mixer_paint metal4 $vreg_x1 $by1 $bx1 $by2
+        mixer_paint metal4 $vreg_x1 [expr {$sign < 0 ? $by1 : $by2}] $vreg_x2 $axis
     }
 
     # ------------------------------------------------------------ IF shunts

@@ -12,8 +12,10 @@ T {-- IF damping --} 1300 -840 0 0 0.3 0.3 {}
 T {-- Transconductor and replica --} 0 -20 0 0 0.3 0.3 {}
 T {switch, up to 3 mA near peak fT} 1540 -280 0 0 0.2 0.2 {}
 T {switch, mirror of Q5} 2000 -280 0 1 0.2 0.2 {}
-T {2 kOhm: damps the common mode of the IF chokes} 1490 -670 0 1 0.2 0.2 {}
-T {2 kOhm: equal to R_CMP} 2170 -670 0 0 0.2 0.2 {}
+T {2 kOhm: damps the common mode of the IF chokes} 1540 -690 0 0 0.2 0.2 {}
+T {2 kOhm: equal to R_CMP} 2000 -630 0 1 0.2 0.2 {}
+T {8 x 20 um: holds IF_P near VREG + 0.55 V at the burst onset} 1340 -600 0 1 0.2 0.2 {}
+T {mirror of M_CLP} 2200 -600 0 0 0.2 0.2 {}
 T {1 pF: shunts LO and RF off IF_P, 890 Ohm at 179 MHz} 1440 -470 0 1 0.2 0.2 {}
 T {1 pF: mirror of C_IFP} 2120 -470 0 0 0.2 0.2 {}
 T {VB_LO divider top, 1.1 kOhm} 770 -690 0 1 0.2 0.2 {}
@@ -57,6 +59,10 @@ C {sg13g2_pr/cap_cmim.sym} 1460 -450 0 0 {name=C_IFP model=cap_cmim w=25.8e-6 l=
 C {lab_pin.sym} 1460 -420 1 0 {name=l30 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2080 -450 0 0 {name=C_IFN model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 -420 1 0 {name=l31 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -590 2 1 {name=M_CLP l=0.13u w=160u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1400 -590 0 1 {name=l32 sig_type=std_logic lab=VREG}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -590 2 0 {name=M_CLN l=0.13u w=160u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2140 -590 0 0 {name=l33 sig_type=std_logic lab=VREG}
 C {sg13g2_pr/rppd.sym} 800 -660 0 0 {name=R_VBT w=1e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 800 -380 0 0 {name=R_VBB w=1e-6 l=130e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 600 -380 0 0 {name=C_VB model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
@@ -111,8 +117,18 @@ N 1770 -120 2020 -120 {}
 N 2020 -170 2020 -120 {}
 N 1770 -120 1770 140 {}
 N 200 -760 800 -760 {}
-N 800 -760 1520 -760 {}
+N 800 -760 1360 -760 {}
+N 1360 -760 1400 -760 {}
+N 1400 -760 1520 -760 {}
 N 1520 -760 2020 -760 {}
+N 2020 -760 2140 -760 {}
+N 2140 -760 2180 -760 {}
+N 1400 -760 1400 -620 {}
+N 1400 -560 1400 -520 {}
+N 1360 -760 1360 -590 {}
+N 2140 -760 2140 -620 {}
+N 2140 -560 2140 -520 {}
+N 2180 -760 2180 -590 {}
 N 1520 -760 1520 -670 {}
 N 2020 -760 2020 -670 {}
 N 1520 -610 1520 -520 {}
