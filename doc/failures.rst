@@ -164,8 +164,24 @@ gave 2.08 V at ff_hot (burst deck, 3.6 V), so the ring is not an artefact of
 an abrupt onset. A shunt to VSS lowers the ring only as the square root of
 its capacitance and loads the differential IF as well. A 2 pF shunt reached 1.65 V at ss_cold for
 0.48 dB of gain, which the slow-hot mismatch row cannot spare, so the design
-keeps 1 pF and the row stands in ``signoff/pending``
-(``doc/attempts/vce_overload-1.md`` and ``-2.md``).
+keeps 1 pF (``doc/attempts/vce_overload-1.md`` and ``-2.md``). M_CLP and
+M_CLN, 160 um sg13_lv_pmos clamps from each IF pin to VREG with the gate and
+n-well on VREG, now hold the pins near VREG + 0.55 V at the onset. Q5 reaches
+1.585 V at ss_cold (3.6 V) and 1.374 V at ff_hot (3.6 V) (``vce``, extracted
+core, ``doc/attempts/vce_overload-3.md``).
+
+**A wider clamp barely lowered the onset peak at ss_cold.** Going from 40 to
+320 um moved the largest V_CE only between 1.62 and 1.59 V (burst deck,
+ss_cold, 3.6 V), because at -40 C the clamp conducts only above VREG plus
+|Vtp|, and the tail still dips to 0.36 V at each RF trough under the clamped
+pin. The margin at ss_cold is therefore set by the PMOS threshold and not by
+the clamp width. 160 um in 20 um fingers was kept as the widest size that
+fits beside the shunts.
+
+**The first drawn clamp failed the latch-up rule LU.a.** Its only n-well tie
+lay at the far end of the 20 um fingers, so the IF end of the p+ diffusion
+was more than 20 um from a tie. Ties now run along both sides of each clamp
+as well.
 
 **The Q3 and Q4 emitter currents shared the tap ring.** About 6.6 mA at 85 C
 returned through the 3 um ring to a VSS label in the cell's corner, 0.75 ohm

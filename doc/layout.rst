@@ -9,14 +9,14 @@ Core layout
 -----------
 
 The cell core holds the LNA, the mixer and the 20 pF of VREG decoupling in
-311.3 x 235.7 um (0.073 mm²). ``make layout`` runs ``layout/core.tcl`` in
+323.9 x 235.7 um (0.076 mm²). ``make layout`` runs ``layout/core.tcl`` in
 Magic, which sources ``layout/lna.tcl`` and ``layout/mixer.tcl`` and writes
 ``build/layout/core.gds``. Every device is a kit PCell written to GDS by
 ``layout/devices.py`` and read into Magic after ``gds readonly true``. Routes
 are painted by the scripts. The LNA sits on the left, the mixer at the lower
-right, and the four decoupling plates in one row along the top. The IF shunt
-capacitors C_IFP and C_IFN stand at the mixer's right end, one on each side of
-the IF lines. A substrate-tap ring in Metal1 and Metal2 runs round the whole
+right, and the four decoupling plates in one row along the top. The IF
+clamps M_CLP and M_CLN and the IF shunt capacitors C_IFP and C_IFN stand at
+the mixer's right end, one of each on each side of the IF lines. A substrate-tap ring in Metal1 and Metal2 runs round the whole
 cell on VSS, and each block's own tap rings overlap its inner edge.
 
 The ports lie on the cell's edges as listed below.
@@ -64,7 +64,11 @@ beside M2 in one orientation. Q4's three slices stand in one row with the
 replica Q4r between the first and second slice, every emitter resistor upright
 with its top aligned. Q6 is the mirror image of Q5 about the IF axis, the two
 IF lines are mirror images of each other, and a tap ring surrounds the pair.
-C_IFP hangs below IF_P and C_IFN stands above IF_N at the same distance. Their
+M_CLP hangs below IF_P and M_CLN stands above IF_N, mirror images of each
+other between the VREG line and the shunts. Each sits in its own n-well on
+VREG with ties along both sides and the far end, because the IF end of a
+20 um finger would otherwise lie more than 20 um from a tie (LU.a). C_IFP
+hangs below IF_P and C_IFN stands above IF_N at the same distance. Their
 TopMetal1 tabs land on the lines 10 um apart, because two tabs facing each
 other across the 1.2 um gap between the lines would break the TopMetal1
 spacing rule. The LO path (LO_IN, C_LO and b5) lies at the mixer's lower
@@ -155,7 +159,9 @@ The Q5 and Q6 emitter stubs are the most heavily loaded section, at 56 % of
 their limit. They keep the PCell's strip height, because a step of a few
 nanometres at the joint is a Metal2 notch. The VREG feed of the LNA is the
 next at 62 %. The LO termination carries no DC, and its RMS current is far
-under the limit.
+under the limit. M_CLP and M_CLN carry no DC and conduct only for a few
+nanoseconds at the onset of an overload, so their strips are drawn as in the
+LNA's M2, with Metal2 over every strip and Via1 along its length.
 
 A joint inside a split resistor is counted into that resistor. R_E4's rsil and
 rppd pieces are joined by 0.01 ohm, which is 0.04 % of R_E4 (23.7 ohm). The
@@ -312,8 +318,8 @@ instance.
      - 12
      - nx=10 for Q1a (two halves merged) and each Q4 slice, nx=8 for Q3, nx=4 for Q3b, Q5 and Q6, nx=1 for Q1b's halves, Q3c and Q4r
    * - sg13_lv_pmos
-     - 24
-     - M1 and the 23 fingers of M2
+     - 40
+     - M1, the 23 fingers of M2 and the eight fingers each of M_CLP and M_CLN
    * - rsil
      - 18
      - resistor pieces
@@ -324,7 +330,7 @@ instance.
      - 14
      - C_IFP and C_IFN included
    * - total
-     - 104
+     - 120
      -
 
 7 Checks
@@ -334,7 +340,9 @@ instance.
 DRC deck, LVS against the lna and mixer schematics and ``netlist/core.spice``,
 and extraction. Three planted faults guard the drawn core. Each was applied
 with ``patch -p1`` to a scratch copy of the project and built with ``make
-netlists layout``, with the results below.
+netlists layout``, with the results below. The patches were rebuilt when the
+IF clamps were drawn and the three LVS runs repeated on the clamped core. The
+P1dB of re4_rppd_as_rsil is from the core before the clamps.
 
 .. list-table::
    :header-rows: 1
