@@ -303,9 +303,9 @@ proc mixer_clamp {name x sign low high} {
     foreach {x1 x2} [list -1.4 -0.8 [expr {$width + 0.8}] [expr {$width + 1.4}]] {
         mixer_clamp_paint ntapc $frame $x1 0.2 $x2 [expr {$finger + 4.4}]
     }
-    set u1 [expr {$base + $sign * ($finger + 1.5)}]
-    set u2 [expr {$base + $sign * ($finger + 5.3)}]
-    set bus [list [expr {$x - 0.2}] [expr {min($u1, $u2)}] [expr {$x + $width + 0.2}] [expr {max($u1, $u2)}]]
+    set bus_y1 [expr {$base + $sign * ($finger + 1.5)}]
+    set bus_y2 [expr {$base + $sign * ($finger + 5.3)}]
+    set bus [list [expr {$x - 0.2}] [expr {min($bus_y1, $bus_y2)}] [expr {$x + $width + 0.2}] [expr {max($bus_y1, $bus_y2)}]]
     mixer_stack 2 4 {*}$bus
     return $bus
 }
