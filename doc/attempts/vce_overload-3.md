@@ -41,11 +41,11 @@ regulator from their schematics.
 
 | Figure       | Limit    | tt, 3.0 V | ss_cold, 2.4 V | ss_cold, 3.0 V | ss_cold, 3.6 V | ff_hot, 2.4 V | ff_hot, 3.6 V |
 |--------------|----------|-----------|----------------|----------------|----------------|---------------|---------------|
-| vce_overload | <= 1.6 V | 1.474 V   | 1.585 V        | SS30_OVL       | 1.585 V        | FF24_OVL      | 1.374 V       |
-| vce_max      | <= 1.5 V | 1.242 V   | 1.288 V        | SS30_MAX       | 1.291 V        | FF24_MAX      | 1.177 V       |
-| gain_drop    | <= 1 dB  | 0.506 dB  | 0.507 dB       | SS30_DROP      | 0.507 dB       | FF24_DROP     | 0.492 dB      |
-| rf_lv_stress | <= 1.5 V | 1.144 V   | 1.179 V        | SS30_LV        | 1.178 V        | FF24_LV       | 1.132 V       |
-| rf_hv_stress | <= 3.3 V | 1.771 V   | 1.881 V        | SS30_HV        | 2.237 V        | FF24_HV       | 2.303 V       |
+| vce_overload | <= 1.6 V | 1.474 V   | 1.585 V        | 1.585 V        | 1.585 V        | 1.372 V       | 1.374 V       |
+| vce_max      | <= 1.5 V | 1.242 V   | 1.288 V        | 1.290 V        | 1.291 V        | 1.177 V       | 1.177 V       |
+| gain_drop    | <= 1 dB  | 0.506 dB  | 0.507 dB       | 0.507 dB       | 0.507 dB       | 0.492 dB      | 0.492 dB      |
+| rf_lv_stress | <= 1.5 V | 1.144 V   | 1.179 V        | 1.178 V        | 1.178 V        | 1.131 V       | 1.132 V       |
+| rf_hv_stress | <= 3.3 V | 1.771 V   | 1.881 V        | 1.890 V        | 2.237 V        | 1.859 V       | 2.303 V       |
 
 The conversion gain at tt (`receive`, 3.0 V) is 25.68 dB against 25.73 dB
 with the shunts alone. The largest sg13_lv figure is now the clamp itself
