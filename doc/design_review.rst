@@ -34,8 +34,8 @@ shows it. A finding is serious where a specification row would fail.
        1.5 mA cut off and P1dB fell to about -31 dBm.
      - Q3 at 2.8 mA. The model must cascade the LNA's and the mixer's own
        compression.
-     - ``vce`` prints the gain at -30 dBm beside ``receive`` at -50 dBm; the
-       model's P1dB is not built yet (pending)
+     - ``vce`` gain_drop_db (-50 against -30 dBm on transistors) and the
+       model's p1db_dbm, at every corner
    * - R3
      - serious
      - 11 nH needs 0.93 pF at the base to resonate, and no match capacitor was
@@ -78,14 +78,16 @@ shows it. A finding is serious where a specification row would fail.
      - moderate
      - At ff, -40 C and top trim the core draws up to about 10 mA, above an
        8 mA rating.
-     - VREG rated at 12 mA.
-     - ``ldo_loop`` at 12 mA
+     - VREG rated at 12 mA, and later at 15 mA for the LO blocks (D1 to D12
+       below).
+     - ``ldo_loop`` at 15 and 1.5 mA
    * - R10
      - moderate
      - The input stage has 1.4 to 2.1 dB more gain at the image, so image
        rejection and the SSB noise figure miss their stretch rows.
      - Accepted. Both stay stretch rows.
-     - ``lna_sparam`` image_rejection_db; model nf_ssb_db (pending)
+     - ``lna_sparam`` image_rejection_db (missed, listed in signoff/pending);
+       ``model`` nf_ssb_db (met)
    * - R11
      - moderate
      - Two events in 30 us left 13 us each, so a 15 us start-up voided the run.
@@ -96,7 +98,8 @@ shows it. A finding is serious where a specification row would fail.
      - moderate
      - Kind models runs no DRC or LVS, so a layout fault would pass.
      - A separate configuration of kind analog for the drawn core.
-     - not built yet (pending), with the core layout
+     - signoff/core.toml and signoff/regulator.toml, with the layout faults
+       ``crossed_if_collectors`` and ``q5_three_emitters``
 
 2 Findings of the second review
 -------------------------------
@@ -316,3 +319,160 @@ unless the run says schematic.
      - ``make trim-table`` runs receive at every trim code at tt and writes
        doc/trim.rst, which the datasheet quotes.
      - ``make trim-table``
+
+5 Findings on the drawn core
+----------------------------
+
+The landed macro was reviewed with its core drawn and extracted, and the
+review drove the modes that no bench drove (fast battery edges, RF overload).
+Each finding below gives the failing case, the repair now in the design and
+the run that shows it. Figures are from the runs named, with the core
+extracted and the bias generator and regulator from their schematics unless
+stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run
+   * - D1
+     - serious
+     - With EN high and the battery connected in 50 ns at ff_hot and 3.6 V,
+       VREG reached 2.59 V, Q3c's V_CE 2.36 V and an sg13_lv device 2.12 V,
+       because only a 245 kOhm resistor held the pass gate and the soft-start
+       capacitor stayed charged.
+     - Two stacked hv PMOS clamp the pass gate to VBAT while BIAS_OK is low.
+       Their gate sits at 3/7 of VBAT on a ladder of diode-connected PMOS,
+       which needs no bias current, and a copy of I_EA releases it. M_CLEAR
+       empties C_SOFT while BIAS_OK is low. The startup bench adds 50 ns and
+       2 us battery edges with EN high. VREG now peaks at 1.46 V at tt,
+       where the peak is the overshoot as EN falls, not a battery edge.
+     - project row ``vreg_peak`` and the rows ``startup_vce_peak``,
+       ``startup_hv_stress``, ``startup_lv_stress`` over every edge at 2.4
+       and 3.6 V
+   * - D2
+     - serious
+     - At -10 dBm Q5's V_CE reached 1.9 V settled and 2.34 V at the tone's
+       onset, over the kit's 1.6 V, and at -30 dBm the IF pins carried more
+       LO and RF than IF.
+     - A 1 pF cmim shunt on each IF pin, which costs 0.19 dB of gain, and
+       an sg13_lv PMOS clamp from each IF pin to VREG, which costs 0.05 dB.
+       The shunts alone left the onset at 2.24 V, because the step of Q4's
+       rectified current rings the common-mode tank of the IF chokes. The
+       clamp holds each pin at about VREG + 0.6 V. The absolute maximum RF
+       input is -10 dBm. Three attempts are recorded in doc/attempts/.
+     - project rows ``vce_overload`` (1.6 V), ``rf_hv_stress`` and
+       ``rf_lv_stress`` over the -10 dBm burst, onset included
+   * - D3
+     - moderate
+     - Q4's V_CE falls to 0.33 V at -30 dBm at ss_cold, under the 0.4 V
+       where the HBT model's measurements start.
+     - Not repaired here. It goes with the LO buffer, which can drive a
+       larger switching pair. ``vce`` prints q4_vce_min_v.
+     - ``vce`` q4_vce_min_v, headroom table of the datasheet
+   * - D4
+     - serious
+     - CI's ten samples gave a gain sigma of 0.65 dB at tt and 0.69 dB at
+       slow and hot, so the mean less three sigma was 21.9 dB. The extracted
+       core also merged Q1a's two Nx=5 halves into one device with one
+       mismatch draw.
+     - Q1a is six units of Nx=2 against three Q1b units of Nx=1 in one
+       common-centroid row, with the replica's emitter rsil re-centred. Unit
+       counts that equal no schematic Nx keep the units apart in the
+       extracted netlist. The 0.35 dB aim is not reached (signoff/pending).
+     - project row ``gain_mismatch_slow_hot_3sigma``, and ``make
+       mismatch-extracted`` (doc/mismatch.rst)
+   * - D5
+     - serious
+     - R_L1's joints were Metal1 strips 0.26 um wide carrying 1.42 mA, four
+       times the Metal1 limit.
+     - Every joint that carries current is a plate over both resistor heads
+       with Metal2 and a Via1 array where the current needs it, checked
+       against the process specification's limits at 85 C.
+     - joint tables of doc/layout.rst
+   * - D6
+     - serious
+     - R_F's joints added 5.9 Ohm that capacitance-only extraction cannot
+       see, which raised the LNA gain by 0.86 dB.
+     - Wide joints of about 0.5 Ohm for R_F and 0.7 Ohm for R_L1, taken off
+       each resistor's drawn length.
+     - doc/layout.rst, ``receive`` and ``model`` on the redrawn core
+   * - D7
+     - moderate
+     - vb_lo and base_r were probed but not labelled in the top cell.
+     - Both are labelled, and every probed name was found in the extracted
+       netlist.
+     - ``signoff extract signoff/core.toml core``, doc/layout.rst
+   * - D8
+     - moderate
+     - About 5.8 mA of Q3 and Q4 current returned through a 3 um VSS ring,
+       0.75 Ohm from Q3's joint to the label.
+     - Q3 and Q4 reach a TopMetal2 VSS pin on their own straps, 0.12 Ohm for
+       Q3 and 0.06 Ohm common plus 0.18 Ohm for each Q4 slice.
+     - return table of doc/layout.rst
+   * - D9
+     - serious
+     - The datasheet marked start-up, standby and stress figures
+       "extracted", though the devices behind them were schematic.
+     - The characteristics table is generated with signoff's own label and
+       the list of blocks extracted and schematic in each run.
+     - ``make datasheet-tables``, tests of gimlet/datasheet.py
+   * - D10
+     - moderate
+     - The mixer's power sweep had no point between -50 and -27 dBm, so its
+       P1dB under the R_E4 fault was interpolation.
+     - The LNA and mixer sweeps have points at -40, -35, -32 and -30 dBm,
+       and the model refuses a crossing bracketed by points more than 3 dB
+       apart, naming the interval instead.
+     - model tests with a known soft limiter, the ``model`` bench
+   * - D11
+     - moderate
+     - The image-rejection sign, the gain_drop sign and the model bench's
+       drive and sense glue had no known-answer test, and one test wrote into
+       committed cases.
+     - Known-answer tests in both signs, and the sweep tests write to
+       pytest's tmp_path.
+     - tests/test_post.py, tests/test_model.py
+   * - D12
+     - minor
+     - The README and this document disagreed with CI, and the layout
+       picture left out Metal5 and the upper vias.
+     - Documents brought in line with the last CI run, and the picture draws
+       every metal and via.
+     - README, doc/layout.rst
+
+6 Findings on the plan for the repairs
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run
+   * - P3
+     - serious
+     - A DC loop that sensed R_L1's drop would have railed, because Q3's V_BE
+       fixes that drop.
+     - No loop was built. Unit arrays set Q1a's current (D4).
+     - ``gain_mismatch_slow_hot_3sigma``
+   * - P5
+     - serious
+     - The regulator's 120 and 150 pass and guard fingers would extract as
+       about 270 PSP instances and slow every whole-macro transient.
+     - The pass and guard devices are drawn as 24 and 30 fingers of 50 um.
+       A receive transient at tt still took 378 s with the regulator
+       extracted, 199 s with its 640 coupling capacitors removed, 400 s with
+       its fingers merged and 74 s with its schematic (scratch runs, three at
+       a time, one thread each). The macro's runs therefore
+       take the regulator's schematic with wire loads from its extraction,
+       and the drawn regulator is judged alone in signoff/regulator.toml
+       (signoff/pending).
+     - CI time in the README, ``signoff/regulator.toml``

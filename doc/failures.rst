@@ -289,3 +289,20 @@ Every rsil joint is now a plate over both heads, so the current leaves each
 contact bar straight into it. R_L1's plates and the top plate of R_F carry
 Metal2 and a Via1 array as well, and the estimated joint resistance is taken
 off the lengths of R_L1 and R_F.
+
+13 Extracted regulator in the macro
+-----------------------------------
+
+**A whole-macro receive transient took 378 s with the regulator extracted.**
+The budget is about 120 s, and the spread bench runs nine such transients in
+one deck, so CI would have run far past its 30 minutes. Scratch copies of the
+same receive run at tt, three at a time on one thread each, separated the
+cost: 199 s with the regulator's 640 coupling capacitors removed, 400 s with
+its 54 pass and guard fingers merged into four instances, and 74 s with the
+regulator's schematic. The coupling capacitors, which tie most of the
+regulator's nets to one another, cost more than the devices. A KLU solver run
+failed at the transient operating point. The macro's configuration now takes
+the regulator's schematic, with wire loads of 400 fF on PGATE, 1 pF on MID
+and 750 fF on VREG read from the extraction, and the drawn regulator is
+judged alone in ``signoff/regulator.toml``. The schematic's hold ladder has
+no DC path, so every configuration sets a 1 TOhm shunt on each node.

@@ -48,7 +48,7 @@ The ports lie on the cell's edges as listed below.
      - top edge
    * - VSS
      - TopMetal2
-     - bottom edge, x = 84 to 102 um, where the Q3 and Q4 return straps meet
+     - bottom edge, x = 124 to 142 um, where the Q3 and Q4 return straps meet
 
 The picture below is drawn by ``doc/plots/core_layout.py`` from
 ``build/layout/core.gds`` with every metal and via layer shown.
@@ -58,8 +58,11 @@ The picture below is drawn by ``doc/plots/core_layout.py`` from
 2 Matching and isolation
 ------------------------
 
-Q1a's two halves and Q1b's two replica halves stand in one row in the order
-Q1a, Q1b, Q1b, Q1a, inside their own tap ring. Q3b stands beside Q3c, and M1
+The input row holds, inside its own tap ring, a dummy, three Q1a units, the
+three Q1b units, three Q1a units and a dummy, so Q1a and its replica share one
+centroid. Q1a has 12 emitters and Q1b 3, because signoff rebuilds each
+npn13G2 from the emitters that share its nets and would merge units whose
+total equals an Nx of the schematics into one device with one mismatch draw. Q3b stands beside Q3c, and M1
 beside M2 in one orientation. Q4's three slices stand in one row with the
 replica Q4r between the first and second slice, every emitter resistor upright
 with its top aligned. Q6 is the mirror image of Q5 about the IF axis, the two
@@ -84,11 +87,8 @@ The limits are the maximum current densities of the SG13G2 process
 specification (section 2.15, rated for 11 years at 105 °C): Metal1 1 mA/um,
 Metal2 to Metal5 2 mA/um, TopMetal1 15 mA/um and TopMetal2 16 mA/um, with
 0.4 mA per Via1 to Via4 cut, 1.4 mA per TopVia1 cut and 10 mA per TopVia2 cut.
-The joints of the LNA's split resistors (R_L1, R_F) are listed with the LNA's
-redraw.
-
-The table gives each joint's current, its narrowest drawn section and the
-limit of that section.
+The table gives each mixer and core joint's current, its narrowest drawn
+section and the limit of that section.
 
 .. list-table::
    :header-rows: 1
@@ -169,13 +169,90 @@ joints of R_VBB (33.8 kOhm, eight pieces) and R_BR (66.6 kOhm, four pieces)
 add about 0.2 and 0.3 ohm each. All three are below one 5 nm drawing step of
 the resistor's length, so the drawn lengths are those of the schematic.
 
+The LNA's joints are listed below, with their currents at ff_hot and 85 °C,
+the narrowest drawn width and the limit of that width. Every rsil joint is a
+Metal1 plate over both resistor heads, and R_L1's joints and R_F's top joint
+add Metal2 and a Via1 array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 14 22 14 18
+
+   * - Joint or strap
+     - Current
+     - Narrowest section
+     - Limit
+     - Resistance
+   * - R_L1 joints, four, 36 Via1 each
+     - 1.64 mA
+     - Metal1 2.0 um and Metal2 2.0 um
+     - 6.0 mA
+     - 0.15 ohm each
+   * - R_L1 end to TIA_IN, 36 Via1
+     - 1.64 mA
+     - Metal1 1.96 um
+     - 1.96 mA
+     - 0.17 ohm
+   * - R_L1 end to VREG, Via1 to Via3 stack
+     - 1.64 mA
+     - Metal1 1.96 um
+     - 1.96 mA
+     - 0.03 ohm
+   * - R_F bottom joint
+     - 0.21 mA DC, about 1 mA peak at RF
+     - Metal1 3.0 um
+     - 3.0 mA
+     - 0.32 ohm
+   * - R_F top joint, 185 Via1
+     - as above
+     - Metal1 3.0 um and Metal2 3.0 um
+     - 9.0 mA
+     - 0.20 ohm
+   * - R_E1B joints, four
+     - 0.12 mA
+     - Metal1 1.0 um
+     - 1.0 mA
+     - 0.44 ohm each
+   * - Q1a collector straps, six
+     - 0.31 mA each
+     - Metal1 3.7 um
+     - 3.7 mA
+     -
+   * - TIA_IN bus and riser
+     - 1.84 mA
+     - Metal3 2.0 um
+     - 4 mA
+     -
+   * - Q3 collector and emitter
+     - 3.3 mA
+     - Metal1 14.8 um
+     - 14.8 mA
+     -
+   * - M2 drain strips, twelve
+     - 0.29 mA each
+     - Metal1 0.3 um
+     - 0.36 mA
+     -
+   * - VREG trunk of the LNA
+     - 5.0 mA
+     - Metal4 4.0 um
+     - 8.0 mA
+     -
+
+R_L1's joints (about 0.7 ohm in all) and R_F's (about 0.5 ohm) are taken off
+the resistors' drawn lengths, which are 107.6 and 77.1 um. R_E1B's joints
+(1.8 ohm, 0.45 % of R_E1B) are not, because Q1a's current was re-centred by
+simulation with them in place. M2's drain strips are the most heavily loaded
+section of the LNA, at 81 % of their limit at ff_hot and 85 °C.
+
 4 Returns
 ---------
 
 The emitter currents of Q3 and Q4 reach the VSS pin on their own TopMetal2
 straps, which meet only at the pin, so neither current flows through the tap
 ring or through the other's strap. Q3's strap runs 16 um wide from Q3's Metal5
-emitter plate to the pin column and down the 18 um column to the bottom edge.
+emitter plate to the pin column and down the 18 um column to the bottom edge,
+which stands at x = 124 to 142 um, clear of the input row's RF_E strap.
 Q4's strap runs 11 um wide along the bottom edge from the pin to the three
 slices, and each slice drops onto it from the mixer's VSS bus under its own
 emitter column. The tap ring still joins Q3's plate to the mixer's VSS bus,
@@ -315,8 +392,8 @@ instance.
      - Count
      - Note
    * - npn13g2
-     - 12
-     - nx=10 for Q1a (two halves merged) and each Q4 slice, nx=8 for Q3, nx=4 for Q3b, Q5 and Q6, nx=1 for Q1b's halves, Q3c and Q4r
+     - 19
+     - nx=2 for each of the six Q1a units and for the two dummies (merged into one device on VSS), nx=10 for each Q4 slice, nx=8 for Q3, nx=4 for Q3b, Q5 and Q6, nx=1 for the three Q1b units, Q3c and Q4r
    * - sg13_lv_pmos
      - 40
      - M1, the 23 fingers of M2 and the eight fingers each of M_CLP and M_CLN
@@ -330,7 +407,7 @@ instance.
      - 14
      - C_IFP and C_IFN included
    * - total
-     - 120
+     - 127
      -
 
 7 Checks
@@ -360,3 +437,31 @@ P1dB of re4_rppd_as_rsil is from the core before the clamps.
    * - re4_rppd_as_rsil
      - lvs, signoff/core.toml, then ``model`` at tt
      - LVS matches, input P1dB -32.59 dBm against -30 dBm
+
+8 Regulator
+-----------
+
+The regulator is drawn as its own cell, regulator, of 303.3 x 324.6 um
+(0.097 mm²) by ``layout/regulator.tcl`` in Magic, and ``make layout`` writes
+``build/layout/regulator.gds``. The error amplifier's devices stand in rows
+with their resistors beside them. M_FB and M_REF are split into halves in the
+order FB, REF, REF, FB, so the input pair shares one centroid, and the hold
+ladder's devices sit in their own wells, each tied to its source. The pass
+device M_PASS is drawn as 24 fingers and its guard M_GUARD as 30 fingers of
+50 um, and C_REG's seven plates lie over the amplifier rows. The strips of
+the pass stack carry 1.25 mA at most at the 15 mA rating, in Metal1 to Metal3
+1.3 um wide, and the load current leaves on Metal4 and Metal5 buses 16 um
+wide. Every joint that carries load current was sized to at most 1 mA per um
+of metal width, which is within the Metal1 limit of section 3. The via counts
+of the pass strips are not listed here.
+
+``signoff run signoff/regulator.toml`` judges the cell with the kit's KLayout
+DRC deck (no errors), LVS against the regulator schematic without its wire
+estimates (match), extraction and one row on the extracted regulator, the
+phase margin at 15 mA. The extracted regulator holds 142 devices: 70
+sg13_hv_pmos (54 of them the pass and guard fingers), 17 sg13_hv_nmos, 44
+rppd pieces and 11 cap_cmim, with 640 coupling capacitors between its nets.
+The macro's own runs take the regulator's schematic with wire loads read from
+this extraction (400 fF on PGATE, 1 pF on MID, 750 fF on VREG), because the
+extracted cell made a whole-macro transient about four times slower
+(doc/failures.rst, section 13).

@@ -24,7 +24,7 @@ set lna_parts {
     r_damp       rsil     {w=2u l=28.6u}               1
     r_e1b        rsil     {w=2u l=112.25u}             5
     r_l1         rsil     {w=2u l=107.6u}              5
-    r_f          rsil     {w=8u l=77.1u}               3
+    r_f          rsil     {w=8u l=77.75u}              3
     r_b1b        rppd     {w=0.5u l=231u}              10
     r_b1         rppd     {w=0.5u l=15.4u}             1
     r_e3b        rppd     {w=1u l=3.85u}               1

@@ -28,8 +28,8 @@ set mixer_parts {
     r_vbb    rppd     {w=1e-6 l=130e-6 b=0}      8
     r_b5     rppd     {w=0.5e-6 l=4e-6 b=0}      1
     r_b6     rppd     {w=0.5e-6 l=4e-6 b=0}      1
-    r_cmp    rppd     {w=0.5e-6 l=3.6e-6 b=0}    1
-    r_cmn    rppd     {w=0.5e-6 l=3.6e-6 b=0}    1
+    r_cmp    rppd     {w=0.5e-6 l=5.4e-6 b=0}    1
+    r_cmn    rppd     {w=0.5e-6 l=5.4e-6 b=0}    1
     c_lo     cmim     {w=30e-6 l=30e-6}          1
     c_vb     cmim     {w=20e-6 l=20e-6}          1
     c_b6     cmim     {w=40e-6 l=40e-6}          1

@@ -28,7 +28,7 @@ T {third replica unit, its own area draw} 1410 688 0 0 0.15 0.15 {}
 T {400 ohm: VT ln 3.75 for 125 vs 33 uA per emitter, with its joints} 1550 810 0 0 0.15 0.15 {}
 T {Nx=8: 2.8 mA, far below ikf} 1700 60 0 0 0.15 0.15 {}
 T {378 ohm with its joints: carries Q1a current at 27 C} 1500 -145 0 0 0.15 0.15 {}
-T {69 ohm with its joints: loaded Z_T near 45 ohm} 1850 -300 0 0 0.15 0.15 {}
+T {70 ohm with its joints: loaded Z_T near 45 ohm, the longest its row takes} 1850 -300 0 0 0.15 0.15 {}
 T {3 pF: 34 ohm at 1575 MHz into the mixer base} 2000 10 0 0 0.15 0.15 {}
 T {lv diode at 25 uA, because hv PMOS needs over 1.2 V VSG} 1220 -640 0 1 0.15 0.15 {}
 T {115 times M1: 2.8 mA PTAT into Q3, 23 fingers of 8.08 um, widened 7.7 % for M1's narrow finger} 1900 -600 0 0 0.15 0.15 {}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 1820 -80 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 -50 1 0 {name=l16 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1480 -200 0 0 {name=R_L1 w=2e-6 l=107.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1480 -300 0 1 {name=l17 sig_type=std_logic lab=VREG}
-C {sg13g2_pr/rsil.sym} 1620 -250 0 0 {name=R_F w=8e-6 l=77.1e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1620 -250 0 0 {name=R_F w=8e-6 l=77.75e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1980 -100 0 0 {name=C_OUT model=cap_cmim w=45e-6 l=45e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 -560 0 1 {name=M1 l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 -560 0 0 {name=M2 l=0.5u w=185.84u ng=23 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -12,8 +12,8 @@ T {-- IF damping --} 1300 -840 0 0 0.3 0.3 {}
 T {-- Transconductor and replica --} 0 -20 0 0 0.3 0.3 {}
 T {switch, up to 3 mA near peak fT} 1540 -280 0 0 0.2 0.2 {}
 T {switch, mirror of Q5} 2000 -280 0 1 0.2 0.2 {}
-T {2 kOhm: damps the common mode of the IF chokes} 1540 -690 0 0 0.2 0.2 {}
-T {2 kOhm: equal to R_CMP} 2000 -630 0 1 0.2 0.2 {}
+T {3 kOhm: damps the common mode of the IF chokes, the clamps take the onset} 1540 -690 0 0 0.2 0.2 {}
+T {3 kOhm: equal to R_CMP} 2000 -630 0 1 0.2 0.2 {}
 T {8 x 20 um: holds IF_P near VREG + 0.55 V at the burst onset} 1340 -600 0 1 0.2 0.2 {}
 T {mirror of M_CLP} 2200 -600 0 0 0.2 0.2 {}
 T {1 pF: shunts LO and RF off IF_P, 890 Ohm at 179 MHz} 1440 -470 0 1 0.2 0.2 {}
@@ -53,8 +53,8 @@ C {sg13g2_pr/npn13G2.sym} 2040 -200 0 1 {name=Q6 model=npn13G2 spiceprefix=X Nx=
 C {lab_pin.sym} 1520 -200 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 -200 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1770 -60 0 0 {name=l4 sig_type=std_logic lab=tail}
-C {sg13g2_pr/rppd.sym} 1520 -640 0 0 {name=R_CMP w=0.5e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 2020 -640 0 0 {name=R_CMN w=0.5e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1520 -640 0 0 {name=R_CMP w=0.5e-6 l=5.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2020 -640 0 0 {name=R_CMN w=0.5e-6 l=5.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 1460 -450 0 0 {name=C_IFP model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1460 -420 1 0 {name=l30 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2080 -450 0 0 {name=C_IFN model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
