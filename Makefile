@@ -142,11 +142,13 @@ board-tolerance: netlists layout
 	-signoff sim benches/records.toml receive --corner $(BOARD_CORNERS) --at choke_scale=0.8,1.2 -j $(RECORD_JOBS) --out build/board/chokes
 	$(PYTHON) -m model.records board build/board/match build/board/input build/board/chokes doc/board.rst
 
-# Datasheet tables and curves from the runs of make test (or of PLOT_RUNS)
-PLOT_RUNS ?= build/signoff/gimlet_front/spec
+# Datasheet tables and curves from the runs of make test (or of PLOT_RUNS),
+# with the crossings of make crossings unless CROSSING_RUNS=none
+PLOT_RUNS     ?= build/signoff/gimlet_front/spec
+CROSSING_RUNS ?= build/crossings/spec
 
 datasheet-tables:
-	$(PYTHON) -m gimlet.datasheet $(PLOT_RUNS) build/crossings/spec doc
+	$(PYTHON) -m gimlet.datasheet $(PLOT_RUNS) $(CROSSING_RUNS) doc
 
 plots:
 	$(PYTHON) doc/plots/gain_spread.py $(PLOT_RUNS)/spread
