@@ -105,24 +105,33 @@ because the RF core sees only the regulated rail.
 
 ## 3 Layout
 
-The LNA, the mixer and 20 pF of VREG decoupling are drawn as one cell, core,
-of 281.8 x 235.7 um (0.066 mm²) by `layout/core.tcl` in Magic, which sources
-`layout/lna.tcl` and `layout/mixer.tcl`. Every device is a kit PCell that
-`layout/devices.py` writes to GDS. `signoff/core.toml` judges the cell alone
-with the kit's KLayout DRC (no errors), LVS against the lna and mixer
-schematics (match) and extraction, and runs one receive row on the extracted
-core. The floorplan, the matching and the estimated resistance of every route
-that carries signal or bias current are in `doc/layout.rst`. The picture is
-drawn by `doc/plots/core_layout.py` from `build/layout/core.gds`.
+The LNA, the mixer, their IF shunts and clamps and 20 pF of VREG decoupling
+are drawn as one cell, core, of 323.9 x 235.7 um (0.076 mm²) by
+`layout/core.tcl` in Magic, which sources `layout/lna.tcl` and
+`layout/mixer.tcl`. Every device is a kit PCell that `layout/devices.py`
+writes to GDS. `signoff/core.toml` judges the cell alone with the kit's
+KLayout DRC (no errors), LVS against the lna and mixer schematics (match) and
+extraction, and runs one receive row on the extracted core, which holds 127
+devices. The regulator is drawn as its own cell, regulator, of 303.3 x
+324.6 um (0.097 mm²) by `layout/regulator.tcl`, and `signoff/regulator.toml`
+judges it the same way with one ldo_loop row on the extracted regulator,
+which holds 142 devices. The macro's runs still take the regulator's
+schematic, with wire loads read from its extraction, because the extracted
+regulator's 640 coupling capacitors made a whole-macro receive transient
+take 378 s against a budget of about 120 s. The floorplans, the matching,
+every joint's current against its limit, the emitter returns and the route
+resistances are in `doc/layout.rst`. The picture of the core is drawn by
+`doc/plots/core_layout.py` from `build/layout/core.gds`.
 
 ![Core layout](doc/plots/core_layout.png)
 
 ## 4 Use
 
-`make receive` netlists the schematics, draws the core and runs the receive
-bench at the typical corner on the extracted core, printing its figures
+`make receive` netlists the schematics, draws the core and the regulator and
+runs the receive bench once at the typical corner, printing its figures
 (`CORNER=ss_cold` picks another corner). `make sim BENCH=startup` runs any
-other bench the same way. `make layout` draws the core alone. `make crossings`
+other bench the same way. Both leave out the mismatch samples, which `make
+test` runs. `make layout` draws the two cells alone. `make crossings`
 runs the short benches once at nine crossed corners outside CI (about 15
 minutes on 3 cores) and writes their figures into `doc/crossings.rst`. PDK_ROOT
 defaults to `/opt/pdk` and PYTHON_EXE, the Python with the klayout module, to
@@ -131,8 +140,10 @@ defaults to `/opt/pdk` and PYTHON_EXE, the Python with the klayout module, to
 Records too long for CI are make targets that write their results into
 `doc/`: `make p1db-sweep` (a whole-path power sweep beside the model's P1dB,
 `doc/p1db.rst`), `make trim-table` (receive at every trim code,
-`doc/trim.rst`) and `make mismatch` (the mismatch sensitivity run,
-`doc/mismatch.rst`). After `make test` and `make crossings`, `make
+`doc/trim.rst`), `make board-tolerance` (S11 and gain with L_b, L_e and the
+IF chokes off nominal, `doc/board.rst`), `make mismatch` (the mismatch
+sensitivity run) and `make mismatch-extracted` (30 samples at tt and at slow
+and hot on the extracted core), both in `doc/mismatch.rst`. After `make test` and `make crossings`, `make
 datasheet-tables` writes the datasheet's characteristics and headroom tables
 and `make plots` redraws its curves.
 
@@ -157,8 +168,8 @@ transients run one after another in one deck.
 | `benches/` | ngspice testbenches, board and supply fixtures |
 | `gimlet/` | measurement code: windowed DFT, S11, noise figure, Tian loop gain, settling, stress probes, opened-loop copies, netlist comparison, datasheet tables |
 | `model/` | error-budget model of gain, noise and compression, and its command bench |
-| `layout/` | Magic scripts of the core and the PCell writer |
-| `signoff/` | sign-off configurations of the macro and of the drawn core, the locked limits and the pending list |
+| `layout/` | Magic scripts of the core and the regulator, and the PCell writer |
+| `signoff/` | sign-off configurations of the macro, the drawn core and the drawn regulator, the locked limits and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failures, layout notes, records of the long runs, plots |
 
@@ -172,7 +183,7 @@ checks that the others are present.
 | signoff | sign-off of every specification row over the corners |
 | ngspice | every simulation |
 | xschem | netlists of the leaf schematics |
-| Magic | layout of the core |
+| Magic | layout of the core and the regulator |
 | KLayout (Python module) | the kit's PCells and the layout picture |
 | numpy, scipy | measurement code and the model |
 | scikit-rf | S11 from the AC runs |
