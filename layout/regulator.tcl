@@ -60,6 +60,7 @@ set row_ladder {
 set row_resistors {
     r_balance        0.5    480     10      VBAT          MIRROR
     r_hold           0.5    480     10      VBAT          PGATE
+    r_mid            0.5    40      2       HOLD_MID      PGATE
     r_soft           0.5    288     6       VREF          VREF_SS
     r_limit          1      76.8    2       LIMIT         VSS
     r_null           2      11.5    2       VREG          MILLER
