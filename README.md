@@ -29,18 +29,28 @@ The leaf blocks are xschem schematics in `xschem/`. `netlist/core.spice`
 joins the LNA and the mixer into the core, and `netlist/gimlet_front.spice`
 joins the bias generator, the regulator and the core.
 
+Two protections hold every device within its rating in the modes a board can
+produce. The regulator's pass gate is held at VBAT by a stacked hv PMOS pair
+whose gate comes from a diode ladder that needs no bias current, and the
+soft-start capacitor is emptied while BIAS_OK is low, so a battery connected
+in 50 ns with EN high does not lift VREG. Each IF pin has a 1 pF cmim shunt
+to VSS and an sg13_lv PMOS clamp to VREG, so a -10 dBm RF burst, the absolute
+maximum input, leaves every npn13G2 under the kit's 1.6 V at its onset.
+
 ## 2 Results
 
 The table below gives the worst figure over the three locked corners of each
-specification row and of the project's own rows. Every figure comes from
-`make test` (the `signoff run` of `signoff/gimlet_front.toml`) with the core
-extracted from its layout and the bias generator and regulator, which are not
-drawn, from their schematics. signoff labels such a mixed run "schematic".
-Loop margins come from schematic copies of the core, because an extracted
-netlist cannot be opened for a probe. The model's figures come from the
-error-budget model in `model/`, whose parameters are block simulations of the
-extracted core at the same corner. The corners are tt (3.0 V, 27 C),
-ss_cold (2.4 V, -40 C, wcs passives and HBT) and ff_hot (3.6 V, 85 C, bcs).
+specification row. Every figure comes from the last CI run, the `signoff run`
+of `signoff/gimlet_front.toml` in `make test`. In those runs the core is
+extracted from its layout, while the bias generator, which is not drawn, and
+the regulator, whose extracted netlist is too slow for the whole macro (see
+section 3), come from their schematics. signoff labels such a run
+"schematic". Loop margins of the TIA and the ΔVBE core come from schematic
+copies of the core, because an extracted netlist cannot be opened for a
+probe. The model's figures come from the error-budget model in `model/`,
+whose parameters are block simulations of the same netlists at the same
+corner. The corners are tt (3.0 V, 27 C), ss_cold (2.4 V, -40 C, wcs
+passives and HBT) and ff_hot (3.6 V, 85 C, bcs).
 
 | Row | Limit | Worst figure | Bench, corner | Netlist |
 |---|---|---|---|---|
