@@ -290,11 +290,13 @@ and the route resistances are in doc/layout.rst.
 -------------
 
 The items of ``signoff/pending`` are these. The image rejection stretch row
-is missed (OPEN_IMAGE), because the input stage's gain falls as 1/f and the
-TIA has no image shaping, and the SSB noise figure estimate carries the
-image's noise in full. The conversion gain's mismatch sigma on CI's ten
-samples is OPEN_SIGMA, against the 0.35 dB aimed at, while the mean less three
-sigma at slow and hot meets its 22 dB row (doc/mismatch.rst). The drawn
-regulator is not yet simulated in the macro's runs, for the simulation time
-given in section 8. Q4's V_CE at -30 dBm falls to OPEN_Q4 at ss_cold, under the
-0.4 V where the HBT model's measurements start.
+is missed (-1.17 dB at ss_cold against 6 dB), because the input stage's gain
+falls as 1/f and the TIA has no image shaping, and the SSB noise figure
+estimate carries the image's noise in full. The conversion gain's mismatch
+sigma on CI's ten samples is 0.56 dB at tt and 0.60 dB at slow and hot,
+against the 0.35 dB aimed at, so the mean less three sigma at ss with wcs
+passives, 2.4 V and 85 C is 21.85 dB, under its 22 dB row, although every
+sample stays above 22 dB (doc/mismatch.rst). The drawn regulator is not yet
+simulated in the macro's runs, for the simulation time given in section 8.
+Q4's V_CE at -30 dBm falls to 0.33 V at ss_cold, under the 0.4 V where the
+HBT model's measurements start.

@@ -54,57 +54,65 @@ passives and HBT) and ff_hot (3.6 V, 85 C, bcs).
 
 | Row | Limit | Worst figure | Bench, corner | Netlist |
 |---|---|---|---|---|
-| Conversion gain at 179 MHz | ≥ 22 dB | 24.88 dB (tt 25.92, ff_hot 26.68) | receive, ss_cold | extracted core |
-| Conversion gain, 10 mismatch samples at tt | ≥ 22 dB | 24.36 dB | receive, tt sample 1 | extracted core |
-| Gain spread, 2.4 to 3.6 V and -40 to 85 C | ≤ 3 dB | 0.94 dB (tt 0.62, ff_hot 0.41) | spread, ss_cold | extracted core |
-| LNA noise figure at 1575.42 MHz | ≤ 3.5 dB | 2.02 dB | lna_noise, ff_hot | extracted core |
-| S11 at 1575.42 MHz | ≤ -9 dB | -14.7 dB | lna_sparam, ff_hot | extracted core |
-| Largest S11 at the RF_IN pad, 0.1 to 20 GHz | ≤ 0 dB | -0.15 dB | lna_sparam, ss_cold | extracted core |
-| Largest npn13G2 VCE, RF at -30 dBm | ≤ 1.5 V | 1.42 V | vce, ss_cold at 3.6 V | extracted core |
-| Supply current at 3.0 V | ≤ 8.5 mA | 7.72 mA | receive, tt | extracted core |
-| Regulator phase margin at 12 mA | ≥ 55 deg | 93.2 deg | ldo_loop, ff_hot | schematic |
-| Regulator phase margin at 1.2 mA | ≥ 55 deg | 82.2 deg | ldo_loop, ff_hot | schematic |
-| Start-up settling | ≤ 20 us | 2.04 us | startup, ss_cold at 3.6 V | extracted core |
-| Start-up settling, 10 mismatch samples at 2.4 V | ≤ 20 us | 2.01 us | startup, tt sample 5 | extracted core |
-| Input 1 dB compression | ≥ -30 dBm | -29.20 dBm (tt -28.77, ss_cold -28.51) | model, ff_hot | model on the extracted core's blocks |
-| Model against transistors | ≤ 1 dB | 0.08 dB | model, ss_cold | model and extracted core |
-| SSB noise figure (stretch) | ≤ 8 dB | 5.81 dB, mixer noise estimated | model, ss_cold | model on the extracted core's blocks |
-| Image rejection (stretch) | ≥ 6 dB | -0.98 dB, missed | lna_sparam, ss_cold | extracted core |
+| Conversion gain at 179 MHz | ≥ 22 dB | 24.8 dB (tt 25.85) | receive, ss_cold | core extracted; bias, regulator schematic |
+| Conversion gain, 10 mismatch samples at tt | ≥ 22 dB | 24.48 dB | receive, tt sample 1 | core extracted; bias, regulator schematic |
+| Gain spread, 2.4 to 3.6 V and -40 to 85 C | ≤ 3 dB | 1.044 dB (tt 0.7013) | spread, ss_cold | core extracted; bias, regulator schematic |
+| LNA noise figure at 1575.42 MHz | ≤ 3.5 dB | 1.978 dB (tt 1.97) | lna_noise, ff_hot | core extracted; bias, regulator schematic |
+| S11 at 1575.42 MHz | ≤ -9 dB | -16.68 dB (tt -18.99) | lna_sparam, ff_hot | core extracted; bias, regulator schematic |
+| Largest S11 at the RF_IN pad, 0.1 to 20 GHz | ≤ 0 dB | -0.1558 dB (tt -0.1628) | lna_sparam, ss_cold | core extracted; bias, regulator schematic |
+| Largest npn13G2 VCE, RF at -30 dBm | ≤ 1.5 V | 1.381 V | vce, ss_cold vdd=3.6 | core extracted; bias, regulator schematic |
+| Supply current at 3.0 V | ≤ 8.5 mA | 7.727 mA | receive, tt | core extracted; bias, regulator schematic |
+| Regulator phase margin at 15 mA | ≥ 55 deg | 93.16 deg (tt 94.57) | ldo_loop, ff_hot | core extracted; bias, regulator schematic |
+| Regulator phase margin at 1.5 mA | ≥ 55 deg | 83.17 deg (tt 85.85) | ldo_loop, ff_hot | core extracted; bias, regulator schematic |
+| Start-up settling | ≤ 20 us | 9.236 us | startup, ss_cold vdd=2.4 | core extracted; bias, regulator schematic |
+| Start-up settling, 10 mismatch samples at 2.4 V | ≤ 20 us | 7.973 us | startup, tt vdd=2.4 sample 6 | core extracted; bias, regulator schematic |
+| Input 1 dB compression | ≥ -30 dBm | -29.55 dBm (tt -28.33) | model, ff_hot | model on block runs of the same netlists |
+| Model against transistors | ≤ 1 dB | 0.06192 dB (tt 0.05431) | model, ff_hot | model and core extracted; bias, regulator schematic |
+| SSB noise figure (stretch) | ≤ 8 dB | 5.878 dB (tt 5.67) | model, ss_cold | model, mixer noise estimated |
+| Image rejection (stretch) | ≥ 6 dB | -1.169 dB (tt -0.8224) | lna_sparam, ss_cold | core extracted; bias, regulator schematic |
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its minimum,
-typical and maximum over the locked and the crossed corners, the curves, the
-trim table and the application notes.
+typical and maximum, the blocks that were extracted in each run, the
+absolute maximum ratings, the curves, the trim table and the board-part
+tolerances.
 
-The project's own rows hold every device to its rating, show each loop stable
-and reach the crossings of the locked corners that matter most.
+The project's own rows hold every device to its rating over start-up,
+battery connection and RF overload, show each loop stable and hold the gain
+at slow and hot under mismatch.
 
 | Row | Limit | Worst figure | Bench, corner | Netlist |
 |---|---|---|---|---|
-| Largest npn13G2 VCE over start-up | ≤ 1.5 V | 1.07 V | startup, ss_cold at 3.6 V | extracted core |
-| Largest sg13_hv device voltage over start-up | ≤ 3.3 V | 3.16 V | startup, ff_hot at 3.6 V | extracted core |
-| Largest sg13_lv device voltage over start-up | ≤ 1.5 V | 0.81 V | startup, tt at 3.6 V | extracted core |
-| Largest sg13_lv device voltage, RF at -30 dBm | ≤ 1.5 V | 0.81 V | vce, tt at 3.6 V | extracted core |
-| Battery current with EN low | ≤ 1 uA | 0.12 uA | startup, ff_hot at 3.6 V | extracted core |
-| Gain drop from -50 to -30 dBm | ≤ 1 dB | 0.57 dB | vce, ff_hot at 3.0 V | extracted core |
-| Lowest gain over battery and temperature | ≥ 22 dB | 23.95 dB | spread, ss_cold | extracted core |
-| LNA noise figure at -40 and 85 C | ≤ 3.5 dB | 2.76 dB | lna_noise, ss_cold at 85 C | extracted core |
-| S11 at -40 and 85 C | ≤ -9 dB | -11.98 dB | lna_sparam, ss_cold at 85 C | extracted core |
-| Conversion gain, 10 mismatch samples at ss, 85 C | ≥ 22 dB | 22.33 dB | receive, ss_cold at 85 C sample 1 | extracted core |
-| TIA phase margin | ≥ 45 deg | 64.5 deg | tia_loop, ff_hot | schematic copy |
-| Delta-VBE loop margin below unity gain | ≥ 6 dB | 9.8 dB | dvbe_loop, tt | schematic copy |
-| TIA kick residual after 1 ns | ≤ 5 % | 0.62 % | tia_kick, ff_hot | extracted core |
+| Largest VREG over battery edges, ramp and EN toggles | ≤ 1.5 V | 1.464 V | startup, tt vdd=3.6 | core extracted; bias, regulator schematic |
+| Largest npn13G2 VCE over start-up and battery edges | ≤ 1.5 V | 1.111 V | startup, ss_cold vdd=3.6 | core extracted; bias, regulator schematic |
+| Largest sg13_hv device voltage over start-up and battery edges | ≤ 3.3 V | 3.153 V | startup, ff_hot vdd=3.6 | core extracted; bias, regulator schematic |
+| Largest sg13_lv device voltage over start-up and battery edges | ≤ 1.5 V | 0.8086 V | startup, tt vdd=3.6 | core extracted; bias, regulator schematic |
+| Battery current with EN low | ≤ 1 uA | 0.1188 uA | startup, ff_hot vdd=3.6 | core extracted; bias, regulator schematic |
+| Largest npn13G2 VCE, -10 dBm burst with its onset | ≤ 1.6 V | 1.593 V | vce, ss_cold vdd=2.4 | core extracted; bias, regulator schematic |
+| Largest sg13_lv device voltage, RF at -30 and -10 dBm | ≤ 1.5 V | 1.212 V | vce, ss_cold vdd=2.4 | core extracted; bias, regulator schematic |
+| Largest sg13_hv device voltage, RF at -30 and -10 dBm | ≤ 3.3 V | 2.365 V | vce, ff_hot vdd=3.6 | core extracted; bias, regulator schematic |
+| Gain drop from -50 to -30 dBm | ≤ 1 dB | 0.4981 dB | vce, tt vdd=2.4 | core extracted; bias, regulator schematic |
+| Lowest gain over battery and temperature | ≥ 22 dB | 23.77 dB (tt 25.35) | spread, ss_cold | core extracted; bias, regulator schematic |
+| LNA noise figure at -40 and 85 C | ≤ 3.5 dB | 2.751 dB | lna_noise, ss_cold temp=85 | core extracted; bias, regulator schematic |
+| S11 at -40 and 85 C | ≤ -9 dB | -11.14 dB | lna_sparam, ss_cold temp=85 | core extracted; bias, regulator schematic |
+| Conversion gain, 10 mismatch samples at ss, 85 C | ≥ 22 dB | 22.35 dB | receive, ss_cold temp=85 sample 1 | core extracted; bias, regulator schematic |
+| Conversion gain, mean less three sigma at ss, 85 C | ≥ 22 dB | 21.85 dB | receive, ss_cold temp=85, 3sigma of 10 samples | core extracted; bias, regulator schematic |
+| TIA phase margin | ≥ 45 deg | 64.01 deg (tt 64.52) | tia_loop, ff_hot | schematic copy of the core |
+| Delta-VBE loop margin below unity gain | ≥ 6 dB | 9.775 dB | dvbe_loop, tt | schematic copy |
+| TIA kick residual after 1 ns | ≤ 5 % | 0.3623 % (tt 0.3348) | tia_kick, ff_hot | core extracted; bias, regulator schematic |
 
-The input match was re-centred for slow and hot (ss with wcs passives and
-HBT, 85 C), where S11 is now -11.9 dB and the noise figure 2.76 dB, and the
-Delta-VBE core was split into unit devices, which cuts the gain's mismatch
-sigma from 0.81 to 0.46 dB (30 samples at tt, `doc/mismatch.rst`). At -30 dBm Q4's lowest V_CE is 0.32 V at ss_cold and Q5's
-base-collector junction reaches +0.73 V forward at ff_hot, and the gain drops
-by under 0.6 dB. The crossings of the locked corners (slow process at both
-temperature and battery ends, fast process hot at 2.4 V and cold at 3.6 V,
-transistors against passives, sf and fs) are run by `make crossings` and
-listed in `doc/crossings.rst`. Every figure there meets its row, and the
-closest is the npn13G2 V_CE of 1.46 V at ff with bcs passives, -40 C and
-3.6 V, against 1.5 V.
+The gain's mismatch sigma on CI's ten samples is 0.56 dB at tt and 0.60 dB
+at slow and hot, where the mean less three sigma is 21.85 dB, under its
+22 dB row, which stays in `signoff/pending` with its three recorded
+attempts. Every single sample stays above 22 dB. The -10 dBm burst, the
+absolute maximum RF input, takes Q5 to 1.593 V at ss_cold, 7 mV under the
+kit's 1.6 V, at the onset, where the IF clamps hold each pin about 0.6 V
+above VREG. Start-up now takes up to 9.2 us, because the soft start ramps
+the reference again at every enable, and the largest sg13_hv voltage over
+start-up is 3.15 V at ff_hot and 3.6 V. Q4's lowest V_CE at -30 dBm is
+0.33 V at ss_cold, under the 0.4 V where the HBT model's measurements start,
+and is left to the LO buffer. The crossings of the locked corners in
+`doc/crossings.rst` were recorded before this design's IF shunts and
+clamps, unit input stage and regulator repair, and were not run again.
 
 The plot below shows the conversion gain of the `spread` bench at the three
 corners. It is drawn by `doc/plots/gain_spread.py` from the runs of
