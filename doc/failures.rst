@@ -306,3 +306,30 @@ the regulator's schematic, with wire loads of 400 fF on PGATE, 1 pF on MID
 and 750 fF on VREG read from the extraction, and the drawn regulator is
 judged alone in ``signoff/regulator.toml``. The schematic's hold ladder has
 no DC path, so every configuration sets a 1 TOhm shunt on each node.
+
+14 Hold stack midpoint
+----------------------
+
+**An sg13_hv device saw 3.58 V in the vce bench at ss_cold and 3.6 V.** Once
+BIAS_OK rises, HOLD goes to VBAT and both devices of the pass-gate hold stack
+turn off, so nothing set the node between them. The whole-macro benches that
+start from the operating point found it at 18 mV, which left the upper
+device holding the whole battery (operating point of the vce deck with the
+regulator's schematic). The start-up bench had not shown it, because its
+battery ramp charged the node through the devices before they turned off.
+R_MID, 20 kOhm of rppd from the midpoint to PGATE, now holds the node at
+PGATE. It carries no current while the stack is on, because both of its ends
+are then at VBAT. The largest hv voltage in the vce bench fell to 2.37 V.
+
+15 Three-sigma gain after the IF repairs
+----------------------------------------
+
+**The IF shunts and clamps took the slow-hot gain floor under 22 dB.** The
+unit input stage had left the mean less three sigma of CI's ten samples at
+22.15 dB on its own branch. The 1 pF IF shunts and the clamps cost 0.24 dB
+together, which put it at 21.92 dB. R_CMP and R_CMN were raised from 2 to
+3 kOhm and R_F drawn at the longest its row takes, which gave back 0.22 dB
+(22.14 dB in a scratch run), but adding R_MID to the regulator changed the
+order of the mismatch draws, and CI's ten samples then gave 21.85 dB with a
+sigma of 0.60 dB. The row stays in signoff/pending with its three recorded
+attempts.

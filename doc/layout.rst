@@ -458,9 +458,10 @@ of the pass strips are not listed here.
 ``signoff run signoff/regulator.toml`` judges the cell with the kit's KLayout
 DRC deck (no errors), LVS against the regulator schematic without its wire
 estimates (match), extraction and one row on the extracted regulator, the
-phase margin at 15 mA. The extracted regulator holds 142 devices: 70
-sg13_hv_pmos (54 of them the pass and guard fingers), 17 sg13_hv_nmos, 44
-rppd pieces and 11 cap_cmim, with 640 coupling capacitors between its nets.
+phase margin at 15 mA. The extracted regulator holds 144 devices: 70
+sg13_hv_pmos (54 of them the pass and guard fingers), 17 sg13_hv_nmos, 46
+rppd pieces and 11 cap_cmim, with 668 coupling capacitors between its nets
+(142 devices and 640 capacitors before R_MID, the cell whose simulation time was measured).
 The macro's own runs take the regulator's schematic with wire loads read from
 this extraction (400 fF on PGATE, 1 pF on MID, 750 fF on VREG), because the
 extracted cell made a whole-macro transient about four times slower

@@ -646,3 +646,41 @@ the battery current, so the larger share now comes from the terms that do,
 the ΔVBE core and the mixer tail, where Q4 copies Q4r as three slices
 against one instance. Neither was changed here, and more units in the ΔVBE
 core have left ngspice without an operating point (section 7).
+
+11 After the IF repairs
+-----------------------
+
+The IF shunts and clamps that hold the switching pair under RF overload cost
+0.24 dB of gain, and R_CMP, R_CMN and R_F were then resized to give back
+0.22 dB (doc/attempts/gain_mismatch_3sigma-3.md). The table below gives CI's
+ten samples of that design (``make test``, core extracted, bias generator
+and regulator schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 12 12 12 20
+
+   * - Run
+     - Samples
+     - Mean (dB)
+     - Sigma (dB)
+     - Lowest (dB)
+     - Mean less three sigma (dB)
+   * - tt, CI's samples
+     - 10
+     - 25.70
+     - 0.56
+     - 24.48
+     - 24.02
+   * - ss_cold at 85 °C, CI's samples
+     - 10
+     - 23.63
+     - 0.60
+     - 22.35
+     - 21.85
+
+The three-sigma floor at slow and hot misses its 22 dB row by 0.15 dB, and
+the row is listed in signoff/pending. A regulator resistor added after
+section 10's runs changed the order of the mismatch draws, so these are not
+the same ten draws as in section 10, and the 30-sample record of
+``make mismatch-extracted`` was not run again on this design.

@@ -82,14 +82,17 @@ temperature.
 
 The mixer is driven by a 1575.42 MHz current into lna_out, with the LNA at rest
 in place as its source impedance. Each current is the LNA's short-circuit
-output current at an RF port power of -50, -27, -24 and -21 dBm, so the
-mixer's P1dB comes out referred to the RF port and is converted to its own
-input by G_lna,P. G_mix is the ratio of the differential IF tone at 179 MHz to
-the tone at lna_out at -50 dBm, the receive bench's power. The LNA is swept at
--45, -30, -27, -24 and -20 dBm. Each input P1dB is the power at which the gain
-first lies 1 dB below its value at the lowest power, read from a monotone
-cubic through the points. A sweep that does not compress by 1 dB fails the
-bench.
+output current at an RF port power of -50, -40, -35, -32, -30, -27, -24 and
+-21 dBm, so the mixer's P1dB comes out referred to the RF port and is
+converted to its own input by G_lna,P. G_mix is the ratio of the differential
+IF tone at 179 MHz to the tone at lna_out at -50 dBm, the receive bench's
+power. The LNA is swept at -45, -40, -35, -32, -30, -27, -24, -21 and
+-18 dBm. Each input P1dB is the power at which the gain first lies 1 dB below
+its value at the lowest power, read from a monotone cubic through the
+points. A sweep that does not compress by 1 dB fails the bench, and so does
+a crossing between two points more than 3 dB apart, whose error names the
+interval as the only bound the sweep gives. On a soft limiter whose true
+P1dB is -29.87 dBm the model's points give it within 0.15 dB (model tests).
 
 3 Mixer noise estimate
 ----------------------
@@ -153,12 +156,10 @@ a stretch row).
 5 Results
 ---------
 
-The figures below come from one run of the model bench at each locked corner
-(``signoff sim signoff/gimlet_front.toml model --corner tt,ss_cold,ff_hot -j 3``),
-on the core extracted from its layout with the bias generator and the
-regulator from their schematics. The noise figures of the mixer and the SSB
-noise figure are estimates. The corners took 130 s (tt), 188 s (ss_cold) and
-139 s (ff_hot) on one core each.
+The figures below come from the model bench of the last CI run at each
+locked corner (``make test``), on the core extracted from its layout with
+the bias generator and the regulator from their schematics. The noise
+figures of the mixer and the SSB noise figure are estimates.
 
 .. list-table::
    :header-rows: 1
@@ -169,64 +170,64 @@ noise figure are estimates. The corners took 130 s (tt), 188 s (ss_cold) and
      - ss_cold
      - ff_hot
    * - gain_model_db
-     - 25.98
-     - 24.96
-     - 26.74
+     - 25.91
+     - 24.86
+     - 26.73
    * - gain_receive_db
-     - 25.92
-     - 24.88
-     - 26.68
+     - 25.85
+     - 24.80
+     - 26.67
    * - gain_error_db
-     - 0.06
-     - 0.08
+     - 0.05
+     - 0.05
      - 0.06
    * - p1db_dbm
-     - -28.77
-     - -28.51
-     - -29.20
+     - -28.33
+     - -28.70
+     - -29.55
    * - nf_ssb_db (estimate)
-     - 5.60
-     - 5.81
-     - 5.44
+     - 5.67
+     - 5.88
+     - 5.49
    * - g_lna_db
-     - 14.45
-     - 13.07
-     - 15.26
+     - 14.46
+     - 13.11
+     - 15.28
    * - g_image_db
-     - 15.09
-     - 14.05
-     - 15.62
+     - 15.28
+     - 14.28
+     - 15.79
    * - g_lna_available_db
      - 13.71
-     - 12.50
-     - 14.56
+     - 12.52
+     - 14.58
    * - f_lna_db
-     - 2.00
+     - 1.97
+     - 1.95
      - 1.98
-     - 2.01
    * - g_mix_db
-     - 11.53
-     - 11.88
-     - 11.48
+     - 11.45
+     - 11.75
+     - 11.45
    * - f_mix_dsb_db (estimate)
-     - 5.16
-     - 4.73
-     - 5.50
+     - 5.15
+     - 4.72
+     - 5.49
    * - p1db_lna_dbm
-     - -26.32
-     - -26.49
-     - -26.15
+     - -26.44
+     - -26.65
+     - -26.21
    * - p1db_mix_dbm
-     - -11.40
-     - -11.74
-     - -11.67
+     - -10.11
+     - -11.93
+     - -12.26
 
-The model's P1dB meets the specification's -30 dBm with 0.8 dB to spare at
-ff_hot. A power sweep of the whole path on transistors at the same corners,
-recorded in "Input compression" (section 2), finds the input P1dB
-0.9 to 1.1 dB above the model's, at -27.70 dBm (tt), -27.57 dBm (ss_cold) and
--28.29 dBm (ff_hot). The image lies 0.4 to 1.0 dB above the signal at lna_out,
-so it adds 3.2 to 3.5 dB to the SSB noise figure.
+The model's P1dB meets the specification's -30 dBm with 0.45 dB to spare at
+ff_hot. The whole-path power sweep recorded in "Input compression" (section
+2) was run on the design before the IF shunts and clamps and the unit input
+stage, when it found the input P1dB 0.9 to 1.1 dB above the model's, and it
+was not run again. The image lies 0.5 to 1.2 dB above the signal at lna_out,
+so it adds about 3.5 dB to the SSB noise figure.
 
 6 Planted fault
 ---------------

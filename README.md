@@ -133,7 +133,7 @@ extraction, and runs one receive row on the extracted core, which holds 127
 devices. The regulator is drawn as its own cell, regulator, of 303.3 x
 324.6 um (0.097 mm²) by `layout/regulator.tcl`, and `signoff/regulator.toml`
 judges it the same way with one ldo_loop row on the extracted regulator,
-which holds 142 devices. The macro's runs still take the regulator's
+which holds 144 devices. The macro's runs still take the regulator's
 schematic, with wire loads read from its extraction, because the extracted
 regulator's 640 coupling capacitors made a whole-macro receive transient
 take 378 s against a budget of about 120 s. The floorplans, the matching,
@@ -214,13 +214,18 @@ off. SIGNOFF OPEN means that everything that failed is listed in
 
 ## 6 Open points
 
-`signoff/pending` lists only the image rejection stretch row, which is missed
-as the design review expected. The gain's mismatch sigma is 0.46 dB at tt
-(30 samples), against the 0.3 dB aimed at, because the LNA input pair and the
-mixer's Q4r replica are not split into unit devices (`doc/mismatch.rst`).
-The lowest mismatch sample at slow and hot, 22.33 dB, draws I_PTAT 7.6 % low
-and Q1a's current 15 % low at once (operating point of sample 1 at tt).
-The largest npn13G2 V_CE at -30 dBm is 1.46 V at the crossing of ff with bcs
-passives, -40 C and 3.6 V, closer to its 1.5 V row than any locked corner.
-Q3's current source in the LNA uses two sg13_lv_pmos devices on the 1.4 V
-rail, because an hv device would need more gate drive than the rail gives.
+`signoff/pending` lists four items. The image rejection stretch row is
+missed (-1.17 dB at ss_cold), as the design review expected. The mean less
+three sigma of the conversion gain at slow and hot is 21.85 dB on CI's ten
+samples against its 22 dB row, and the sigma of 0.56 to 0.60 dB misses the
+0.35 dB aimed at, because the ΔVBE core and the mixer's Q4r replica, which
+now set most of the spread, are not split further (`doc/mismatch.rst`). The
+drawn regulator passes its own sign-off but is not yet simulated in the
+macro's runs, for its simulation time. Q4's V_CE at -30 dBm falls to 0.33 V
+at ss_cold, and Q5 reaches 1.593 V at the onset of a -10 dBm burst, 7 mV
+under the kit's rating. Q3's current source in the LNA uses two sg13_lv_pmos
+devices on the 1.4 V rail, because an hv device would need more gate drive
+than the rail gives. The crossings, the trim table and the whole-path power
+sweep were recorded before the unit input stage and the IF and regulator
+repairs, and the 30-sample mismatch record before the IF repairs. None was
+run again.
