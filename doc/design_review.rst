@@ -360,11 +360,13 @@ stated.
        onset, over the kit's 1.6 V, and at -30 dBm the IF pins carried more
        LO and RF than IF.
      - A 1 pF cmim shunt on each IF pin, which costs 0.19 dB of gain, and
-       an sg13_lv PMOS clamp from each IF pin to VREG, which costs 0.05 dB.
+       an sg13_lv PMOS clamp from each IF pin to VREG, which costs 0.05 dB,
+       given back by R_CMP, R_CMN and R_F.
        The shunts alone left the onset at 2.24 V, because the step of Q4's
        rectified current rings the common-mode tank of the IF chokes. The
-       clamp holds each pin at about VREG + 0.6 V. The absolute maximum RF
-       input is -10 dBm. Three attempts are recorded in doc/attempts/.
+       clamp holds each pin at about VREG + 0.6 V, and Q5 peaks at 1.593 V
+       at ss_cold. The absolute maximum RF input is -10 dBm. Three attempts
+       are recorded in doc/attempts/.
      - project rows ``vce_overload`` (1.6 V), ``rf_hv_stress`` and
        ``rf_lv_stress`` over the -10 dBm burst, onset included
    * - D3
@@ -383,7 +385,10 @@ stated.
      - Q1a is six units of Nx=2 against three Q1b units of Nx=1 in one
        common-centroid row, with the replica's emitter rsil re-centred. Unit
        counts that equal no schematic Nx keep the units apart in the
-       extracted netlist. The 0.35 dB aim is not reached (signoff/pending).
+       extracted netlist. On CI's samples the sigma is now 0.56 dB at tt and
+       0.60 dB at slow and hot, and the mean less three sigma there is
+       21.85 dB, so the row and the 0.35 dB aim stay in signoff/pending with
+       three recorded attempts.
      - project row ``gain_mismatch_slow_hot_3sigma``, and ``make
        mismatch-extracted`` (doc/mismatch.rst)
    * - D5
