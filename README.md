@@ -174,10 +174,16 @@ while the order of the device lines is ignored.
 
 `make test` is the test command. It netlists the schematics, draws the core,
 runs the pytest tests of the measurement code, runs `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`. A whole run took
-21 minutes on 8 cores (`.ci/run` on a clean clone with an empty HOME, nothing
-else running), and both configurations end in SIGNOFF PASS. The spread bench is the longest, because its nine receive
-transients run one after another in one deck.
+configuration in `signoff/`, and prints `signoff/pending`. In the last run of
+`.ci/run` on a clean clone with an empty HOME and 8 cores, with a two-core
+record sweep running beside it, the spec check of `signoff/gimlet_front.toml`
+alone took 44 minutes (30 minutes in the run before it, with nothing beside
+it), past the specification's aim of 30 minutes for the whole of CI. The
+vce bench, whose -10 dBm burst needs about 23,000 time points at small steps,
+and the model bench, whose power sweeps now hold 17 transients, are the
+longest runs. `signoff/core.toml` ends in SIGNOFF PASS and
+`signoff/gimlet_front.toml` in SIGNOFF OPEN, with the three-sigma gain row
+in `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
