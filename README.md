@@ -176,14 +176,15 @@ while the order of the device lines is ignored.
 runs the pytest tests of the measurement code, runs `signoff run` on every
 configuration in `signoff/`, and prints `signoff/pending`. In the last run of
 `.ci/run` on a clean clone with an empty HOME and 8 cores, with a two-core
-record sweep running beside it, the spec check of `signoff/gimlet_front.toml`
-alone took 44 minutes (30 minutes in the run before it, with nothing beside
-it), past the specification's aim of 30 minutes for the whole of CI. The
+record sweep running beside it, the whole of CI took 61 minutes and the spec
+check of `signoff/gimlet_front.toml` alone 44 minutes (30 minutes in the run
+before it, with nothing beside it), past the specification's aim of 30
+minutes. The
 vce bench, whose -10 dBm burst needs about 23,000 time points at small steps,
 and the model bench, whose power sweeps now hold 17 transients, are the
-longest runs. `signoff/core.toml` ends in SIGNOFF PASS and
-`signoff/gimlet_front.toml` in SIGNOFF OPEN, with the three-sigma gain row
-in `signoff/pending`.
+longest runs. `signoff/core.toml` and `signoff/regulator.toml` end in
+SIGNOFF PASS and `signoff/gimlet_front.toml` in SIGNOFF OPEN, with the
+three-sigma gain row in `signoff/pending`, and `.ci/run` exits 0.
 
 | Folder | Contents |
 |---|---|
