@@ -236,8 +236,12 @@ The fault ``re4_rppd_as_rsil`` of ``signoff/gimlet_front.toml`` draws the
 rppd share of every R_E4 in rsil, in the mixer schematic and in
 ``layout/mixer.tcl`` together, so LVS still matches. Each slice's R_E4 falls
 from 23.7 to 4.9 Ohm, the mixer's gain rises by about 5.5 dB and its
-transconductor loses most of its degeneration. In a run of the fault
-(``signoff run signoff/gimlet_front.toml --only faults``) the model's P1dB
-fell to -36.5 to -40.0 dBm over the three corners, so ``input_p1db`` fails
-as it must. R_E4 at exactly one tenth needs ten times the width, which does
+transconductor loses most of its degeneration. In the fault run of the
+last CI (``make test``, core extracted, bias and regulator schematic) the
+model's P1dB fell to -31.37 dBm at tt, -31.84 dBm at ss_cold and -31.75 dBm
+at ff_hot, so ``input_p1db`` fails as it must. The mixer's own crossing lay
+at -29.36 to -30.04 dBm (referred to the RF port), between sweep points 2 or
+3 dB apart, so the model reads it rather than bounding it. The figure of
+-36.5 to -40.0 dBm given for the earlier design came from a mixer sweep with
+no point between -50 and -27 dBm, and was an interpolation. R_E4 at exactly one tenth needs ten times the width, which does
 not fit Q4's slot in the layout, so this slip is planted in its place.
