@@ -9,7 +9,7 @@ export PDK_ROOT
 XSCHEMRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BLOCKS    := ptat_bias regulator lna mixer
 NETLISTS  := $(BLOCKS:%=build/netlist/%.spice)
-PROBES    := build/bench/vce_probes.spice build/bench/stress_probes.spice build/bench/lv_probes.spice
+PROBES    := build/bench/vce_probes.spice build/bench/stress_probes.spice build/bench/lv_probes.spice build/bench/plot_probes.spice
 CUTS      := build/bench/cut_tia.spice build/bench/cut_dvbe.spice
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER    ?= tt
@@ -20,7 +20,7 @@ all: netlists layout
 
 # ---------------------------------------------------------------- netlists
 # xschem exits 1 without a netlist where HOME has no .xschem folder.
-netlists: $(NETLISTS) $(PROBES) $(CUTS) build/netlist/bias_blocks.spice build/netlist/ptat_bias_block.spice build/netlist/regulator_drawn.spice
+netlists: $(NETLISTS) $(PROBES) $(CUTS) build/netlist/bias_blocks.spice build/netlist/ptat_bias_block.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
@@ -29,11 +29,6 @@ build/netlist/%.spice: xschem/%.sch
 
 $(PROBES) &: $(NETLISTS) netlist/core.spice netlist/gimlet_front.spice benches/dut.inc gimlet/probes.py gimlet/netlist.py
 	$(PYTHON) -m gimlet.probes build/bench
-
-# The drawn regulator is compared in LVS without the wire estimates that
-# stand in for its extraction in the macro's runs.
-build/netlist/regulator_drawn.spice: build/netlist/regulator.spice
-	sed -e '/^XC_WIRE/d' $< > $@
 
 # The core's own sign-off takes the bias generator and the regulator from
 # their schematics, as plain subcircuits.
@@ -120,7 +115,7 @@ crossings: netlists layout
 # Whole-path power sweep beside the model, and receive at every trim code,
 # outside CI. signoff sim's status is ignored so that a failed run is still
 # written into the document, and the script fails on a figure with no value.
-.PHONY: p1db-sweep trim-table board-tolerance
+.PHONY: p1db-sweep trim-table overload-recovery board-tolerance
 RECORD_JOBS ?= 2
 TRIM_CODES  := 0,1,2,3,4,5,6,7
 
@@ -131,6 +126,11 @@ p1db-sweep: netlists layout
 trim-table: netlists layout
 	-signoff sim benches/records.toml trim --corner tt --at trim_code=$(TRIM_CODES) -j $(RECORD_JOBS) --out build/trim
 	$(PYTHON) -m model.records trim build/trim doc/trim.rst
+
+# A -10 dBm burst held to 500 ns at each locked corner, outside CI
+overload-recovery: netlists layout
+	-signoff sim benches/records.toml overload --corner tt,ss_cold,ff_hot -j $(RECORD_JOBS) --out build/overload
+	$(PYTHON) -m model.records overload build/overload doc/overload.rst
 
 # S11 over a grid of L_b and L_e, and the gain at the ends of each board
 # part's tolerance, outside CI

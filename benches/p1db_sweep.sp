@@ -18,12 +18,14 @@ vlo lo_emf 0 dc 0 sin(0 0.4477 1396.42e6)
 
 * ---------------------------------------------------------------- analysis
 * Each power is a receive transient of its own, with the receive window.
+* KLU and gmin as in the receive bench
+.option klu gmin=1e-11
 .save v(if_p) v(if_n)
 .control
 foreach power -50 -40 -35 -32 -30 -27 -24 -21 -18
   alterparam prf_dbm = $power
   reset
-  tran 9.5p 140n 0 9.5p
+  tran 9.5p 56.21n 0 9.5p
   let if_diff = v(if_p) - v(if_n)
   wrdata sweep_{$power}.dat if_diff
   destroy all

@@ -20,15 +20,19 @@ vrf rf_emf 0 dc 0 sin(0 {vrf_emf} 1575.42e6)
 vlo lo_emf 0 dc 0 sin(0 0.4477 1396.42e6)
 
 * ---------------------------------------------------------------- analysis
-* The window holds 20 IF periods (111.73 ns) after 28 ns of settling.
-* A 9.5 ps step cap keeps the run under 15,000 time points.
+* The window is 5 IF periods (27.93 ns) after 28.27 ns of settling, a
+* common period of every LO and RF product to 0.006 cycles. At a 9.5 ps
+* step cap the run is about 5,900 time points.
+* KLU found no operating point at tt and in five of twenty mismatch samples
+* at the default gmin of 1 pS, so the junction gmin is raised to 10 pS.
+.option klu gmin=1e-11
 .save v(if_p) v(if_n) v(vreg) i(vbat) v(rf_port)
 .control
-tran 9.5p 140n 0 9.5p
-meas tran ibat avg i(vbat) from=28.27n to=140n
-meas tran if_p_avg avg v(if_p) from=28.27n to=140n
-meas tran if_n_avg avg v(if_n) from=28.27n to=140n
-meas tran vreg_avg avg v(vreg) from=28.27n to=140n
+tran 9.5p 56.21n 0 9.5p
+meas tran ibat avg i(vbat) from=28.27n to=56.21n
+meas tran if_p_avg avg v(if_p) from=28.27n to=56.21n
+meas tran if_n_avg avg v(if_n) from=28.27n to=56.21n
+meas tran vreg_avg avg v(vreg) from=28.27n to=56.21n
 let idd_ma = -1000*ibat
 let if_dc_v = (if_p_avg + if_n_avg)/2
 let vreg_v = vreg_avg

@@ -17,19 +17,23 @@ vlo lo_emf 0 dc 0 sin(0 0.4477 1396.42e6)
 
 * ---------------------------------------------------------------- sweep
 * The corner's process stays; battery and temperature step through the grid.
-* The lower pass device's drain current is the load on VREG.
-.save v(if_p) v(if_n) v(vreg) i(vbat) @n.xdut.xreg.xm_guard.nsg13_hv_pmos[ids]
+* Each run is the receive bench's, 5 IF periods after 28.27 ns of settling.
+* The battery current bounds the load on VREG from above.
+* KLU and gmin as in the receive bench
+.option klu gmin=1e-11
+.save v(if_p) v(if_n) i(vbat)
 .control
 let point = 0
 foreach celsius -40 27 85
   foreach battery 2.4 3.0 3.6
     option temp = $celsius
     alter vbat dc = $battery
-    tran 9.5p 140n 0 9.5p
+    tran 9.5p 56.21n 0 9.5p
     let if_diff = v(if_p) - v(if_n)
     wrdata spread_{$&point}.dat if_diff
-    let ivreg_ma = 1000*mean(@n.xdut.xreg.xm_guard.nsg13_hv_pmos[ids])
-    print ivreg_ma
+    meas tran ibat_avg avg i(vbat) from=28.27n to=56.21n
+    let ibat_ma = -1000*ibat_avg
+    print ibat_ma
     let point = point + 1
     destroy all
   end

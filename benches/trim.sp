@@ -34,10 +34,12 @@ vlo lo_emf 0 dc 0 sin(0 0.4477 1396.42e6)
 
 * ---------------------------------------------------------------- analysis
 * The receive bench's window and step
+* KLU and gmin as in the receive bench
+.option klu gmin=1e-11
 .save v(if_p) v(if_n) v(vreg) i(vbat) v(trim2) v(trim1) v(trim0)
 .control
-tran 9.5p 140n 0 9.5p
-meas tran ibat avg i(vbat) from=28.27n to=140n
+tran 9.5p 56.21n 0 9.5p
+meas tran ibat avg i(vbat) from=28.27n to=56.21n
 let idd_ma = -1000*ibat
 let trim_read = 4*(v(trim2)[0] gt 0.6) + 2*(v(trim1)[0] gt 0.6) + (v(trim0)[0] gt 0.6)
 print idd_ma trim_read

@@ -481,3 +481,64 @@ stated.
        and the drawn regulator is judged alone in signoff/regulator.toml
        (signoff/pending).
      - CI time in the README, ``signoff/regulator.toml``
+
+7 Findings on the repairs and the drawn regulator
+-------------------------------------------------
+
+The landed repairs were reviewed on a clean-clone CI run, and scratch runs
+were made of the receive deck with another solver and shorter windows, of
+the overload burst at several onset phases and of the start-up bench. The
+findings on run cost, the drawn regulator, the overload onset and VREG at
+EN's fall are entered below with the change that answers each. E3, E4, E5
+and E7 (gain under mismatch, brown-out, the match over board tolerance and
+the crossings) are not yet answered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 35 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covering run
+   * - E1
+     - serious
+     - CI took 53 minutes on 8 cores against an aim of 30. Each
+       whole-macro transient ran 20 IF periods (14,747 time points) under
+       ngspice's default Sparse solver, and spread's nine such runs in one
+       deck set the critical path at about 21 minutes a corner.
+     - Every whole-macro transient that measures a tone runs under KLU and
+       measures 5 IF periods (27.93 ns) after the 28.27 ns settle, a common
+       period of the LO and RF products, in about 5,900 points. The model's
+       mixer sweep measures 5 IF periods in place of 3. Every changed figure
+       at tt is compared with the old window in doc/run_cost.rst.
+     - CI wall time and each bench's run time in the README, the tone tests
+       of tests/test_waveform.py
+   * - E2
+     - serious
+     - The regulator was drawn but simulated in the macro from its
+       schematic with estimated wire loads, so two of the four leaves never
+       ran extracted in the macro.
+     - The regulator has its layout key in signoff/gimlet_front.toml and its
+       wire estimates are deleted. One extracted receive transient costs 1.3
+       to 1.5 times the schematic's (doc/failures.rst, section 13).
+     - signoff's cell list and label of every macro row
+   * - E6
+     - moderate
+     - The -10 dBm burst's onset was run at one phase of the LO, and other
+       phases reached within 63 mV of the one that vce used, so nothing
+       showed the worst phase.
+     - vce starts the burst at eight phases an eighth of an LO period apart
+       and prints the worst as vce_overload_v with its onset time. Each
+       burst run stops 10 ns after onset, and the slower recovery of the IF
+       common mode is recorded outside CI by ``make overload-recovery``.
+     - ``vce_overload`` at every corner and battery, doc/overload.rst
+   * - E8
+     - minor
+     - When EN falls, the core's current stops before the pass gate is held,
+       and VREG rises by about 60 mV, which sets the worst of the VREG peak
+       row.
+     - Stated in the datasheet beside the VREG rating, with the peak from
+       the run that has the regulator extracted.
+     - ``startup`` vreg_peak_v at tt and 3.6 V

@@ -307,6 +307,16 @@ and 750 fF on VREG read from the extraction, and the drawn regulator is
 judged alone in ``signoff/regulator.toml``. The schematic's hold ladder has
 no DC path, so every configuration sets a 1 TOhm shunt on each node.
 
+That cost did not return once the measuring window was cut to 5 IF periods.
+One receive transient at tt (5,927 time points, one thread, up to seven
+other runs beside it) took 39 s with the regulator extracted and 30 s with
+its schematic under the Sparse solver, and 37 s and 25 s under KLU, so the
+extraction costs 1.3 to 1.5 times the schematic, under the factor of two
+that would call for thinning its parasitics. The 378 s of the earlier
+scratch run was not reproduced, and its cause was not found. The macro's
+runs now simulate the extracted regulator with all 668 of its capacitors,
+and the wire estimates are gone from the schematic.
+
 14 Hold stack midpoint
 ----------------------
 
@@ -333,3 +343,24 @@ together, which put it at 21.92 dB. R_CMP and R_CMN were raised from 2 to
 order of the mismatch draws, and CI's ten samples then gave 21.85 dB with a
 sigma of 0.60 dB. The row stays in signoff/pending with its three recorded
 attempts.
+
+16 Operating point under KLU
+----------------------------
+
+**ngspice found no operating point for the receive deck under KLU.** With
+the regulator extracted and ``.option klu`` in the deck, gmin stepping,
+source stepping and the transient operating point all failed at tt, with
+"singular matrix" warnings at lna_out and at nodes of the LNA's mirror. The
+same deck under the default Sparse solver converged, so the circuit has its
+operating point and the fault lies in the solver. A scratch bench that ran
+only the operating point of the receive deck failed in one of the three
+locked corners and in five of twenty mismatch samples (ten at tt and ten at
+ss with wcs passives and 85 C). A smaller relative pivot threshold
+(``pivrel=1e-5``) still failed in three of the twenty-three, and more
+iterations, more gmin or source steps, ``noopiter``, the trapezoidal method
+or a 10 GOhm ``rshunt`` failed at tt. A junction gmin of 10 pS in place of
+1 pS gave an operating point in all twenty-three and moved the gain at tt
+by 0.0003 dB against the Sparse run. Every whole-macro transient that
+starts from its operating point now sets ``.option klu gmin=1e-11``. The
+start-up bench starts from a battery at 0 V, where KLU needs no help, and
+keeps the default gmin, which its standby current would otherwise see.

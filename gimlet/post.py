@@ -12,7 +12,8 @@ from . import loop, rf, settle, waveform
 from .waveform import MeasurementError
 
 IF_HZ = 179e6
-IF_PERIODS = 20
+IF_PERIODS = 5
+SETTLE_S = 28.27e-9
 
 
 def run_folder():
@@ -29,7 +30,7 @@ def emit(name, value):
 # ---------------------------------------------------------------- gain
 def conversion_gain_db(path, rf_dbm):
     data = waveform.read_wrdata(path, ["if_diff"])
-    amplitude = waveform.tone_amplitude(data["scale"], data["if_diff"], IF_HZ, IF_PERIODS)
+    amplitude = waveform.tone_amplitude(data["scale"], data["if_diff"], IF_HZ, IF_PERIODS, settled=SETTLE_S)
     return waveform.gain_db(amplitude, waveform.available_peak_volts(rf_dbm))
 
 
@@ -55,10 +56,10 @@ def spread(folder):
     gains = [conversion_gain_db(folder / f"spread_{point}.dat", -50.0) for point in range(9)]
     for name, value in spread_figures(gains).items():
         emit(name, value)
-    loads = settle.logged_values(folder / "run.log", "ivreg_ma")
-    if len(loads) != len(gains):
-        raise MeasurementError(f"spread printed {len(loads)} regulator loads for {len(gains)} runs")
-    emit("ivreg_max_ma", max(loads))
+    currents = settle.logged_values(folder / "run.log", "ibat_ma")
+    if len(currents) != len(gains):
+        raise MeasurementError(f"spread printed {len(currents)} battery currents for {len(gains)} runs")
+    emit("ibat_max_ma", max(currents))
 
 
 # ---------------------------------------------------------------- input match
@@ -123,6 +124,31 @@ def tia_kick(folder):
     emit("kick_residual_pct", residual)
 
 
+# ---------------------------------------------------------------- overload
+BURST_ONSET_S = 20e-9
+ONSET_WINDOW_S = 10.7e-9
+
+
+def overload_figures(time, q5_vce, q6_vce, if_cm, onset=BURST_ONSET_S, window=ONSET_WINDOW_S):
+    """Switching-pair V_CE at the burst's onset, over its recovery and settled at the end."""
+    pair = np.maximum(q5_vce, q6_vce)
+    settled = time >= time[-1] - IF_PERIODS / IF_HZ
+    at_onset = (time >= onset) & (time < onset + window)
+    recovery = time >= onset + window
+    if time[0] > onset or not at_onset.any() or not recovery.any() or time[-1] - IF_PERIODS / IF_HZ < onset + window:
+        raise MeasurementError("the burst run does not reach past its onset window and one settled IF window")
+    peak = np.flatnonzero(recovery)[np.argmax(pair[recovery])]
+    return {"onset_vce_v": float(pair[at_onset].max()), "recovery_vce_v": float(pair[peak]),
+            "recovery_peak_ns": float((time[peak] - onset) * 1e9), "settled_vce_v": float(pair[settled].max()),
+            "settled_if_cm_v": float(if_cm[settled].mean())}
+
+
+def overload(folder):
+    data = waveform.read_wrdata(folder / "overload.dat", ["q5", "q6", "if_cm"])
+    for name, value in overload_figures(data["scale"], data["q5"], data["q6"], data["if_cm"]).items():
+        emit(name, value)
+
+
 # ---------------------------------------------------------------- start-up
 def startup(folder):
     data = waveform.read_wrdata(folder / "startup.dat", ["vreg", "ptat"])
@@ -132,7 +158,8 @@ def startup(folder):
 
 
 BENCHES = {"receive": receive, "vce": vce, "spread": spread, "lna_sparam": lna_sparam, "lna_noise": lna_noise,
-           "ldo_loop": ldo_loop, "tia_loop": tia_loop, "tia_kick": tia_kick, "dvbe_loop": dvbe_loop, "startup": startup}
+           "ldo_loop": ldo_loop, "tia_loop": tia_loop, "tia_kick": tia_kick, "dvbe_loop": dvbe_loop, "startup": startup,
+           "overload": overload}
 
 
 def main(argv):

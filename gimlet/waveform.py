@@ -44,12 +44,12 @@ def read_wrdata(path, names):
 
 
 # ---------------------------------------------------------------- tones
-def tone_amplitude(time, signal, frequency, periods, end=None, points=None):
+def tone_amplitude(time, signal, frequency, periods, end=None, points=None, settled=None):
     """Peak amplitude of one tone over a whole number of its periods, Hann-windowed.
 
     The window ends at `end` (default: the last sample) and spans `periods` periods of
-    `frequency`. The signal is resampled on a uniform grid first, because ngspice's steps
-    are not uniform.
+    `frequency`. It must lie inside the run and, where `settled` is given, start no earlier.
+    The signal is resampled on a uniform grid first, because ngspice's steps are not uniform.
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -61,6 +61,8 @@ def tone_amplitude(time, signal, frequency, periods, end=None, points=None):
     start = end - periods / frequency
     if start < time[0] - 1e-15 or end > time[-1] + 1e-15:
         raise MeasurementError(f"the window {start:.4g} s to {end:.4g} s lies outside the run ({time[0]:.4g} s to {time[-1]:.4g} s)")
+    if settled is not None and start < settled - 1e-15:
+        raise MeasurementError(f"the window starts at {start:.4g} s, before the run has settled at {settled:.4g} s")
     points = points or max(4096, int(64 * periods))
     grid = start + (end - start) * np.arange(points) / points
     samples = np.interp(grid, time, signal)

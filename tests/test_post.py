@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from gimlet import post, rf
+from gimlet.waveform import MeasurementError
 
 FREQUENCY = np.linspace(0.1e9, 20e9, 200)
 
@@ -66,3 +67,38 @@ def test_gain_drop_is_small_signal_less_large_signal(tmp_path, capsys, small_db,
     assert figures["gain_small_db"] == pytest.approx(small_db, abs=0.01)
     assert figures["gain_db"] == pytest.approx(large_db, abs=0.01)
     assert figures["gain_drop_db"] == pytest.approx(small_db - large_db, abs=0.02)
+
+
+# ---------------------------------------------------------------- overload
+def burst(peaks, stop=500e-9):
+    """A switching-pair V_CE at 1.0 V with Gaussian bumps {time: height}, on an even grid."""
+    time = np.linspace(0, stop, 50001)
+    vce = np.full_like(time, 1.0)
+    for centre, height in peaks.items():
+        vce += (height - 1.0) * np.exp(-((time - centre) / 1e-9) ** 2)
+    return time, vce
+
+
+def test_overload_separates_onset_recovery_and_settled():
+    time, q5 = burst({22.75e-9: 1.59, 180e-9: 1.50, 490e-9: 1.44})
+    _, q6 = burst({25e-9: 1.2})
+    figures = post.overload_figures(time, q5, q6, np.full_like(time, 1.4))
+    assert figures["onset_vce_v"] == pytest.approx(1.59, abs=1e-3)
+    assert figures["recovery_vce_v"] == pytest.approx(1.50, abs=1e-3)
+    assert figures["recovery_peak_ns"] == pytest.approx(160.0, abs=0.1)
+    assert figures["settled_vce_v"] == pytest.approx(1.44, abs=1e-3)
+    assert figures["settled_if_cm_v"] == pytest.approx(1.4)
+
+
+def test_overload_takes_the_larger_of_the_pair_in_either_order():
+    time, high = burst({22.75e-9: 1.59, 180e-9: 1.50})
+    _, low = burst({22.75e-9: 1.30, 180e-9: 1.20})
+    cm = np.full_like(time, 1.4)
+    assert post.overload_figures(time, high, low, cm) == post.overload_figures(time, low, high, cm)
+    assert post.overload_figures(time, low, high, cm)["onset_vce_v"] == pytest.approx(1.59, abs=1e-3)
+
+
+def test_overload_run_that_stops_in_the_onset_window_fails():
+    time, q5 = burst({22.75e-9: 1.59}, stop=30e-9)
+    with pytest.raises(MeasurementError, match="onset window"):
+        post.overload_figures(time, q5, q5, np.full_like(time, 1.4))

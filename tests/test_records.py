@@ -75,3 +75,33 @@ def test_step_needs_every_row_that_was_run(tmp_path):
     gain = write_values(tmp_path / "gain", [f"board_gain,{corner} lb_scale={scale:g},23.0,dB,schematic"
                                             for corner in records.CORNERS for scale in (0.95, 1.05)])
     assert records.board_tolerances(records.board_values([match, gain]))["lb_scale"] == pytest.approx(5.0)
+
+
+# ---------------------------------------------------------------- overload
+def overload_run(out, corner, onset, recovery):
+    folder = out / "spec" / "overload" / corner
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(f"onset_vce_v = {onset}\nrecovery_vce_v = {recovery}\nrecovery_peak_ns = 160\n"
+                                     "settled_vce_v = 1.445\nsettled_if_cm_v = 1.401\n")
+    (folder / "run.log").write_text("time_points = 79324\nvce_run_max_v = 1.5937\n")
+
+
+def test_overload_record_tabulates_each_corner(tmp_path):
+    for corner in records.CORNERS:
+        overload_run(tmp_path, corner, 1.5937, 1.505)
+    runs = records.overload_runs(tmp_path)
+    text = records.render_overload(runs, tmp_path)
+    row = next(line for line in text.splitlines() if line.startswith("ss_cold"))
+    assert row.split() == ["ss_cold", "1.594", "1.505", "160", "1.445", "1.401", "1.594", "79324"]
+    assert "holds the switching pair under the kit's 1.6 V" in text
+    assert "Every corner gave its figures." in text
+
+
+def test_overload_record_names_a_corner_over_the_rating_and_a_missing_run(tmp_path):
+    overload_run(tmp_path, "tt", 1.48, 1.45)
+    overload_run(tmp_path, "ff_hot", 1.55, 1.62)
+    runs = records.overload_runs(tmp_path)
+    assert runs["ss_cold"]["failure"]
+    text = records.render_overload(runs, tmp_path)
+    assert "At ff_hot the switching pair passes the kit's 1.6 V." in text
+    assert "ss_cold" in text.split("2 Failures")[1]

@@ -24,6 +24,34 @@ def test_tone_amplitude_of_a_known_if_tone_beside_strong_rf():
     assert amplitude == pytest.approx(3e-3, rel=0.01)
 
 
+def test_tone_amplitude_on_the_receive_window_beside_lo_and_rf_leakage():
+    stop = post.SETTLE_S + post.IF_PERIODS / post.IF_HZ
+    time = uneven_time(stop, 5900)
+    leakage = 10 * 3e-3
+    signal = (3e-3 * np.sin(2 * math.pi * 179e6 * time + 0.4) + leakage * np.sin(2 * math.pi * 1396.42e6 * time + 1.1)
+              + leakage * np.sin(2 * math.pi * 1575.42e6 * time + 2.3) + 0.05)
+    amplitude = waveform.tone_amplitude(time, signal, post.IF_HZ, post.IF_PERIODS, settled=post.SETTLE_S)
+    assert amplitude == pytest.approx(3e-3, rel=1e-3)
+
+
+def test_receive_window_is_five_if_periods_after_the_settle():
+    assert post.IF_PERIODS / post.IF_HZ == pytest.approx(27.93e-9, rel=1e-3)
+    assert post.SETTLE_S == pytest.approx(28.27e-9)
+
+
+def test_window_reaching_into_the_settle_fails():
+    time = np.linspace(0, 50e-9, 5001)
+    with pytest.raises(MeasurementError, match="before the run has settled"):
+        waveform.tone_amplitude(time, np.zeros_like(time), post.IF_HZ, post.IF_PERIODS, settled=post.SETTLE_S)
+
+
+def test_short_receive_run_is_refused(tmp_path):
+    time = np.linspace(0, 45e-9, 4501)
+    np.savetxt(tmp_path / "receive.dat", np.column_stack([time, 15.85e-3 * np.sin(2 * math.pi * 179e6 * time)]))
+    with pytest.raises(MeasurementError, match="settled"):
+        post.conversion_gain_db(tmp_path / "receive.dat", -50.0)
+
+
 def test_tone_amplitude_tells_a_tone_from_its_double():
     time = np.linspace(0, 140e-9, 14001)
     one = waveform.tone_amplitude(time, 1e-3 * np.cos(2 * math.pi * 179e6 * time), 179e6, 20)
@@ -53,7 +81,7 @@ def test_gain_sign_and_reference():
 
 # ---------------------------------------------------------------- files
 def test_conversion_gain_from_a_written_file(tmp_path):
-    time = np.linspace(0, 140e-9, 14001)
+    time = np.linspace(0, 56.21e-9, 5622)
     signal = 15.85e-3 * np.sin(2 * math.pi * 179e6 * time)
     np.savetxt(tmp_path / "receive.dat", np.column_stack([time, signal]))
     assert post.conversion_gain_db(tmp_path / "receive.dat", -50.0) == pytest.approx(24.0, abs=0.02)

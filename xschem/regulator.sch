@@ -344,16 +344,6 @@ N 440 220 480 220 {}
 N 400 160 440 160 {}
 N 660 130 660 100 {}
 N 660 190 660 220 {}
-T {wiring from the drawn regulator's extraction} 3900 -1040 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3950 -940 0 0 {name=C_WIRE1 model=cparasitic C=400f spiceprefix=X}
-C {lab_pin.sym} 3950 -970 0 0 {name=l201 sig_type=std_logic lab=PGATE}
-C {lab_pin.sym} 3950 -910 0 0 {name=l202 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4150 -940 0 0 {name=C_WIRE2 model=cparasitic C=1p spiceprefix=X}
-C {lab_pin.sym} 4150 -970 0 0 {name=l203 sig_type=std_logic lab=MID}
-C {lab_pin.sym} 4150 -910 0 0 {name=l204 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 4350 -940 0 0 {name=C_WIRE3 model=cparasitic C=750f spiceprefix=X}
-C {lab_pin.sym} 4350 -970 0 0 {name=l205 sig_type=std_logic lab=VREG}
-C {lab_pin.sym} 4350 -910 0 0 {name=l206 sig_type=std_logic lab=VSS}
 T {20 kOhm: holds HOLD_MID at PGATE once both hold devices are off} 2560 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2540 170 0 0 {name=R_MID w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2540 140 0 0 {name=l207 sig_type=std_logic lab=HOLD_MID}
