@@ -133,8 +133,9 @@ Operation outside them is not characterised.
      - every bench drives it so; higher levels were not run
    * - RF_IN
      - -10 dBm available from 50 Ohm through L_b, stepped on at any time
-     - ``vce`` -10 dBm burst, rows ``vce_overload``, ``rf_hv_stress`` and
-       ``rf_lv_stress``
+     - ``vce`` -10 dBm burst at eight onset phases of the LO, rows
+       ``vce_overload``, ``rf_hv_stress`` and ``rf_lv_stress``, and the
+       burst held to 500 ns in doc/overload.rst
    * - LO_IN
      - -3 dBm available from 50 Ohm
      - every transient bench; other LO levels were not run
@@ -160,9 +161,9 @@ ss_cold with wcs passives and HBT at 2.4 V and -40 C, ff_hot with bcs at
 3.6 V and 85 C) and over both temperature ends where a project row runs
 there. Typical is tt. The source column gives signoff's label of the run and
 the blocks that were extracted or schematic in it. signoff labels every
-whole-macro run "schematic", because the bias generator and the regulator
-are simulated from their schematics there, while the core is extracted from
-its layout. A schematic copy is a schematic of the core with one loop opened.
+whole-macro run "schematic", because the bias generator is simulated from
+its schematic there, while the core and the regulator are extracted from
+their layouts. A schematic copy is a schematic of the core with one loop opened.
 A model figure comes from the error-budget model, whose parameters are block
 simulations at the same corner, and its mixer noise is an estimate from
 .noise on the two frozen switching states. The trim is at code 100 and RF at
@@ -173,9 +174,16 @@ included.
 
 .. include:: characteristics.rst
 
+The largest VREG of the start-up bench comes when EN falls, not at power-up
+or at a battery connection. The core's current stops before the hold stack
+pulls the pass gate up to VBAT, so VREG rises from 1.396 to 1.452 V at tt and
+3.6 V, 0.19 us after EN falls, and it is back under 1.40 V 0.4 us after EN
+falls and under 0.1 V after 4 us (``startup``, core and regulator
+extracted). With the regulator's schematic the same bench read 1.464 V.
+
 The headroom of the mixer's transistors with RF at -30 dBm is given below,
-worst over 2.4, 3.0 and 3.6 V at each corner (``vce``, core extracted, bias
-generator and regulator schematic). A positive V_BC is forward bias.
+worst over 2.4, 3.0 and 3.6 V at each corner (``vce``, core and regulator
+extracted, bias generator schematic). A positive V_BC is forward bias.
 
 .. include:: headroom.rst
 
@@ -278,11 +286,9 @@ edge, LO_IN at the bottom, IF_P and IF_N on the right edge, VREG and the
 bias inputs at the top, and the VSS pin on the bottom edge where the emitter
 returns of Q3 and Q4 meet. The regulator is drawn as its own cell of 303.3 x
 324.6 um (0.097 mm²) by ``layout/regulator.tcl``, DRC clean and matching its
-schematic (``signoff run signoff/regulator.toml``), but the macro's runs
-still simulate its schematic, with wire loads from its extraction, because
-the extracted cell makes each whole-macro transient about four times slower.
-The bias generator is not drawn. The floorplans, the matching, the joints
-and the route resistances are in doc/layout.rst.
+schematic (``signoff run signoff/regulator.toml``). The macro's runs simulate
+both cells extracted. The bias generator is not drawn. The floorplans, the
+matching, the joints and the route resistances are in doc/layout.rst.
 
 .. image:: plots/core_layout.png
 
@@ -293,10 +299,12 @@ The items of ``signoff/pending`` are these. The image rejection stretch row
 is missed (-1.17 dB at ss_cold against 6 dB), because the input stage's gain
 falls as 1/f and the TIA has no image shaping, and the SSB noise figure
 estimate carries the image's noise in full. The conversion gain's mismatch
-sigma on CI's ten samples is 0.56 dB at tt and 0.60 dB at slow and hot,
-against the 0.35 dB aimed at, so the mean less three sigma at ss with wcs
-passives, 2.4 V and 85 C is 21.85 dB, under its 22 dB row, although every
-sample stays above 22 dB (doc/mismatch.rst). The drawn regulator is not yet
-simulated in the macro's runs, for the simulation time given in section 8.
-Q4's V_CE at -30 dBm falls to 0.33 V at ss_cold, under the 0.4 V where the
-HBT model's measurements start.
+sigma on CI's ten samples is 0.72 dB at tt and 0.78 dB at slow and hot,
+against the 0.35 dB aimed at. At ss with wcs passives, 2.4 V and 85 C the
+mean less three sigma is 21.30 dB and the lowest sample 21.68 dB, both under
+their 22 dB rows. That sample draws 16 % less battery current than the mean
+of the other nine. The samples drew otherwise before the regulator was
+extracted, because its fingers take mismatch draws of their own, and the
+ΔVBE core and Q4r, which set most of the spread, are not yet split further
+(doc/mismatch.rst). Q4's V_CE at -30 dBm falls to 0.33 V at ss_cold, under
+the 0.4 V where the HBT model's measurements start.

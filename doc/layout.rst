@@ -456,13 +456,10 @@ of metal width, which is within the Metal1 limit of section 3. The via counts
 of the pass strips are not listed here.
 
 ``signoff run signoff/regulator.toml`` judges the cell with the kit's KLayout
-DRC deck (no errors), LVS against the regulator schematic without its wire
-estimates (match), extraction and one row on the extracted regulator, the
-phase margin at 15 mA. The extracted regulator holds 144 devices: 70
-sg13_hv_pmos (54 of them the pass and guard fingers), 17 sg13_hv_nmos, 46
-rppd pieces and 11 cap_cmim, with 668 coupling capacitors between its nets
-(142 devices and 640 capacitors before R_MID, the cell whose simulation time was measured).
-The macro's own runs take the regulator's schematic with wire loads read from
-this extraction (400 fF on PGATE, 1 pF on MID, 750 fF on VREG), because the
-extracted cell made a whole-macro transient about four times slower
-(doc/failures.rst, section 13).
+DRC deck (no errors), LVS against the regulator schematic (match), extraction
+and one row on the extracted regulator, the phase margin at 15 mA. The
+extracted regulator holds 144 devices: 70 sg13_hv_pmos (54 of them the pass
+and guard fingers), 17 sg13_hv_nmos, 46 rppd pieces and 11 cap_cmim, with 668
+coupling capacitors between its nets. The macro's runs simulate this
+extraction whole, which costs a receive transient 1.3 to 1.5 times the
+regulator's schematic (doc/failures.rst, section 13).

@@ -1,0 +1,120 @@
+.. ============================================================================
+.. run_cost.rst   measuring windows, solver and run time
+.. ============================================================================
+
+Simulation cost
+===============
+
+1 Windows and solver
+--------------------
+
+Every whole-macro transient that measures a tone (receive, spread, vce, the
+model's power sweeps and its receive run, and the trim and power-sweep
+records) now ends 5 IF periods (27.93 ns) after the 28.27 ns settle. The LO
+and RF frequencies are within 0.02 % of 39/5 and 44/5 of the IF, so the
+window holds 39.006 LO and 44.006 RF periods and every mixing product lies
+within 0.02 cycles of a whole number of cycles in it. A receive run is then
+5,927 time points at the 9.5 ps step ceiling, against 14,747 for the old
+window of 20 IF periods. The step ceiling is unchanged. The model's mixer
+sweep measures 5 IF periods after its 20 ns settle, in place of 3.
+
+These decks, tia_kick and startup run under KLU (``.option klu``), which is
+never set in a deck that runs .noise. The decks that start from an
+operating point also set a junction gmin of 10 pS, without which KLU found
+no operating point in five of twenty mismatch samples (doc/failures.rst,
+section 16). The tone measurement refuses a window that starts before the
+settle or lies outside the run, and a known-answer test recovers a 3 mV IF
+tone beside LO and RF tones 20 dB above it within 0.1 % on the new window
+(tests/test_waveform.py).
+
+2 Figures before and after
+--------------------------
+
+The figures below were simulated once each at tt (3.0 V, 27 C, mid trim,
+core extracted, bias generator from its schematic) with ``signoff sim``.
+Column A is the benches of the last landed design (20 IF periods, Sparse
+solver, regulator schematic with its wire estimates). Column B is the new
+benches with that same regulator schematic. Column C is the new benches with
+the regulator extracted, as CI now runs them. A against B shows the effect
+of the window and the solver, and B against C that of the extraction. The
+vce figures of column A come from one burst onset, those of B and C from
+the worst of eight. Column B's vce run let its first burst run on to
+150 ns, and its worst burst was the second, which stopped at 30.7 ns as in
+column C.
+
+=========================================  =========  =========  =========
+Figure                                     A          B          C
+=========================================  =========  =========  =========
+receive gain_db (dB)                       25.8537    25.8529    25.8530
+receive idd_ma (mA)                        7.7269     7.7272     7.7271
+receive if_dc_v (V)                        1.39275    1.39208    1.39209
+receive vreg_v (V)                         1.39596    1.39596    1.39599
+receive time points                        14,747     5,927      5,927
+spread spread_db (dB)                      0.70131    0.70092    0.70109
+spread gain_min_db (dB)                    25.3514    25.3507    25.3508
+spread gain_max_db (dB)                    26.0527    26.0516    26.0519
+vce gain_small_db, -50 dBm (dB)            25.8537    25.8529    25.8530
+vce gain_db, -30 dBm (dB)                  25.3557    25.3571    25.3600
+vce gain_drop_db (dB)                      0.4980     0.4958     0.4930
+vce vce_max_v (V)                          1.32404    1.32403    1.31940
+vce q4_vce_min_v (V)                       0.37210    0.37210    0.37251
+vce q4_vbc_max_v (V)                       0.44245    0.44245    0.44206
+vce q5_vbc_max_v (V)                       0.48522    0.48522    0.48346
+vce q6_vbc_max_v (V)                       0.30048    0.30048    0.29541
+vce vce_overload_v (V)                     1.48229    1.48538    1.48670
+vce lv_stress_v (V)                        1.17978    1.18148    1.18320
+vce hv_stress_v (V)                        1.81031    1.81031    1.81160
+model gain_model_db (dB)                   25.9080    25.9071    25.9052
+model gain_error_db (dB)                   0.0543     0.0542     0.0522
+model g_mix_db (dB)                        11.4489    11.4480    11.4461
+model p1db_lna_dbm (dBm)                   -26.440    -26.440    -26.472
+model p1db_mix_input_dbm (dBm)             -23.819    -23.562    -23.630
+model p1db_dbm (dBm)                       -28.334    -28.246    -28.290
+model nf_ssb_db (dB)                       5.6697     5.6697     5.6697
+tia_kick kick_residual_pct (%)             0.3348     0.3348     0.3236
+startup vreg_peak_v, 3.6 V (V)             1.46448    1.46448    1.45208
+startup settle_us, 2.4 V (us)              7.852      7.852      8.004
+startup hv_stress_v, 3.6 V (V)             3.0004     3.0004     2.9950
+=========================================  =========  =========  =========
+
+Between A and B every gain moves by 0.0022 dB or less and every voltage by
+under 1 mV, with three exceptions. vce_overload_v and lv_stress_v rise by
+3.1 and 1.7 mV because B takes the worst of eight onset phases, and the
+second phase (20.09 ns) is the worst at tt. The model's P1dB moves by
+0.09 dB because the mixer sweep's window grew from 3 to 5 IF periods. A
+run with KLU and the old 3-period window gave -28.335 dBm, within 0.001 dB
+of column A, so the window and not the solver moves it. The mixer's own
+compression point moves by 0.26 dB with it, while the gain at -50 dBm,
+which the model compares with the transistors, moves by 0.001 dB. Three IF
+periods are 23.4 LO periods, so the old window did not hold whole periods of
+the LO, and the 5-period window is the one taken.
+
+Between B and C the netlist changes, because the regulator is extracted.
+The gains move by 0.003 dB or less. The largest V_CE at -30 dBm falls by
+4.6 mV and Q6's forward V_BC by 5.1 mV, the VREG peak at EN's fall by
+12 mV, and the start-up time at 2.4 V grows by 0.15 us.
+
+3 Run time
+----------
+
+The run times below are those of single runs at tt on this machine, each on
+one thread with up to seven other runs beside it, and are rough. CI's own
+figures are in the README.
+
+=============  =====================  =====================
+Bench          A (s)                  C (s)
+=============  =====================  =====================
+receive        59                     37
+spread         527                    323
+vce            256                    281
+model          320                    330
+startup        157                    104
+tia_kick       20                     30
+=============  =====================  =====================
+
+vce now runs eight burst onsets of about 3,840 time points each where it
+ran one burst of 23,000, so its cost stays about the same. The model's
+mixer sweep now takes 3,846 to 4,594 time points a power in place of 2,952
+to 3,588. One receive
+run with the regulator's schematic took 29 s under KLU (column B), so the
+extracted regulator costs about 1.3 times its schematic here.

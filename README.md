@@ -35,16 +35,16 @@ whose gate comes from a diode ladder that needs no bias current, and the
 soft-start capacitor is emptied while BIAS_OK is low, so a battery connected
 in 50 ns with EN high does not lift VREG. Each IF pin has a 1 pF cmim shunt
 to VSS and an sg13_lv PMOS clamp to VREG, so a -10 dBm RF burst, the absolute
-maximum input, leaves every npn13G2 under the kit's 1.6 V at its onset.
+maximum input, leaves every npn13G2 under the kit's 1.6 V at its onset,
+whatever the LO's phase there.
 
 ## 2 Results
 
 The table below gives the worst figure over the three locked corners of each
 specification row. Every figure comes from the last CI run, the `signoff run`
-of `signoff/gimlet_front.toml` in `make test`. In those runs the core is
-extracted from its layout, while the bias generator, which is not drawn, and
-the regulator, whose extracted netlist is too slow for the whole macro (see
-section 3), come from their schematics. signoff labels such a run
+of `signoff/gimlet_front.toml` in `make test`. In those runs the core and
+the regulator are extracted from their layouts, while the bias generator,
+which is not drawn, comes from its schematic. signoff labels such a run
 "schematic". Loop margins of the TIA and the ΔVBE core come from schematic
 copies of the core, because an extracted netlist cannot be opened for a
 probe. The model's figures come from the error-budget model in `model/`,
@@ -100,17 +100,22 @@ at slow and hot under mismatch.
 | Delta-VBE loop margin below unity gain | ≥ 6 dB | 9.775 dB | dvbe_loop, tt | schematic copy |
 | TIA kick residual after 1 ns | ≤ 5 % | 0.3623 % (tt 0.3348) | tia_kick, ff_hot | core extracted; bias, regulator schematic |
 
-The gain's mismatch sigma on CI's ten samples is 0.56 dB at tt and 0.60 dB
-at slow and hot, where the mean less three sigma is 21.85 dB, under its
-22 dB row, which stays in `signoff/pending` with its three recorded
-attempts. Every single sample stays above 22 dB. The -10 dBm burst, the
-absolute maximum RF input, takes Q5 to 1.593 V at ss_cold, 7 mV under the
-kit's 1.6 V, at the onset, where the IF clamps hold each pin about 0.6 V
-above VREG. Start-up now takes up to 9.2 us, because the soft start ramps
-the reference again at every enable, and the largest sg13_hv voltage over
-start-up is 3.15 V at ff_hot and 3.6 V. Q4's lowest V_CE at -30 dBm is
-0.33 V at ss_cold, under the 0.4 V where the HBT model's measurements start,
-and is left to the LO buffer. The crossings of the locked corners in
+The gain's mismatch sigma on CI's ten samples is 0.72 dB at tt and 0.78 dB
+at slow and hot, where the lowest sample is 21.68 dB and the mean less three
+sigma 21.30 dB, so both slow-hot rows stay in `signoff/pending`. The samples
+draw differently from the last design's, because the extracted regulator's
+fingers take mismatch draws of their own. The -10 dBm burst, the absolute
+maximum RF input, starts at eight phases an eighth of an LO period apart,
+and takes Q5 to 1.594 V at ss_cold and 2.4 V at the worst of them, 6 mV
+under the kit's 1.6 V, where the IF clamps hold each pin about 0.6 V above
+VREG. Over the next 480 ns the IF common mode recovers and Q5 peaks again
+lower (`doc/overload.rst`). Start-up takes up to 9.4 us, because the soft
+start ramps the reference again at every enable, and the largest sg13_hv
+voltage over start-up is 3.15 V at ff_hot and 3.6 V. VREG's largest value,
+1.452 V at tt and 3.6 V, comes when EN falls and the core's current stops
+before the pass gate is held. Q4's lowest V_CE at -30 dBm is 0.33 V at
+ss_cold, under the 0.4 V where the HBT model's measurements start, and is
+left to the LO buffer. The crossings of the locked corners in
 `doc/crossings.rst` were recorded before this design's IF shunts and
 clamps, unit input stage and regulator repair, and were not run again.
 
@@ -133,10 +138,8 @@ extraction, and runs one receive row on the extracted core, which holds 127
 devices. The regulator is drawn as its own cell, regulator, of 303.3 x
 324.6 um (0.097 mm²) by `layout/regulator.tcl`, and `signoff/regulator.toml`
 judges it the same way with one ldo_loop row on the extracted regulator,
-which holds 144 devices. The macro's runs still take the regulator's
-schematic, with wire loads read from its extraction, because the extracted
-regulator's 640 coupling capacitors made a whole-macro receive transient
-take 378 s against a budget of about 120 s. The floorplans, the matching,
+which holds 144 devices and 668 coupling capacitors. The macro's runs
+simulate both cells extracted. The floorplans, the matching,
 every joint's current against its limit, the emitter returns and the route
 resistances are in `doc/layout.rst`. The picture of the core is drawn by
 `doc/plots/core_layout.py` from `build/layout/core.gds`.
@@ -159,11 +162,15 @@ Records too long for CI are make targets that write their results into
 `doc/`: `make p1db-sweep` (a whole-path power sweep beside the model's P1dB,
 `doc/p1db.rst`), `make trim-table` (receive at every trim code,
 `doc/trim.rst`), `make board-tolerance` (S11 and gain with L_b, L_e and the
-IF chokes off nominal, `doc/board.rst`), `make mismatch` (the mismatch
-sensitivity run) and `make mismatch-extracted` (30 samples at tt and at slow
-and hot on the extracted core), both in `doc/mismatch.rst`. After `make test` and `make crossings`, `make
-datasheet-tables` writes the datasheet's characteristics and headroom tables
-and `make plots` redraws its curves.
+IF chokes off nominal, `doc/board.rst`), `make overload-recovery` (a
+-10 dBm burst held to 500 ns, `doc/overload.rst`), `make mismatch` (the
+mismatch sensitivity run) and `make mismatch-extracted` (30 samples at tt
+and at slow and hot on the extracted core), both in `doc/mismatch.rst`.
+Every record but the overload recovery was made with the regulator's
+schematic and before the windows of 5 IF periods, and was not run again.
+After `make test` and `make crossings`, `make datasheet-tables` writes the
+datasheet's characteristics and headroom tables and `make plots` redraws
+its curves.
 
 A schematic that is redrawn or tidied must netlist to the same devices. `make
 netlist-save` keeps the four leaf netlists in `build/schematics/before`, and
@@ -191,7 +198,7 @@ three-sigma gain row in `signoff/pending`, and `.ci/run` exits 0.
 | `xschem/` | ptat_bias, regulator, lna and mixer schematics |
 | `netlist/` | core and top level in SPICE |
 | `benches/` | ngspice testbenches, board and supply fixtures |
-| `gimlet/` | measurement code: windowed DFT, S11, noise figure, Tian loop gain, settling, stress probes, opened-loop copies, netlist comparison, datasheet tables |
+| `gimlet/` | measurement code: windowed DFT, S11, noise figure, Tian loop gain, settling, stress probes, opened-loop copies, netlist comparison, datasheet tables, run times |
 | `model/` | error-budget model of gain, noise and compression, and its command bench |
 | `layout/` | Magic scripts of the core and the regulator, and the PCell writer |
 | `signoff/` | sign-off configurations of the macro, the drawn core and the drawn regulator, the locked limits and the pending list |
@@ -222,17 +229,19 @@ off. SIGNOFF OPEN means that everything that failed is listed in
 ## 6 Open points
 
 `signoff/pending` lists four items. The image rejection stretch row is
-missed (-1.17 dB at ss_cold), as the design review expected. The mean less
-three sigma of the conversion gain at slow and hot is 21.85 dB on CI's ten
-samples against its 22 dB row, and the sigma of 0.56 to 0.60 dB misses the
-0.35 dB aimed at, because the ΔVBE core and the mixer's Q4r replica, which
-now set most of the spread, are not split further (`doc/mismatch.rst`). The
-drawn regulator passes its own sign-off but is not yet simulated in the
-macro's runs, for its simulation time. Q4's V_CE at -30 dBm falls to 0.33 V
-at ss_cold, and Q5 reaches 1.593 V at the onset of a -10 dBm burst, 7 mV
-under the kit's rating. Q3's current source in the LNA uses two sg13_lv_pmos
-devices on the 1.4 V rail, because an hv device would need more gate drive
-than the rail gives. The crossings, the trim table and the whole-path power
-sweep were recorded before the unit input stage and the IF and regulator
-repairs, and the 30-sample mismatch record before the IF repairs. None was
-run again.
+missed (-1.17 dB at ss_cold), as the design review expected. With the
+regulator extracted, its fingers take mismatch draws of their own, so CI's
+ten samples now draw differently. At slow and hot the lowest sample is
+21.68 dB and the mean less three sigma 21.30 dB, both under their 22 dB
+rows, and the sigma of 0.72 to 0.78 dB misses the 0.35 dB aimed at, because
+the ΔVBE core and the mixer's Q4r replica, which set most of the spread, are
+not split further (`doc/mismatch.rst`). Q4's V_CE at -30 dBm falls to
+0.33 V at ss_cold, and Q5 reaches 1.594 V at the onset of a -10 dBm burst,
+6 mV under the kit's rating, at the worst of eight onset phases. Q3's
+current source in the LNA uses two sg13_lv_pmos devices on the 1.4 V rail,
+because an hv device would need more gate drive than the rail gives. The
+crossings, the trim table, the whole-path power sweep, the board-part
+tolerances and the 30-sample mismatch record were made with the regulator's
+schematic and the longer windows, and the crossings, the trim table and the
+power sweep before the unit input stage and the IF and regulator repairs.
+None was run again.
