@@ -17,8 +17,7 @@ vlo lo_emf 0 dc 0 sin(0 0.4477 1396.42e6)
 
 * ---------------------------------------------------------------- analysis
 * About 80,000 time points, past the 30,000 of a CI run, so this is a
-* record outside CI. KLU and gmin as in the receive bench.
-.option klu gmin=1e-11
+* record outside CI.
 .save v(if_p) v(if_n) v(xdut.xcore.xmixer_tail)
 .control
 tran 9.5p 500n 0 9.5p

@@ -18,8 +18,6 @@ vlo lo_emf 0 dc 0 sin(0 0.4477 1396.42e6)
 
 * ---------------------------------------------------------------- analysis
 * Each power is a receive transient of its own, with the receive window.
-* KLU and gmin as in the receive bench
-.option klu gmin=1e-11
 .save v(if_p) v(if_n)
 .control
 foreach power -50 -40 -35 -32 -30 -27 -24 -21 -18

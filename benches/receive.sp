@@ -23,9 +23,8 @@ vlo lo_emf 0 dc 0 sin(0 0.4477 1396.42e6)
 * The window is 5 IF periods (27.93 ns) after 28.27 ns of settling, a
 * common period of every LO and RF product to 0.006 cycles. At a 9.5 ps
 * step cap the run is about 5,900 time points.
-* KLU found no operating point at tt and in five of twenty mismatch samples
-* at the default gmin of 1 pS, so the junction gmin is raised to 10 pS.
-.option klu gmin=1e-11
+* The default Sparse solver stays. Under KLU the operating point failed in
+* one run in four to one in seven over the corners and mismatch samples.
 .save v(if_p) v(if_n) v(vreg) i(vbat) v(rf_port)
 .control
 tran 9.5p 56.21n 0 9.5p

@@ -19,8 +19,6 @@ vlo lo_emf 0 dc 0 sin(0 0.4477 1396.42e6)
 * The corner's process stays; battery and temperature step through the grid.
 * Each run is the receive bench's, 5 IF periods after 28.27 ns of settling.
 * The battery current bounds the load on VREG from above.
-* KLU and gmin as in the receive bench
-.option klu gmin=1e-11
 .save v(if_p) v(if_n) i(vbat)
 .control
 let point = 0

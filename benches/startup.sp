@@ -29,7 +29,8 @@ vlo     lo_emf 0 dc 0
 * ---------------------------------------------------------------- analysis
 * 220 us at a 10 ns ceiling is about 23,000 time points, under the budget of
 * 30,000 for one run. The probe files add the terminals of every npn13G2,
-* sg13_hv and sg13_lv device.
+* sg13_hv and sg13_lv device. KLU is safe here, because the run starts
+* from a battery at 0 V and needs no operating point search.
 .option klu
 .save v(vreg) v(xdut.xbias.vr) v(xdut.xbias.ve) i(vbat) i(ven)
 .control

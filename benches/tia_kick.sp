@@ -17,8 +17,6 @@ vlo   lo_emf 0 dc 0
 ikick 0 xdut.xcore.xlna_tia_in dc 0 pwl(0 0 2n 0 2.02n 20u 2.1n 20u 2.12n 0)
 
 * ---------------------------------------------------------------- analysis
-* KLU and gmin as in the receive bench
-.option klu gmin=1e-11
 .save v(xdut.xcore.xlna_tia_out)
 .control
 tran 2p 12n 0 2p

@@ -34,8 +34,6 @@ vlo lo_emf 0 dc 0 sin(0 0.4477 1396.42e6)
 
 * ---------------------------------------------------------------- analysis
 * The receive bench's window and step
-* KLU and gmin as in the receive bench
-.option klu gmin=1e-11
 .save v(if_p) v(if_n) v(vreg) i(vbat) v(trim2) v(trim1) v(trim0)
 .control
 tran 9.5p 56.21n 0 9.5p

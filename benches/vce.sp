@@ -26,8 +26,6 @@ vlo lo_emf 0 dc 0 sin(0 0.4477 1396.42e6)
 * onset and past its peak at about 3 ns, in about 3,800 time points. The
 * IF common mode's recovery over the next few hundred ns is recorded by
 * make overload-recovery.
-* KLU and gmin as in the receive bench
-.option klu gmin=1e-11
 .save v(if_p) v(if_n)
 .control
 tran 9.5p 56.21n 0 9.5p

@@ -508,11 +508,14 @@ the crossings) are not yet answered.
        whole-macro transient ran 20 IF periods (14,747 time points) under
        ngspice's default Sparse solver, and spread's nine such runs in one
        deck set the critical path at about 21 minutes a corner.
-     - Every whole-macro transient that measures a tone runs under KLU and
-       measures 5 IF periods (27.93 ns) after the 28.27 ns settle, a common
-       period of the LO and RF products, in about 5,900 points. The model's
-       mixer sweep measures 5 IF periods in place of 3. Every changed figure
-       at tt is compared with the old window in doc/run_cost.rst.
+     - Every whole-macro transient that measures a tone ends 5 IF periods
+       (27.93 ns) after the 28.27 ns settle, a common period of the LO and
+       RF products, in about 5,900 points, and the model's mixer sweep
+       measures 5 IF periods in place of 3. KLU lost the operating point in
+       one run in four to seven and saved 16 % where it worked, so only the
+       start-up bench runs under it (doc/failures.rst, section 16). Every
+       changed figure at tt is compared with the old window in
+       doc/run_cost.rst.
      - CI wall time and each bench's run time in the README, the tone tests
        of tests/test_waveform.py
    * - E2

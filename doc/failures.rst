@@ -347,20 +347,26 @@ attempts.
 16 Operating point under KLU
 ----------------------------
 
-**ngspice found no operating point for the receive deck under KLU.** With
-the regulator extracted and ``.option klu`` in the deck, gmin stepping,
-source stepping and the transient operating point all failed at tt, with
-"singular matrix" warnings at lna_out and at nodes of the LNA's mirror. The
-same deck under the default Sparse solver converged, so the circuit has its
-operating point and the fault lies in the solver. A scratch bench that ran
-only the operating point of the receive deck failed in one of the three
-locked corners and in five of twenty mismatch samples (ten at tt and ten at
-ss with wcs passives and 85 C). A smaller relative pivot threshold
-(``pivrel=1e-5``) still failed in three of the twenty-three, and more
-iterations, more gmin or source steps, ``noopiter``, the trapezoidal method
-or a 10 GOhm ``rshunt`` failed at tt. A junction gmin of 10 pS in place of
-1 pS gave an operating point in all twenty-three and moved the gain at tt
-by 0.0003 dB against the Sparse run. Every whole-macro transient that
-starts from its operating point now sets ``.option klu gmin=1e-11``. The
-start-up bench starts from a battery at 0 V, where KLU needs no help, and
-keeps the default gmin, which its standby current would otherwise see.
+**ngspice found no operating point for the whole macro under KLU.** With
+``.option klu`` in the receive deck and the regulator extracted, gmin
+stepping, source stepping and the transient operating point all failed at
+tt, with "singular matrix" warnings at lna_out, at nodes of the LNA's mirror
+and at an rsil's inner node. The same deck under the default Sparse solver
+converged, so the circuit has its operating point and the fault lies in the
+solver. A scratch bench that ran only the operating point of the receive
+deck under KLU failed in one of the three locked corners and in five of
+twenty mismatch samples. A junction gmin of 10 pS passed those twenty-three,
+but the first CI run with it lost the operating point in ``core.toml``'s
+receive run at ff_hot and in one point of spread at ff_hot, and 100 pS still
+failed in eleven of 74 runs over the corners, both temperature ends, the
+three battery voltages and the mismatch samples. A smaller pivot threshold,
+more iterations, more gmin or source steps, ``noopiter``, the trapezoidal
+method, a 10 GOhm ``rshunt``, a shorter or finer transient operating point
+(``optran``) and an operating point found under Sparse before switching to
+KLU all failed at one or more of the failing points. KLU saved only 16 % of
+a receive run here (25.4 s against 30.3 s at tt, the same 5,927 time points
+and the same gain to 0.0001 dB), so every deck that starts from an operating
+point keeps the Sparse solver. The start-up bench begins with the battery at
+0 V, needs no search for its operating point, and runs under KLU, which
+found it in all sixteen of its runs and gave the same figures as Sparse at
+tt and 3.6 V.

@@ -182,9 +182,7 @@ def power_sweeps(run, folder, lna, lo_emf, lo_hz):
         injections.append(current)
         points.append(sweep_point(f"mixer_{index}.dat", mixer_stop, MIXER_STEP, 0.0, lo_emf, current))
 
-    # KLU as in the receive deck, never in the decks that run .noise
     body = f"""
-.option klu gmin=1e-11
 .param rf_amplitude = 0
 .param lo_amplitude = 0
 .param inject_amplitude = 0

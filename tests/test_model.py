@@ -280,7 +280,6 @@ def test_receive_body_keeps_the_analysis_and_fixes_the_includes():
     assert includes and all(f'"{bench.ROOT}/' in line for line in includes)
     assert body[body.index(".control") + 1] == "set num_threads=1"
     assert any(line.startswith("tran 9.5p 56.21n") for line in body)
-    assert ".option klu gmin=1e-11" in body
 
 
 # ---------------------------------------------------------------- whole-path sweep

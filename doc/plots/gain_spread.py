@@ -29,7 +29,7 @@ def main(folder):
             axis.plot(TEMPERATURES, gains, marker="o", color=colour, alpha=0.5 + 0.25 * index,
                       label=f"{corner}, {battery} V")
     axis.axhline(22.0, color="black", linestyle="--", linewidth=1)
-    finish(figure, axis, __file__, "spread bench, extracted core, RF -50 dBm",
+    finish(figure, axis, __file__, "spread bench, core and regulator extracted, RF -50 dBm",
            "temperature (C)", "conversion gain (dB)", "spread bench runs", fontsize=6, ncol=3, loc="lower center")
 
 

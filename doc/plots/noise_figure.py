@@ -31,7 +31,7 @@ def main(folder):
         axis.plot(sweep["scale"] / 1e9, figures, color=colour, linestyle=style, label=label(run))
     axis.axhline(3.5, color="black", linestyle=":", linewidth=1)
     axis.axvline(rf.SIGNAL_HZ / 1e9, color="grey", linewidth=0.8)
-    finish(figure, axis, __file__, "lna_noise bench, extracted core, source at 290 K",
+    finish(figure, axis, __file__, "lna_noise bench, core and regulator extracted, source at 290 K",
            "frequency (GHz)", "noise figure (dB)", "lna_noise bench runs", fontsize=7, loc="upper right")
 
 

@@ -33,7 +33,7 @@ def main(folder):
         axis.plot(board["scale"] / 1e9, [rf.db20(value) for value in s11], color=colour, linestyle=style, label=label(run))
     axis.axhline(-9.0, color="black", linestyle=":", linewidth=1)
     axis.axvline(rf.SIGNAL_HZ / 1e9, color="grey", linewidth=0.8)
-    finish(figure, axis, __file__, "lna_sparam bench, extracted core, through L_b",
+    finish(figure, axis, __file__, "lna_sparam bench, core and regulator extracted, through L_b",
            "frequency (GHz)", "S11 (dB)", "lna_sparam bench runs", fontsize=7, loc="lower right")
 
 
