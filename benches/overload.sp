@@ -29,8 +29,12 @@ let time_points = length(time)
 print time_points
 .endc
 .include ../build/bench/vce_probes.spice
+.include ../build/bench/lv_probes.spice
+.include ../build/bench/stress_probes.spice
 .control
 let vce_run_max_v = vce_probe_max
-print vce_run_max_v
+let lv_run_max_v = lv_probe_max
+let hv_run_max_v = hv_probe_max
+print vce_run_max_v lv_run_max_v hv_run_max_v
 .endc
 .end

@@ -370,3 +370,18 @@ point keeps the Sparse solver. The start-up bench begins with the battery at
 0 V, needs no search for its operating point, and runs under KLU, which
 found it in all sixteen of its runs and gave the same figures as Sparse at
 tt and 3.6 V.
+
+17 Slow-hot gain samples with the regulator extracted
+-----------------------------------------------------
+
+**A mismatch sample at ss with wcs passives, 2.4 V and 85 C fell to 21.68 dB.**
+Every one of CI's ten samples there had stayed above 22 dB with the
+regulator's schematic. Extracted, the regulator is 144 devices, among them
+54 pass and guard fingers, each with a mismatch draw of its own, so every
+sample now draws differently. Sample 1 draws 16 % less battery current than
+the mean of the other nine, and its gain is 2 dB under theirs. The sigma on
+the ten samples rose from 0.60 to 0.78 dB at slow and hot, and the mean less
+three sigma fell from 21.85 to 21.30 dB. Nothing in the design changed, so
+the draw and not the circuit moved these rows. The cure is the further split
+of the ΔVBE core and Q4r that doc/mismatch.rst names, and until then both
+slow-hot rows stand in ``signoff/pending``.

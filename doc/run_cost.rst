@@ -18,14 +18,15 @@ within 0.02 cycles of a whole number of cycles in it. A receive run is then
 window of 20 IF periods. The step ceiling is unchanged. The model's mixer
 sweep measures 5 IF periods after its 20 ns settle, in place of 3.
 
-These decks, tia_kick and startup run under KLU (``.option klu``), which is
-never set in a deck that runs .noise. The decks that start from an
-operating point also set a junction gmin of 10 pS, without which KLU found
-no operating point in five of twenty mismatch samples (doc/failures.rst,
-section 16). The tone measurement refuses a window that starts before the
-settle or lies outside the run, and a known-answer test recovers a 3 mV IF
-tone beside LO and RF tones 20 dB above it within 0.1 % on the new window
-(tests/test_waveform.py).
+The decks keep ngspice's default Sparse solver. Under KLU the operating
+point of the whole macro failed in one run in four to one in seven over the
+corners and mismatch samples, whatever the junction gmin, and where it
+worked KLU saved 16 % of a receive run and gave the same gain to 0.0001 dB
+(doc/failures.rst, section 16). Only the start-up bench, which begins with
+the battery at 0 V, runs under KLU. The tone measurement refuses a window
+that starts before the settle or lies outside the run, and a known-answer
+test recovers a 3 mV IF tone beside LO and RF tones 20 dB above it within
+0.1 % on the new window (tests/test_waveform.py).
 
 2 Figures before and after
 --------------------------
@@ -34,9 +35,11 @@ The figures below were simulated once each at tt (3.0 V, 27 C, mid trim,
 core extracted, bias generator from its schematic) with ``signoff sim``.
 Column A is the benches of the last landed design (20 IF periods, Sparse
 solver, regulator schematic with its wire estimates). Column B is the new
-benches with that same regulator schematic. Column C is the new benches with
-the regulator extracted, as CI now runs them. A against B shows the effect
-of the window and the solver, and B against C that of the extraction. The
+windows with that same regulator schematic, run under KLU with a junction
+gmin of 10 pS before KLU was dropped. Column C is the tt run of CI, with
+the new windows under Sparse and the regulator extracted. A against B shows
+the effect of the windows, and B against C that of the extraction, since
+KLU with that gmin moved the receive gain by 0.0003 dB at most. The
 vce figures of column A come from one burst onset, those of B and C from
 the worst of eight. Column B's vce run let its first burst run on to
 150 ns, and its worst burst was the second, which stopped at 30.7 ns as in

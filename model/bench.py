@@ -86,6 +86,28 @@ def simulate(folder, name, text):
     return log
 
 
+def simulate_together(folder, decks):
+    """Runs each (name, text) deck in a folder of its own, all at once, one ngspice thread each.
+
+    Returns {name: folder}. Every run is waited for before any log is judged.
+    """
+    running = []
+    for name, text in decks:
+        place = folder / name
+        place.mkdir(exist_ok=True)
+        (place / f"{name}.sp").write_text(text)
+        output = (place / f"{name}.log").open("w")
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=place, stdout=output, stderr=subprocess.STDOUT)
+        running.append((name, place, output, process))
+    codes = {}
+    for name, place, output, process in running:
+        codes[name] = process.wait()
+        output.close()
+    for name, place, _, _ in running:
+        measure.check_log(place / f"{name}.log", codes[name])
+    return {name: place for name, place, _, _ in running}
+
+
 # ---------------------------------------------------------------- LNA small signal
 def lna_small_signal(run, folder):
     """Loaded voltage gain at signal and image, output impedance, Thevenin voltage and F_lna, LO at rest."""
@@ -165,23 +187,7 @@ wrdata {file} lna_out if_diff switch_drive
 destroy all"""
 
 
-def power_sweeps(run, folder, lna, lo_emf, lo_hz):
-    """Tones at lna_out and at the IF for each power of the LNA sweep and of the mixer sweep."""
-    lna_stop = LNA_SETTLE + LNA_PERIODS / rf.SIGNAL_HZ
-    mixer_stop = MIXER_SETTLE + MIXER_PERIODS / post.IF_HZ
-    points = []
-    for index, power in enumerate(LNA_POWERS_DBM):
-        emf = budget.emf_for_power(budget.dbm_to_watts(power))
-        points.append(sweep_point(f"lna_{index}.dat", lna_stop, LNA_STEP, emf, 0.0, 0.0))
-
-    # The mixer is driven by a current into lna_out, with the LNA at rest in
-    # place as its source impedance, scaled by the LNA's short-circuit current.
-    injections = []
-    for index, power in enumerate(MIXER_POWERS_DBM):
-        current = budget.emf_for_power(budget.dbm_to_watts(power)) * lna["short_circuit_per_emf"]
-        injections.append(current)
-        points.append(sweep_point(f"mixer_{index}.dat", mixer_stop, MIXER_STEP, 0.0, lo_emf, current))
-
+def sweep_deck(run, title, points, lo_hz):
     body = f"""
 .param rf_amplitude = 0
 .param lo_amplitude = 0
@@ -195,18 +201,46 @@ iinj 0 {LNA_OUT} dc 0 sin(0 {{inject_amplitude}} {rf.SIGNAL_HZ:.8g})
 set num_threads=1{''.join(points)}
 .endc
 """
-    simulate(folder, "sweeps", deck(run, "power sweeps", body))
+    return deck(run, title, body)
 
+
+def power_sweep_decks(run, lna, lo_emf, lo_hz):
+    """The LNA sweep and the mixer sweep, in halves, as decks that can run side by side."""
+    lna_stop = LNA_SETTLE + LNA_PERIODS / rf.SIGNAL_HZ
+    mixer_stop = MIXER_SETTLE + MIXER_PERIODS / post.IF_HZ
+    lna_points = []
+    for index, power in enumerate(LNA_POWERS_DBM):
+        emf = budget.emf_for_power(budget.dbm_to_watts(power))
+        lna_points.append(sweep_point(f"lna_{index}.dat", lna_stop, LNA_STEP, emf, 0.0, 0.0))
+
+    # The mixer is driven by a current into lna_out, with the LNA at rest in
+    # place as its source impedance, scaled by the LNA's short-circuit current.
+    injections, mixer_points = [], []
+    for index, power in enumerate(MIXER_POWERS_DBM):
+        current = budget.emf_for_power(budget.dbm_to_watts(power)) * lna["short_circuit_per_emf"]
+        injections.append(current)
+        mixer_points.append(sweep_point(f"mixer_{index}.dat", mixer_stop, MIXER_STEP, 0.0, lo_emf, current))
+
+    half = len(mixer_points) // 2
+    decks = [("lna_sweep", sweep_deck(run, "LNA power sweep", lna_points, lo_hz)),
+             ("mixer_sweep_low", sweep_deck(run, "mixer power sweep, lower powers", mixer_points[:half], lo_hz)),
+             ("mixer_sweep_high", sweep_deck(run, "mixer power sweep, higher powers", mixer_points[half:], lo_hz))]
+    return decks, injections
+
+
+def sweep_figures(places, injections):
+    """Gains of each sweep point, the mixer's gain and switch drive at the lowest power, and both P1dB."""
     names = ["lna_out", "if_diff", "switch_drive"]
     lna_gains = []
     for index, power in enumerate(LNA_POWERS_DBM):
-        amplitude = measure.tone(folder / f"lna_{index}.dat", names, rf.SIGNAL_HZ, LNA_PERIODS)["lna_out"]
+        amplitude = measure.tone(places["lna_sweep"] / f"lna_{index}.dat", names, rf.SIGNAL_HZ, LNA_PERIODS)["lna_out"]
         lna_gains.append(budget.db20(amplitude / (budget.emf_for_power(budget.dbm_to_watts(power)) / 2)))
 
+    half = len(injections) // 2
     rf_periods = math.floor(MIXER_PERIODS / post.IF_HZ * rf.SIGNAL_HZ)
     mixer_gains = []
     for index, current in enumerate(injections):
-        path = folder / f"mixer_{index}.dat"
+        path = places["mixer_sweep_low" if index < half else "mixer_sweep_high"] / f"mixer_{index}.dat"
         output = measure.tone(path, names, post.IF_HZ, MIXER_PERIODS)["if_diff"]
         mixer_gains.append(budget.db20(output / current))
         if index == 0:
@@ -258,9 +292,8 @@ set num_threads=1{states}
 
 
 # ---------------------------------------------------------------- whole circuit
-def receive(run, folder, text, power):
-    simulate(folder, "receive", deck(run, "receive", receive_body(text), fixtures=False))
-    return post.conversion_gain_db(folder / "receive.dat", power)
+def receive_deck(run, text):
+    return deck(run, "receive", receive_body(text), fixtures=False)
 
 
 # ---------------------------------------------------------------- cascade
@@ -271,10 +304,15 @@ def model(run):
     if power != MIXER_POWERS_DBM[0]:
         raise MeasurementError(f"receive runs at {power:g} dBm, but G_mix is taken at {MIXER_POWERS_DBM[0]:g} dBm")
 
+    # The three sweep decks and the whole circuit's receive run are independent
+    # of one another, so they run side by side, which takes the model's time
+    # from about 8.7 to about 3 minutes where cores are free.
     lna = lna_small_signal(run, folder)
-    sweeps = power_sweeps(run, folder, lna, lo_emf, lo_hz)
+    decks, injections = power_sweep_decks(run, lna, lo_emf, lo_hz)
+    places = simulate_together(folder, [*decks, ("receive", receive_deck(run, text))])
+    sweeps = sweep_figures(places, injections)
+    gain_receive = post.conversion_gain_db(places["receive"] / "receive.dat", power)
     states = frozen_noise(run, folder, sweeps["switch_extremes"])
-    gain_receive = receive(run, folder, text, power)
 
     mixer_states = [budget.second_stage_noise_factor(chain, first, lna["gain_available"]) for chain, first in states.values()]
     mixer_baseband = budget.frozen_state_average(mixer_states)

@@ -329,6 +329,8 @@ def overload_runs(out):
         try:
             run = {name: settle.logged_value(folder / "post.log", name) for name in OVERLOAD_FIGURES}
             run["run_max"] = settle.logged_value(folder / "run.log", "vce_run_max_v")
+            run["lv_max"] = settle.logged_value(folder / "run.log", "lv_run_max_v")
+            run["hv_max"] = settle.logged_value(folder / "run.log", "hv_run_max_v")
             run["points"] = settle.logged_value(folder / "run.log", "time_points")
             run["failure"] = None
         except MeasurementError as error:
@@ -341,7 +343,8 @@ def render_overload(runs, out):
     measured = {corner: run for corner, run in runs.items() if not run["failure"]}
     lines = [[corner, number(run["onset_vce_v"], 3), number(run["recovery_vce_v"], 3),
               number(run["recovery_peak_ns"], 0), number(run["settled_vce_v"], 3), number(run["settled_if_cm_v"], 3),
-              number(run["run_max"], 3), f"{run['points']:.0f}"] for corner, run in measured.items()]
+              number(run["run_max"], 3), number(run["lv_max"], 3), number(run["hv_max"], 3), f"{run['points']:.0f}"]
+             for corner, run in measured.items()]
     failures = [[corner, run["failure"]] for corner, run in runs.items() if run["failure"]]
     over = [corner for corner, run in measured.items() if max(run["onset_vce_v"], run["recovery_vce_v"]) > VCE_RATING_V]
     text = [f".. {BANNER}",
@@ -364,11 +367,12 @@ def render_overload(runs, out):
             "",
             paragraph("The table below gives the larger V_CE of Q5 and Q6 within 10.7 ns of the onset,",
                       "its peak over the recovery with the time after onset, its peak over the last five",
-                      "IF periods and the IF common mode there, and the largest V_CE of any npn13G2 over",
-                      "the whole run."),
+                      "IF periods and the IF common mode there, and over the whole run the largest V_CE of",
+                      "any npn13G2 and the largest voltage across any sg13_lv and sg13_hv device, to set",
+                      "beside vce's figures, whose burst runs stop 10.7 ns after the first onset."),
             "",
             simple_table(["Corner", "Onset (V)", "Recovery (V)", "At (ns)", "Settled (V)", "IF common mode (V)",
-                          "Any npn13G2 (V)", "Time points"], lines),
+                          "Any npn13G2 (V)", "Any sg13_lv (V)", "Any sg13_hv (V)", "Time points"], lines),
             ""]
     if over:
         text += [paragraph(f"At {', '.join(over)} the switching pair passes the kit's {VCE_RATING_V:g} V."), ""]

@@ -83,7 +83,8 @@ def overload_run(out, corner, onset, recovery):
     folder.mkdir(parents=True)
     (folder / "post.log").write_text(f"onset_vce_v = {onset}\nrecovery_vce_v = {recovery}\nrecovery_peak_ns = 160\n"
                                      "settled_vce_v = 1.445\nsettled_if_cm_v = 1.401\n")
-    (folder / "run.log").write_text("time_points = 79324\nvce_run_max_v = 1.5937\n")
+    (folder / "run.log").write_text("time_points = 79324\nvce_run_max_v = 1.5937\nlv_run_max_v = 1.2164\n"
+                                    "hv_run_max_v = 1.8812\n")
 
 
 def test_overload_record_tabulates_each_corner(tmp_path):
@@ -92,7 +93,7 @@ def test_overload_record_tabulates_each_corner(tmp_path):
     runs = records.overload_runs(tmp_path)
     text = records.render_overload(runs, tmp_path)
     row = next(line for line in text.splitlines() if line.startswith("ss_cold"))
-    assert row.split() == ["ss_cold", "1.594", "1.505", "160", "1.445", "1.401", "1.594", "79324"]
+    assert row.split() == ["ss_cold", "1.594", "1.505", "160", "1.445", "1.401", "1.594", "1.216", "1.881", "79324"]
     assert "holds the switching pair under the kit's 1.6 V" in text
     assert "Every corner gave its figures." in text
 
