@@ -43,11 +43,14 @@ computes one of the equations below (voltage gains as ratios, powers in watts).
 
 The model bench (``python3 -m model.bench``, the command bench ``model`` of
 ``signoff/gimlet_front.toml``) simulates the cells ptat_bias, regulator and
-core that signoff hands it, with the core extracted from its layout. Every deck
-holds the whole macro with the board parts of ``benches/board.inc`` and the
-supplies of ``benches/supplies.inc``, so each block sees its real source and
-load. Each run is one ngspice process on one thread in the run's own folder.
-The four decks are listed below.
+core that signoff hands it, with the core and the regulator extracted from
+their layouts. Every deck holds the whole macro with the board parts of
+``benches/board.inc`` and the supplies of ``benches/supplies.inc``, so each
+block sees its real source and load. Each deck is one ngspice process on one
+thread. lna_ac runs first, because the mixer sweep takes its drive from it.
+The three sweep decks and the receive deck then run side by side, each in
+its own folder under the run's, and frozen runs last, because it takes the
+LO extremes from the mixer sweep. The six decks are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -60,10 +63,15 @@ The four decks are listed below.
      - AC at 1217.42 and 1575.42 MHz with the LO at rest, driven once from the
        RF port and once by a current into lna_out, and .noise at lna_out
      - G_lna at the signal and the image, Z_out, V_th, G_lna,P, F_lna
-   * - sweeps
-     - five transients of the LNA from the RF port with the LO at rest, and
-       four of the mixer with the LO applied and a current into lna_out
-     - P1dB_lna, G_mix, P1dB_mix, the LO extremes at Q5's base
+   * - lna_sweep
+     - nine transients of the LNA from the RF port with the LO at rest, each
+       measured over 12 RF periods after 12 ns
+     - P1dB_lna
+   * - mixer_sweep_low, mixer_sweep_high
+     - eight transients of the mixer with the LO applied and a current into
+       lna_out, four in each deck, each measured over 5 IF periods after
+       20 ns
+     - G_mix, P1dB_mix, the LO extremes at Q5's base
    * - frozen
      - .noise at 1575.42 MHz at the IF pins and at lna_out, with the
        switching pair held at each LO extreme
@@ -157,8 +165,8 @@ a stretch row).
 ---------
 
 The figures below come from the model bench of the last CI run at each
-locked corner (``make test``), on the core extracted from its layout with
-the bias generator and the regulator from their schematics. The noise
+locked corner (``make test``), on the core and the regulator extracted from
+their layouts with the bias generator from its schematic. The noise
 figures of the mixer and the SSB noise figure are estimates.
 
 .. list-table::
@@ -172,19 +180,19 @@ figures of the mixer and the SSB noise figure are estimates.
    * - gain_model_db
      - 25.91
      - 24.86
-     - 26.73
+     - 26.71
    * - gain_receive_db
      - 25.85
      - 24.80
      - 26.67
    * - gain_error_db
      - 0.05
-     - 0.05
      - 0.06
+     - 0.05
    * - p1db_dbm
-     - -28.33
-     - -28.70
-     - -29.55
+     - -28.29
+     - -28.61
+     - -28.51
    * - nf_ssb_db (estimate)
      - 5.67
      - 5.88
@@ -192,7 +200,7 @@ figures of the mixer and the SSB noise figure are estimates.
    * - g_lna_db
      - 14.46
      - 13.11
-     - 15.28
+     - 15.27
    * - g_image_db
      - 15.28
      - 14.28
@@ -207,23 +215,27 @@ figures of the mixer and the SSB noise figure are estimates.
      - 1.98
    * - g_mix_db
      - 11.45
-     - 11.75
-     - 11.45
+     - 11.76
+     - 11.44
    * - f_mix_dsb_db (estimate)
      - 5.15
      - 4.72
      - 5.49
    * - p1db_lna_dbm
-     - -26.44
-     - -26.65
-     - -26.21
+     - -26.47
+     - -26.67
+     - -26.25
    * - p1db_mix_dbm
-     - -10.11
-     - -11.93
-     - -12.26
+     - -9.91
+     - -11.66
+     - -10.00
 
-The model's P1dB meets the specification's -30 dBm with 0.45 dB to spare at
-ff_hot. The whole-path power sweep recorded in "Input compression" (section
+The model's P1dB meets the specification's -30 dBm with 1.39 dB to spare at
+ss_cold. At ff_hot it read -29.55 dBm before the mixer sweep's window grew
+from 3 to 5 IF periods. The shorter window ended 16.8 ns after the 20 ns
+settle, while the IF common mode was still recovering from the strongest
+tones, and read the mixer's compression early, by 1.5 dB at ff_hot
+(doc/run_cost.rst). The whole-path power sweep recorded in "Input compression" (section
 2) was run on the design before the IF shunts and clamps and the unit input
 stage, when it found the input P1dB 0.9 to 1.1 dB above the model's, and it
 was not run again. The image lies 0.5 to 1.2 dB above the signal at lna_out,
@@ -237,10 +249,10 @@ rppd share of every R_E4 in rsil, in the mixer schematic and in
 ``layout/mixer.tcl`` together, so LVS still matches. Each slice's R_E4 falls
 from 23.7 to 4.9 Ohm, the mixer's gain rises by about 5.5 dB and its
 transconductor loses most of its degeneration. In the fault run of the
-last CI (``make test``, core extracted, bias and regulator schematic) the
-model's P1dB fell to -31.37 dBm at tt, -31.84 dBm at ss_cold and -31.75 dBm
+last CI (``make test``, core and regulator extracted, bias schematic) the
+model's P1dB fell to -31.27 dBm at tt, -31.70 dBm at ss_cold and -31.61 dBm
 at ff_hot, so ``input_p1db`` fails as it must. The mixer's own crossing lay
-at -29.36 to -30.04 dBm (referred to the RF port), between sweep points 2 or
+at -29.14 to -29.79 dBm (referred to the RF port), between sweep points
 3 dB apart, so the model reads it rather than bounding it. The figure of
 -36.5 to -40.0 dBm given for the earlier design came from a mixer sweep with
 no point between -50 and -27 dBm, and was an interpolation. R_E4 at exactly one tenth needs ten times the width, which does

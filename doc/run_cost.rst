@@ -48,31 +48,31 @@ column C.
 =========================================  =========  =========  =========
 Figure                                     A          B          C
 =========================================  =========  =========  =========
-receive gain_db (dB)                       25.8537    25.8529    25.8530
+receive gain_db (dB)                       25.8537    25.8529    25.8527
 receive idd_ma (mA)                        7.7269     7.7272     7.7271
 receive if_dc_v (V)                        1.39275    1.39208    1.39209
 receive vreg_v (V)                         1.39596    1.39596    1.39599
 receive time points                        14,747     5,927      5,927
-spread spread_db (dB)                      0.70131    0.70092    0.70109
-spread gain_min_db (dB)                    25.3514    25.3507    25.3508
-spread gain_max_db (dB)                    26.0527    26.0516    26.0519
-vce gain_small_db, -50 dBm (dB)            25.8537    25.8529    25.8530
-vce gain_db, -30 dBm (dB)                  25.3557    25.3571    25.3600
-vce gain_drop_db (dB)                      0.4980     0.4958     0.4930
+spread spread_db (dB)                      0.70131    0.70092    0.70092
+spread gain_min_db (dB)                    25.3514    25.3507    25.3506
+spread gain_max_db (dB)                    26.0527    26.0516    26.0515
+vce gain_small_db, -50 dBm (dB)            25.8537    25.8529    25.8527
+vce gain_db, -30 dBm (dB)                  25.3557    25.3571    25.3598
+vce gain_drop_db (dB)                      0.4980     0.4958     0.4929
 vce vce_max_v (V)                          1.32404    1.32403    1.31940
 vce q4_vce_min_v (V)                       0.37210    0.37210    0.37251
 vce q4_vbc_max_v (V)                       0.44245    0.44245    0.44206
 vce q5_vbc_max_v (V)                       0.48522    0.48522    0.48346
 vce q6_vbc_max_v (V)                       0.30048    0.30048    0.29541
-vce vce_overload_v (V)                     1.48229    1.48538    1.48670
-vce lv_stress_v (V)                        1.17978    1.18148    1.18320
-vce hv_stress_v (V)                        1.81031    1.81031    1.81160
-model gain_model_db (dB)                   25.9080    25.9071    25.9052
-model gain_error_db (dB)                   0.0543     0.0542     0.0522
+vce vce_overload_v (V)                     1.48229    1.48538    1.48660
+vce lv_stress_v (V)                        1.17978    1.18148    1.18319
+vce hv_stress_v (V)                        1.81031    1.81031    1.81163
+model gain_model_db (dB)                   25.9080    25.9071    25.9051
+model gain_error_db (dB)                   0.0543     0.0542     0.0524
 model g_mix_db (dB)                        11.4489    11.4480    11.4461
-model p1db_lna_dbm (dBm)                   -26.440    -26.440    -26.472
-model p1db_mix_input_dbm (dBm)             -23.819    -23.562    -23.630
-model p1db_dbm (dBm)                       -28.334    -28.246    -28.290
+model p1db_lna_dbm (dBm)                   -26.440    -26.440    -26.471
+model p1db_mix_input_dbm (dBm)             -23.819    -23.562    -23.625
+model p1db_dbm (dBm)                       -28.334    -28.246    -28.288
 model nf_ssb_db (dB)                       5.6697     5.6697     5.6697
 tia_kick kick_residual_pct (%)             0.3348     0.3348     0.3236
 startup vreg_peak_v, 3.6 V (V)             1.46448    1.46448    1.45208
@@ -93,31 +93,58 @@ periods are 23.4 LO periods, so the old window did not hold whole periods of
 the LO, and the 5-period window is the one taken.
 
 Between B and C the netlist changes, because the regulator is extracted.
-The gains move by 0.003 dB or less. The largest V_CE at -30 dBm falls by
-4.6 mV and Q6's forward V_BC by 5.1 mV, the VREG peak at EN's fall by
-12 mV, and the start-up time at 2.4 V grows by 0.15 us.
+The gains move by 0.003 dB or less and the model's P1dB by 0.04 dB. The
+largest V_CE at -30 dBm falls by 4.6 mV and Q6's forward V_BC by 5.1 mV,
+the lv and hv stresses rise by 1.7 and 1.3 mV, the VREG peak at EN's fall
+falls by 12 mV, and the start-up time at 2.4 V grows by 0.15 us.
 
-3 Run time
+3 Model P1dB at ff_hot
+----------------------
+
+The model's P1dB moved far more at ff_hot than at tt. The mixer's gain
+there compresses slowly, by 0.8 dB at -27 dBm and 1.1 dB at -24 dBm, so a
+small error in the gain at the upper powers moves the 1 dB crossing by a
+few dB. The runs below are of the model bench at ff_hot.
+
+======================================================  ==========
+Run                                                     P1dB (dBm)
+======================================================  ==========
+last landing's CI, 3 IF periods, regulator schematic    -29.55
+3 IF periods, regulator extracted                       -30.06
+5 IF periods, regulator extracted (this CI)             -28.51
+5 IF periods after a 60 ns settle, regulator extracted  -28.32
+======================================================  ==========
+
+The 3-period window ended 36.8 ns into the run, before the response to the
+strongest tones had settled, and read the compression early. The 5-period window ends at 47.9 ns and reads within
+0.2 dB of one that waits 40 ns longer, so it is kept with the 20 ns settle.
+
+4 Run time
 ----------
 
-The run times below are those of single runs at tt on this machine, each on
-one thread with up to seven other runs beside it, and are rough. CI's own
-figures are in the README.
+The times below are those of one run at tt of each bench. Column A was
+run on this machine with three to seven other runs beside it, and column C
+is CI's own run with seven. They are rough, because the runs beside them
+differ.
 
-=============  =====================  =====================
-Bench          A (s)                  C (s)
-=============  =====================  =====================
-receive        59                     37
-spread         527                    323
-vce            256                    281
-model          320                    330
-startup        157                    104
-tia_kick       20                     30
-=============  =====================  =====================
+=============  =====  =====
+Bench          A (s)  C (s)
+=============  =====  =====
+receive        59     55
+spread         527    458
+vce            256    407
+model          320    297
+startup        157    95
+tia_kick       20     30
+=============  =====  =====
 
-vce now runs eight burst onsets of about 3,840 time points each where it
-ran one burst of 23,000, so its cost stays about the same. The model's
-mixer sweep now takes 3,846 to 4,594 time points a power in place of 2,952
-to 3,588. One receive
-run with the regulator's schematic took 29 s under KLU (column B), so the
-extracted regulator costs about 1.3 times its schematic here.
+A receive run now takes 5,927 time points where it took 14,747. vce runs
+eight burst onsets of about 3,840 time points each where it ran one burst
+of 23,000, so it costs more than before. The model's mixer sweep takes
+3,846 to 4,596 time points a power in place of 2,952 to 3,588, and its
+three sweep decks and its receive run now go side by side, so its run
+takes about a third of its CPU time. The start-up bench runs under KLU.
+One receive run with the regulator's schematic took 29 s under KLU
+(column B) against 37 s with the regulator extracted, with other runs
+beside both, so the extracted regulator costs about 1.3 times its
+schematic.

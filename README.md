@@ -54,22 +54,22 @@ passives and HBT) and ff_hot (3.6 V, 85 C, bcs).
 
 | Row | Limit | Worst figure | Bench, corner | Netlist |
 |---|---|---|---|---|
-| Conversion gain at 179 MHz | ≥ 22 dB | 24.8 dB (tt 25.85) | receive, ss_cold | core extracted; bias, regulator schematic |
-| Conversion gain, 10 mismatch samples at tt | ≥ 22 dB | 24.48 dB | receive, tt sample 1 | core extracted; bias, regulator schematic |
-| Gain spread, 2.4 to 3.6 V and -40 to 85 C | ≤ 3 dB | 1.044 dB (tt 0.7013) | spread, ss_cold | core extracted; bias, regulator schematic |
-| LNA noise figure at 1575.42 MHz | ≤ 3.5 dB | 1.978 dB (tt 1.97) | lna_noise, ff_hot | core extracted; bias, regulator schematic |
-| S11 at 1575.42 MHz | ≤ -9 dB | -16.68 dB (tt -18.99) | lna_sparam, ff_hot | core extracted; bias, regulator schematic |
-| Largest S11 at the RF_IN pad, 0.1 to 20 GHz | ≤ 0 dB | -0.1558 dB (tt -0.1628) | lna_sparam, ss_cold | core extracted; bias, regulator schematic |
-| Largest npn13G2 VCE, RF at -30 dBm | ≤ 1.5 V | 1.381 V | vce, ss_cold vdd=3.6 | core extracted; bias, regulator schematic |
-| Supply current at 3.0 V | ≤ 8.5 mA | 7.727 mA | receive, tt | core extracted; bias, regulator schematic |
-| Regulator phase margin at 15 mA | ≥ 55 deg | 93.16 deg (tt 94.57) | ldo_loop, ff_hot | core extracted; bias, regulator schematic |
-| Regulator phase margin at 1.5 mA | ≥ 55 deg | 83.17 deg (tt 85.85) | ldo_loop, ff_hot | core extracted; bias, regulator schematic |
-| Start-up settling | ≤ 20 us | 9.236 us | startup, ss_cold vdd=2.4 | core extracted; bias, regulator schematic |
-| Start-up settling, 10 mismatch samples at 2.4 V | ≤ 20 us | 7.973 us | startup, tt vdd=2.4 sample 6 | core extracted; bias, regulator schematic |
-| Input 1 dB compression | ≥ -30 dBm | -29.55 dBm (tt -28.33) | model, ff_hot | model on block runs of the same netlists |
-| Model against transistors | ≤ 1 dB | 0.06192 dB (tt 0.05431) | model, ff_hot | model and core extracted; bias, regulator schematic |
-| SSB noise figure (stretch) | ≤ 8 dB | 5.878 dB (tt 5.67) | model, ss_cold | model, mixer noise estimated |
-| Image rejection (stretch) | ≥ 6 dB | -1.169 dB (tt -0.8224) | lna_sparam, ss_cold | core extracted; bias, regulator schematic |
+| Conversion gain at 179 MHz | ≥ 22 dB | 24.8 dB (tt 25.85) | receive, ss_cold | core, regulator extracted; bias schematic |
+| Conversion gain, 10 mismatch samples at tt | ≥ 22 dB | 23.91 dB | receive, tt sample 1 | core, regulator extracted; bias schematic |
+| Gain spread, 2.4 to 3.6 V and -40 to 85 C | ≤ 3 dB | 1.044 dB (tt 0.7009) | spread, ss_cold | core, regulator extracted; bias schematic |
+| LNA noise figure at 1575.42 MHz | ≤ 3.5 dB | 1.978 dB (tt 1.97) | lna_noise, ff_hot | core, regulator extracted; bias schematic |
+| S11 at 1575.42 MHz | ≤ -9 dB | -16.68 dB (tt -18.99) | lna_sparam, ff_hot | core, regulator extracted; bias schematic |
+| Largest S11 at the RF_IN pad, 0.1 to 20 GHz | ≤ 0 dB | -0.1558 dB (tt -0.1629) | lna_sparam, ss_cold | core, regulator extracted; bias schematic |
+| Largest npn13G2 VCE, RF at -30 dBm | ≤ 1.5 V | 1.372 V | vce, ss_cold vdd=3.6 | core, regulator extracted; bias schematic |
+| Supply current at 3.0 V | ≤ 8.5 mA | 7.727 mA | receive, tt | core, regulator extracted; bias schematic |
+| Regulator phase margin at 15 mA | ≥ 55 deg | 88.32 deg (tt 90.11) | ldo_loop, ff_hot | regulator extracted; bias schematic |
+| Regulator phase margin at 1.5 mA | ≥ 55 deg | 78.3 deg (tt 81.3) | ldo_loop, ff_hot | regulator extracted; bias schematic |
+| Start-up settling | ≤ 20 us | 9.404 us | startup, ss_cold vdd=2.4 | core, regulator extracted; bias schematic |
+| Start-up settling, 10 mismatch samples at 2.4 V | ≤ 20 us | 8.201 us | startup, tt vdd=2.4 sample 7 | core, regulator extracted; bias schematic |
+| Input 1 dB compression | ≥ -30 dBm | -28.61 dBm (tt -28.29) | model, ss_cold | model; core, regulator extracted; bias schematic |
+| Model against transistors | ≤ 1 dB | 0.05993 dB (tt 0.05239) | model, ss_cold | model; core, regulator extracted; bias schematic |
+| SSB noise figure (stretch) | ≤ 8 dB | 5.878 dB (tt 5.67) | model, ss_cold | model; core, regulator extracted; bias schematic |
+| Image rejection (stretch) | ≥ 6 dB | -1.169 dB (tt -0.8224) | lna_sparam, ss_cold | core, regulator extracted; bias schematic |
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its minimum,
 typical and maximum, the blocks that were extracted in each run, the
@@ -82,23 +82,23 @@ at slow and hot under mismatch.
 
 | Row | Limit | Worst figure | Bench, corner | Netlist |
 |---|---|---|---|---|
-| Largest VREG over battery edges, ramp and EN toggles | ≤ 1.5 V | 1.464 V | startup, tt vdd=3.6 | core extracted; bias, regulator schematic |
-| Largest npn13G2 VCE over start-up and battery edges | ≤ 1.5 V | 1.111 V | startup, ss_cold vdd=3.6 | core extracted; bias, regulator schematic |
-| Largest sg13_hv device voltage over start-up and battery edges | ≤ 3.3 V | 3.153 V | startup, ff_hot vdd=3.6 | core extracted; bias, regulator schematic |
-| Largest sg13_lv device voltage over start-up and battery edges | ≤ 1.5 V | 0.8086 V | startup, tt vdd=3.6 | core extracted; bias, regulator schematic |
-| Battery current with EN low | ≤ 1 uA | 0.1188 uA | startup, ff_hot vdd=3.6 | core extracted; bias, regulator schematic |
-| Largest npn13G2 VCE, -10 dBm burst with its onset | ≤ 1.6 V | 1.593 V | vce, ss_cold vdd=2.4 | core extracted; bias, regulator schematic |
-| Largest sg13_lv device voltage, RF at -30 and -10 dBm | ≤ 1.5 V | 1.212 V | vce, ss_cold vdd=2.4 | core extracted; bias, regulator schematic |
-| Largest sg13_hv device voltage, RF at -30 and -10 dBm | ≤ 3.3 V | 2.365 V | vce, ff_hot vdd=3.6 | core extracted; bias, regulator schematic |
-| Gain drop from -50 to -30 dBm | ≤ 1 dB | 0.4981 dB | vce, tt vdd=2.4 | core extracted; bias, regulator schematic |
-| Lowest gain over battery and temperature | ≥ 22 dB | 23.77 dB (tt 25.35) | spread, ss_cold | core extracted; bias, regulator schematic |
-| LNA noise figure at -40 and 85 C | ≤ 3.5 dB | 2.751 dB | lna_noise, ss_cold temp=85 | core extracted; bias, regulator schematic |
-| S11 at -40 and 85 C | ≤ -9 dB | -11.14 dB | lna_sparam, ss_cold temp=85 | core extracted; bias, regulator schematic |
-| Conversion gain, 10 mismatch samples at ss, 85 C | ≥ 22 dB | 22.35 dB | receive, ss_cold temp=85 sample 1 | core extracted; bias, regulator schematic |
-| Conversion gain, mean less three sigma at ss, 85 C | ≥ 22 dB | 21.85 dB | receive, ss_cold temp=85, 3sigma of 10 samples | core extracted; bias, regulator schematic |
-| TIA phase margin | ≥ 45 deg | 64.01 deg (tt 64.52) | tia_loop, ff_hot | schematic copy of the core |
+| Largest VREG over battery edges, ramp and EN toggles | ≤ 1.5 V | 1.452 V | startup, tt vdd=3.6 | core, regulator extracted; bias schematic |
+| Largest npn13G2 VCE over start-up and battery edges | ≤ 1.5 V | 1.198 V | startup, ss_cold vdd=3.6 | core, regulator extracted; bias schematic |
+| Largest sg13_hv device voltage over start-up and battery edges | ≤ 3.3 V | 3.153 V | startup, ff_hot vdd=3.6 | core, regulator extracted; bias schematic |
+| Largest sg13_lv device voltage over start-up and battery edges | ≤ 1.5 V | 0.8086 V | startup, tt vdd=3.6 | core, regulator extracted; bias schematic |
+| Battery current with EN low | ≤ 1 uA | 0.1186 uA | startup, ff_hot vdd=3.6 | core, regulator extracted; bias schematic |
+| Largest npn13G2 VCE, -10 dBm burst at eight onset phases | ≤ 1.6 V | 1.594 V | vce, ss_cold vdd=3.0 | core, regulator extracted; bias schematic |
+| Largest sg13_lv device voltage, RF at -30 and -10 dBm | ≤ 1.5 V | 1.216 V | vce, ss_cold vdd=2.4 | core, regulator extracted; bias schematic |
+| Largest sg13_hv device voltage, RF at -30 and -10 dBm | ≤ 3.3 V | 2.368 V | vce, ff_hot vdd=3.6 | core, regulator extracted; bias schematic |
+| Gain drop from -50 to -30 dBm | ≤ 1 dB | 0.4929 dB | vce, tt vdd=3.0 | core, regulator extracted; bias schematic |
+| Lowest gain over battery and temperature | ≥ 22 dB | 23.77 dB (tt 25.35) | spread, ss_cold | core, regulator extracted; bias schematic |
+| LNA noise figure at -40 and 85 C | ≤ 3.5 dB | 2.751 dB | lna_noise, ss_cold temp=85 | core, regulator extracted; bias schematic |
+| S11 at -40 and 85 C | ≤ -9 dB | -11.14 dB | lna_sparam, ss_cold temp=85 | core, regulator extracted; bias schematic |
+| Conversion gain, 10 mismatch samples at ss, 85 C | ≥ 22 dB | 21.68 dB | receive, ss_cold temp=85 sample 1 | core, regulator extracted; bias schematic |
+| Conversion gain, mean less three sigma at ss, 85 C | ≥ 22 dB | 21.30 dB | receive, ss_cold temp=85, 3sigma of 10 samples | core, regulator extracted; bias schematic |
+| TIA phase margin | ≥ 45 deg | 64.01 deg (tt 64.52) | tia_loop, ff_hot | schematic copy |
 | Delta-VBE loop margin below unity gain | ≥ 6 dB | 9.775 dB | dvbe_loop, tt | schematic copy |
-| TIA kick residual after 1 ns | ≤ 5 % | 0.3623 % (tt 0.3348) | tia_kick, ff_hot | core extracted; bias, regulator schematic |
+| TIA kick residual after 1 ns | ≤ 5 % | 0.3496 % (tt 0.3236) | tia_kick, ff_hot | core, regulator extracted; bias schematic |
 
 The gain's mismatch sigma on CI's ten samples is 0.72 dB at tt and 0.78 dB
 at slow and hot, where the lowest sample is 21.68 dB and the mean less three
@@ -106,18 +106,21 @@ sigma 21.30 dB, so both slow-hot rows stay in `signoff/pending`. The samples
 draw differently from the last design's, because the extracted regulator's
 fingers take mismatch draws of their own. The -10 dBm burst, the absolute
 maximum RF input, starts at eight phases an eighth of an LO period apart,
-and takes Q5 to 1.594 V at ss_cold and 2.4 V at the worst of them, 6 mV
-under the kit's 1.6 V, where the IF clamps hold each pin about 0.6 V above
-VREG. Over the next 480 ns the IF common mode recovers and Q5 peaks again
-lower (`doc/overload.rst`). Start-up takes up to 9.4 us, because the soft
-start ramps the reference again at every enable, and the largest sg13_hv
-voltage over start-up is 3.15 V at ff_hot and 3.6 V. VREG's largest value,
-1.452 V at tt and 3.6 V, comes when EN falls and the core's current stops
-before the pass gate is held. Q4's lowest V_CE at -30 dBm is 0.33 V at
-ss_cold, under the 0.4 V where the HBT model's measurements start, and is
-left to the LO buffer. The crossings of the locked corners in
-`doc/crossings.rst` were recorded before this design's IF shunts and
-clamps, unit input stage and regulator repair, and were not run again.
+and takes Q5 to 1.594 V at ss_cold at the worst of them, whatever the
+battery, 6 mV under the kit's 1.6 V, where the IF clamps hold each pin about
+0.6 V above VREG. Over the next 480 ns the IF common mode recovers, and Q5
+peaks again at 1.504 V at ss_cold, 169 ns after the onset
+(`doc/overload.rst`). The largest lv and hv device voltages of that 500 ns
+record lie at or under those of vce, whose burst runs stop 10.7 ns after the
+first onset. Start-up takes up to 9.4 us, because the soft start ramps the
+reference again at every enable, and the largest sg13_hv voltage over
+start-up is 3.15 V at ff_hot and 3.6 V. VREG's largest value, 1.452 V at tt and
+3.6 V, comes when EN falls and the core's current stops before the pass gate
+is held. Q4's lowest V_CE at -30 dBm is 0.33 V at ss_cold, under the 0.4 V
+where the HBT model's measurements start, and is left to the LO buffer. The
+crossings of the locked corners in `doc/crossings.rst` were recorded before
+this design's IF shunts and clamps, unit input stage and regulator repair,
+and were not run again.
 
 The plot below shows the conversion gain of the `spread` bench at the three
 corners. It is drawn by `doc/plots/gain_spread.py` from the runs of
@@ -133,15 +136,15 @@ are drawn as one cell, core, of 323.9 x 235.7 um (0.076 mm²) by
 `layout/core.tcl` in Magic, which sources `layout/lna.tcl` and
 `layout/mixer.tcl`. Every device is a kit PCell that `layout/devices.py`
 writes to GDS. `signoff/core.toml` judges the cell alone with the kit's
-KLayout DRC (no errors), LVS against the lna and mixer schematics (match) and
-extraction, and runs one receive row on the extracted core, which holds 127
-devices. The regulator is drawn as its own cell, regulator, of 303.3 x
+KLayout DRC (no errors), LVS against the lna and mixer schematics (match)
+and extraction, and runs one receive row on the extracted core, which holds
+127 devices. The regulator is drawn as its own cell, regulator, of 303.3 x
 324.6 um (0.097 mm²) by `layout/regulator.tcl`, and `signoff/regulator.toml`
 judges it the same way with one ldo_loop row on the extracted regulator,
 which holds 144 devices and 668 coupling capacitors. The macro's runs
-simulate both cells extracted. The floorplans, the matching,
-every joint's current against its limit, the emitter returns and the route
-resistances are in `doc/layout.rst`. The picture of the core is drawn by
+simulate both cells extracted. The floorplans, the matching, every joint's
+current against its limit, the emitter returns and the route resistances are
+in `doc/layout.rst`. The picture of the core is drawn by
 `doc/plots/core_layout.py` from `build/layout/core.gds`.
 
 ![Core layout](doc/plots/core_layout.png)
@@ -179,19 +182,47 @@ netlist-save` keeps the four leaf netlists in `build/schematics/before`, and
 changed in its nodes, model or parameters, and on a change of port order,
 while the order of the device lines is ignored.
 
-`make test` is the test command. It netlists the schematics, draws the core,
-runs the pytest tests of the measurement code, runs `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`. In the last run of
-`.ci/run` on a clean clone with an empty HOME and 8 cores, with a two-core
-record sweep running beside it, the whole of CI took 61 minutes and the spec
-check of `signoff/gimlet_front.toml` alone 44 minutes (30 minutes in the run
-before it, with nothing beside it), past the specification's aim of 30
-minutes. The
-vce bench, whose -10 dBm burst needs about 23,000 time points at small steps,
-and the model bench, whose power sweeps now hold 17 transients, are the
-longest runs. `signoff/core.toml` and `signoff/regulator.toml` end in
-SIGNOFF PASS and `signoff/gimlet_front.toml` in SIGNOFF OPEN, with the
-three-sigma gain row in `signoff/pending`, and `.ci/run` exits 0.
+`make test` is the test command. It netlists the schematics, draws the core
+and the regulator, runs the pytest tests of the measurement code, runs
+`signoff run` on every configuration in `signoff/`, and prints
+`signoff/pending`. The last run of `.ci/run`, on a clean clone with an empty
+HOME and 8 cores and nothing beside it, took 28 minutes 4 seconds (187 CPU
+minutes). Of that, the spec check of `signoff/gimlet_front.toml` took 20
+minutes and its two planted faults 5 minutes. `signoff/core.toml` and
+`signoff/regulator.toml` end in SIGNOFF PASS and `signoff/gimlet_front.toml`
+in SIGNOFF OPEN, with the two slow-hot mismatch rows in `signoff/pending`,
+and `.ci/run` exits 0.
+
+The table below gives the run time of every bench in that spec check, as
+`python3 -m gimlet.runtimes build/signoff/gimlet_front/spec` reads it from
+the run folders. Each run is one ngspice process on one thread, except the
+model's, which run three power sweeps and a receive deck side by side and so
+take about three times their run time in CPU.
+
+| Bench | Runs | Run time, s | Longest run, s |
+|---|---|---|---|
+| vce | 9 | 3995 | 531 |
+| startup | 16 | 1619 | 119 |
+| spread | 3 | 1367 | 458 |
+| receive | 23 | 997 | 57 |
+| model | 3 | 905 | 304 |
+| ldo_loop | 3 | 319 | 149 |
+| lna_sparam | 9 | 131 | 20 |
+| tia_kick | 3 | 91 | 32 |
+| lna_noise | 9 | 57 | 7 |
+| dvbe_loop | 3 | 17 | 6 |
+| tia_loop | 3 | 16 | 7 |
+| all | 84 | 9514 | 531 |
+
+vce is the longest, because it runs the -10 dBm burst at eight onset phases
+of the LO. The design review's clean-clone run of the previous design took
+53 minutes and 335 CPU minutes. The windows of 5 IF periods
+(`doc/run_cost.rst`) and the model's parallel sweeps brought that to 28
+minutes, with the regulator now extracted in every macro run and vce running
+eight bursts in place of one. ngspice's KLU solver runs in the start-up
+bench alone, because elsewhere it lost the whole macro's operating point in
+one run in four to seven, and saved 16 % where it worked
+(`doc/failures.rst`, section 16).
 
 | Folder | Contents |
 |---|---|
