@@ -385,3 +385,29 @@ three sigma fell from 21.85 to 21.30 dB. Nothing in the design changed, so
 the draw and not the circuit moved these rows. The cure is the further split
 of the ΔVBE core and Q4r that doc/mismatch.rst names, and until then both
 slow-hot rows stand in ``signoff/pending``.
+
+18 Model compression read early
+-------------------------------
+
+**The model's P1dB at ff_hot depended on the mixer sweep's window by
+1.5 dB.** With the regulator extracted, the old window of 3 IF periods after
+the 20 ns settle read -30.06 dBm at ff_hot, under the specification's
+-30 dBm, where the landed design had read -29.55 dBm. That window ended
+36.8 ns into each run, before the response to the strongest tones had
+settled, and at ff_hot the mixer's gain compresses so slowly (1.1 dB at
+-24 dBm) that a small error there moves the 1 dB crossing by dB. The sweep
+now measures 5 IF periods, a common period of the LO and RF, and reads
+-28.51 dBm, within 0.2 dB of a run that waits 40 ns longer (-28.32 dBm).
+All four runs are of the model bench at ff_hot (doc/run_cost.rst,
+section 3).
+
+19 Burst runs cut too short
+---------------------------
+
+**Stopping vce's burst runs 6 ns after onset missed the worst sg13_lv
+stress.** The onset peak of V_CE comes about 3 ns after the burst starts,
+so a trial stop at 26.7 ns kept every V_CE figure to 0.1 mV, but the
+largest lv voltage at ss_cold and 2.4 V fell from 1.216 to 1.186 V, because
+the IF clamps see their largest voltage while the IF common mode falls
+after the onset. The runs stop at 30.7 ns, and the 500 ns record of
+doc/overload.rst shows no lv or hv voltage above vce's.
