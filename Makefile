@@ -159,9 +159,16 @@ plots:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run at once, because the drawn cells' own sign-off and
+# the macro's fault runs leave most cores idle when run one after another.
+# Each run's output is kept apart and printed whole once every run is done.
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/signoff
+	@runs=""; for config in $(CONFIGS); do \
+	  log=build/signoff/$$(basename $$config .toml).log; \
+	  signoff run $$config > $$log 2>&1 & runs="$$runs $$!:$$log"; \
+	done; status=0; for run in $$runs; do \
+	  wait $${run%%:*} || status=1; cat $${run#*:}; \
 	done; exit $$status
 
 pending:

@@ -142,7 +142,7 @@ A receive run now takes 5,927 time points where it took 14,747. vce runs
 eight burst onsets of about 3,840 time points each where it ran one burst
 of 23,000, so it costs more than before. The model's mixer sweep takes
 3,846 to 4,596 time points a power in place of 2,952 to 3,588, and its
-three sweep decks and its receive run now go side by side, so its run
+seven sweep decks and its receive run now go side by side, so its run
 takes about a third of its CPU time. The start-up bench runs under KLU.
 One receive run with the regulator's schematic took 29 s under KLU
 (column B) against 37 s with the regulator extracted, with other runs

@@ -184,8 +184,8 @@ while the order of the device lines is ignored.
 
 `make test` is the test command. It netlists the schematics, draws the core
 and the regulator, runs the pytest tests of the measurement code, runs
-`signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`. The last run of `.ci/run`, on a clean clone with an empty
+`signoff run` on every configuration in `signoff/` at once, prints each
+run's output when all are done, and prints `signoff/pending`. The last run of `.ci/run`, on a clean clone with an empty
 HOME and 8 cores and nothing beside it, took 28 minutes 4 seconds (187 CPU
 minutes). Of that, the spec check of `signoff/gimlet_front.toml` took 20
 minutes and its two planted faults 5 minutes. `signoff/core.toml` and
@@ -196,7 +196,7 @@ and `.ci/run` exits 0.
 The table below gives the run time of every bench in that spec check, as
 `python3 -m gimlet.runtimes build/signoff/gimlet_front/spec` reads it from
 the run folders. Each run is one ngspice process on one thread, except the
-model's, which run three power sweeps and a receive deck side by side and so
+model's, which run seven power-sweep decks and a receive deck side by side and so
 take about three times their run time in CPU.
 
 | Bench | Runs | Run time, s | Longest run, s |
