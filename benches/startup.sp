@@ -27,14 +27,15 @@ vrf     rf_emf 0 dc 0
 vlo     lo_emf 0 dc 0
 
 * ---------------------------------------------------------------- analysis
-* 220 us at a 10 ns ceiling is about 23,000 time points, under the budget of
-* 30,000 for one run. The probe files add the terminals of every npn13G2,
+* 220 us at a 20 ns ceiling is about 12,200 time points. A 10 ns ceiling
+* took 23,000 and moved no figure by more than 1.1 mV or 0.012 us at any
+* corner or battery. The probe files add the terminals of every npn13G2,
 * sg13_hv and sg13_lv device. KLU is safe here, because the run starts
 * from a battery at 0 V and needs no operating point search.
 .option klu
 .save v(vreg) v(xdut.xbias.vr) v(xdut.xbias.ve) i(vbat) i(ven)
 .control
-tran 10n 220u 0 10n
+tran 20n 220u 0 20n
 let ptat_v = v(xdut.xbias.vr) - v(xdut.xbias.ve)
 let vreg_v = v(vreg)
 wrdata startup.dat vreg_v ptat_v

@@ -513,7 +513,9 @@ the crossings) are not yet answered.
        RF products, in about 5,900 points, and the model's mixer sweep
        measures 5 IF periods in place of 3. KLU lost the operating point in
        one run in four to seven and saved 16 % where it worked, so only the
-       start-up bench runs under it (doc/failures.rst, section 16). Every
+       start-up bench runs under it (doc/failures.rst, section 16). The
+       start-up bench's ceiling went from 10 to 20 ns, while the tone
+       benches keep 9.5 ps, which a coarser ceiling showed they need. Every
        changed figure at tt is compared with the old window in
        doc/run_cost.rst.
      - CI wall time and each bench's run time in the README, the tone tests

@@ -48,7 +48,7 @@ their layouts. Every deck holds the whole macro with the board parts of
 ``benches/board.inc`` and the supplies of ``benches/supplies.inc``, so each
 block sees its real source and load. Each deck is one ngspice process on one
 thread. lna_ac runs first, because the mixer sweep takes its drive from it.
-The seven sweep decks and the receive deck then run side by side, each in
+The three sweep decks and the receive deck then run side by side, each in
 its own folder under the run's, and frozen runs last, because it takes the
 LO extremes from the mixer sweep. The decks are listed below.
 
@@ -63,13 +63,13 @@ LO extremes from the mixer sweep. The decks are listed below.
      - AC at 1217.42 and 1575.42 MHz with the LO at rest, driven once from the
        RF port and once by a current into lna_out, and .noise at lna_out
      - G_lna at the signal and the image, Z_out, V_th, G_lna,P, F_lna
-   * - lna_sweep_0 to lna_sweep_2
-     - nine transients of the LNA from the RF port with the LO at rest, three
-       in each deck, each measured over 12 RF periods after 12 ns
+   * - lna_sweep
+     - nine transients of the LNA from the RF port with the LO at rest, each
+       measured over 12 RF periods after 12 ns
      - P1dB_lna
-   * - mixer_sweep_0 to mixer_sweep_3
+   * - mixer_sweep_low, mixer_sweep_high
      - eight transients of the mixer with the LO applied and a current into
-       lna_out, two in each deck, each measured over 5 IF periods after
+       lna_out, four in each deck, each measured over 5 IF periods after
        20 ns
      - G_mix, P1dB_mix, the LO extremes at Q5's base
    * - frozen

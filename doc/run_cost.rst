@@ -119,7 +119,31 @@ The 3-period window ended 36.8 ns into the run, before the response to the
 strongest tones had settled, and read the compression early. The 5-period window ends at 47.9 ns and reads within
 0.2 dB of one that waits 40 ns longer, so it is kept with the 20 ns settle.
 
-4 Run time
+4 Step ceilings
+---------------
+
+Coarser step ceilings were tried once each with ``signoff sim`` (core and
+regulator extracted). The receive bench's 9.5 ps ceiling stays, because a
+coarser one moved the gain by more than 0.02 dB, as the table below shows
+against CI's runs at 9.5 ps.
+
+=======  ======  =======  ============  ===========
+Ceiling  Points  tt (dB)  ss_cold (dB)  ff_hot (dB)
+=======  ======  =======  ============  ===========
+9.5 ps   5,927   25.853   24.804        26.666
+12 ps    4,694   25.835   24.783        26.651
+15 ps    3,771   25.810   24.756        26.630
+19 ps    3,111   25.784   24.731        26.608
+=======  ======  =======  ============  ===========
+
+The start-up bench, whose events are microseconds apart, now runs at a
+20 ns ceiling in about 12,200 time points in place of 23,000 at 10 ns. Over
+the three corners at 2.4 and 3.6 V, the 20 ns runs moved the largest
+npn13G2 V_CE by 1.1 mV at most, the VREG peak, the hv and lv stresses by
+0.1 mV at most, the settling time by 0.012 us at most and the standby
+current by 0.02 nA at most against CI's 10 ns runs.
+
+5 Run time
 ----------
 
 The times below are those of one run at tt of each bench. Column A was
@@ -142,7 +166,7 @@ A receive run now takes 5,927 time points where it took 14,747. vce runs
 eight burst onsets of about 3,840 time points each where it ran one burst
 of 23,000, so it costs more than before. The model's mixer sweep takes
 3,846 to 4,596 time points a power in place of 2,952 to 3,588, and its
-seven sweep decks and its receive run now go side by side, so its run
+three sweep decks and its receive run now go side by side, so its run
 takes about a third of its CPU time. The start-up bench runs under KLU.
 One receive run with the regulator's schematic took 29 s under KLU
 (column B) against 37 s with the regulator extracted, with other runs

@@ -196,7 +196,7 @@ and `.ci/run` exits 0.
 The table below gives the run time of every bench in that spec check, as
 `python3 -m gimlet.runtimes build/signoff/gimlet_front/spec` reads it from
 the run folders. Each run is one ngspice process on one thread, except the
-model's, which run seven power-sweep decks and a receive deck side by side and so
+model's, which run three power-sweep decks and a receive deck side by side and so
 take about three times their run time in CPU.
 
 | Bench | Runs | Run time, s | Longest run, s |
