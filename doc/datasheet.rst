@@ -177,7 +177,7 @@ included.
 The largest VREG of the start-up bench comes when EN falls, not at power-up
 or at a battery connection. The core's current stops before the hold stack
 pulls the pass gate up to VBAT, so VREG rises from 1.396 to 1.452 V at tt and
-3.6 V, 0.19 us after EN falls, and it is back under 1.40 V 0.4 us after EN
+3.6 V, 0.18 us after EN falls, and it is back under 1.40 V 0.4 us after EN
 falls and under 0.1 V after 4 us (``startup``, core and regulator
 extracted). With the regulator's schematic the same bench read 1.464 V.
 

@@ -37,7 +37,8 @@ Column A is the benches of the last landed design (20 IF periods, Sparse
 solver, regulator schematic with its wire estimates). Column B is the new
 windows with that same regulator schematic, run under KLU with a junction
 gmin of 10 pS before KLU was dropped. Column C is the tt run of CI, with
-the new windows under Sparse and the regulator extracted. A against B shows
+the new windows under Sparse and the regulator extracted, and its start-up
+bench at the 20 ns ceiling of section 4. A against B shows
 the effect of the windows, and B against C that of the extraction, since
 KLU with that gmin moved the receive gain by 0.0003 dB at most. The
 vce figures of column A come from one burst onset, those of B and C from
@@ -75,9 +76,9 @@ model p1db_mix_input_dbm (dBm)             -23.819    -23.562    -23.625
 model p1db_dbm (dBm)                       -28.334    -28.246    -28.288
 model nf_ssb_db (dB)                       5.6697     5.6697     5.6697
 tia_kick kick_residual_pct (%)             0.3348     0.3348     0.3236
-startup vreg_peak_v, 3.6 V (V)             1.46448    1.46448    1.45208
+startup vreg_peak_v, 3.6 V (V)             1.46448    1.46448    1.45207
 startup settle_us, 2.4 V (us)              7.852      7.852      8.004
-startup hv_stress_v, 3.6 V (V)             3.0004     3.0004     2.9950
+startup hv_stress_v, 3.6 V (V)             3.0004     3.0004     2.9951
 =========================================  =========  =========  =========
 
 Between A and B every gain moves by 0.0022 dB or less and every voltage by
@@ -148,26 +149,27 @@ current by 0.02 nA at most against CI's 10 ns runs.
 
 The times below are those of one run at tt of each bench. Column A was
 run on this machine with three to seven other runs beside it, and column C
-is CI's own run with seven. They are rough, because the runs beside them
-differ.
+is CI's last run with seven. They are rough, because the runs beside them
+differ and the machine's speed varies by up to 85 % between CI runs.
 
 =============  =====  =====
 Bench          A (s)  C (s)
 =============  =====  =====
-receive        59     55
-spread         527    458
-vce            256    407
-model          320    297
-startup        157    95
-tia_kick       20     30
+receive        59     52
+spread         527    316
+vce            256    260
+model          320    200
+startup        157    43
+tia_kick       20     23
 =============  =====  =====
 
 A receive run now takes 5,927 time points where it took 14,747. vce runs
 eight burst onsets of about 3,840 time points each where it ran one burst
-of 23,000, so it costs more than before. The model's mixer sweep takes
+of 23,000, so it costs more per run than before. The model's mixer sweep takes
 3,846 to 4,596 time points a power in place of 2,952 to 3,588, and its
 three sweep decks and its receive run now go side by side, so its run
-takes about a third of its CPU time. The start-up bench runs under KLU.
+takes about a third of its CPU time. The start-up bench runs under KLU
+and at a 20 ns ceiling.
 One receive run with the regulator's schematic took 29 s under KLU
 (column B) against 37 s with the regulator extracted, with other runs
 beside both, so the extracted regulator costs about 1.3 times its

@@ -64,8 +64,8 @@ passives and HBT) and ff_hot (3.6 V, 85 C, bcs).
 | Supply current at 3.0 V | ≤ 8.5 mA | 7.727 mA | receive, tt | core, regulator extracted; bias schematic |
 | Regulator phase margin at 15 mA | ≥ 55 deg | 88.32 deg (tt 90.11) | ldo_loop, ff_hot | regulator extracted; bias schematic |
 | Regulator phase margin at 1.5 mA | ≥ 55 deg | 78.3 deg (tt 81.3) | ldo_loop, ff_hot | regulator extracted; bias schematic |
-| Start-up settling | ≤ 20 us | 9.404 us | startup, ss_cold vdd=2.4 | core, regulator extracted; bias schematic |
-| Start-up settling, 10 mismatch samples at 2.4 V | ≤ 20 us | 8.201 us | startup, tt vdd=2.4 sample 7 | core, regulator extracted; bias schematic |
+| Start-up settling | ≤ 20 us | 9.416 us | startup, ss_cold vdd=2.4 | core, regulator extracted; bias schematic |
+| Start-up settling, 10 mismatch samples at 2.4 V | ≤ 20 us | 8.214 us | startup, tt vdd=2.4 sample 7 | core, regulator extracted; bias schematic |
 | Input 1 dB compression | ≥ -30 dBm | -28.61 dBm (tt -28.29) | model, ss_cold | model; core, regulator extracted; bias schematic |
 | Model against transistors | ≤ 1 dB | 0.05993 dB (tt 0.05239) | model, ss_cold | model; core, regulator extracted; bias schematic |
 | SSB noise figure (stretch) | ≤ 8 dB | 5.878 dB (tt 5.67) | model, ss_cold | model; core, regulator extracted; bias schematic |
@@ -185,44 +185,49 @@ while the order of the device lines is ignored.
 `make test` is the test command. It netlists the schematics, draws the core
 and the regulator, runs the pytest tests of the measurement code, runs
 `signoff run` on every configuration in `signoff/` at once, prints each
-run's output when all are done, and prints `signoff/pending`. The last run of `.ci/run`, on a clean clone with an empty
-HOME and 8 cores and nothing beside it, took 28 minutes 4 seconds (187 CPU
-minutes). Of that, the spec check of `signoff/gimlet_front.toml` took 20
-minutes and its two planted faults 5 minutes. `signoff/core.toml` and
-`signoff/regulator.toml` end in SIGNOFF PASS and `signoff/gimlet_front.toml`
-in SIGNOFF OPEN, with the two slow-hot mismatch rows in `signoff/pending`,
-and `.ci/run` exits 0.
+run's output when all are done, and prints `signoff/pending`. The last run
+of `.ci/run`, on a clean clone with a copy of the shared documents beside
+it, an empty HOME and 8 cores and nothing else running, took 17 minutes 36
+seconds (130 CPU minutes). The spec check of `signoff/gimlet_front.toml`
+took 13 minutes and its two planted faults 4 minutes, while
+`signoff/core.toml` and `signoff/regulator.toml` ran beside it. Three
+earlier runs of nearly the same benches took 28, 31.5 and 31.3 minutes, with
+the runs of the benches that did not change 30 to 85 % longer than in the
+last run, so this machine's speed varies and CI's time with it.
+`signoff/core.toml` and `signoff/regulator.toml` end in SIGNOFF PASS and
+`signoff/gimlet_front.toml` in SIGNOFF OPEN, with the two slow-hot mismatch
+rows in `signoff/pending`, and `.ci/run` exits 0.
 
 The table below gives the run time of every bench in that spec check, as
 `python3 -m gimlet.runtimes build/signoff/gimlet_front/spec` reads it from
 the run folders. Each run is one ngspice process on one thread, except the
-model's, which run three power-sweep decks and a receive deck side by side and so
-take about three times their run time in CPU.
+model's, which run three power-sweep decks and a receive deck side by side
+and so take about three times their run time in CPU.
 
 | Bench | Runs | Run time, s | Longest run, s |
 |---|---|---|---|
-| vce | 9 | 3995 | 531 |
-| startup | 16 | 1619 | 119 |
-| spread | 3 | 1367 | 458 |
-| receive | 23 | 997 | 57 |
-| model | 3 | 905 | 304 |
-| ldo_loop | 3 | 319 | 149 |
-| lna_sparam | 9 | 131 | 20 |
-| tia_kick | 3 | 91 | 32 |
-| lna_noise | 9 | 57 | 7 |
-| dvbe_loop | 3 | 17 | 6 |
-| tia_loop | 3 | 16 | 7 |
-| all | 84 | 9514 | 531 |
+| vce | 9 | 2676 | 360 |
+| spread | 3 | 928 | 316 |
+| receive | 23 | 772 | 57 |
+| startup | 16 | 691 | 48 |
+| model | 3 | 580 | 200 |
+| ldo_loop | 3 | 223 | 100 |
+| lna_sparam | 9 | 105 | 19 |
+| tia_kick | 3 | 66 | 23 |
+| lna_noise | 9 | 48 | 10 |
+| dvbe_loop | 3 | 12 | 4 |
+| tia_loop | 3 | 11 | 5 |
+| all | 84 | 6114 | 360 |
 
 vce is the longest, because it runs the -10 dBm burst at eight onset phases
 of the LO. The design review's clean-clone run of the previous design took
 53 minutes and 335 CPU minutes. The windows of 5 IF periods
-(`doc/run_cost.rst`) and the model's parallel sweeps brought that to 28
-minutes, with the regulator now extracted in every macro run and vce running
-eight bursts in place of one. ngspice's KLU solver runs in the start-up
-bench alone, because elsewhere it lost the whole macro's operating point in
-one run in four to seven, and saved 16 % where it worked
-(`doc/failures.rst`, section 16).
+(`doc/run_cost.rst`), the model's parallel sweeps and a coarser step in the
+start-up bench brought the CPU time to 130 minutes, with the regulator now
+extracted in every macro run and vce running eight bursts in place of one.
+ngspice's KLU solver runs in the start-up bench alone, because elsewhere it
+lost the whole macro's operating point in one run in four to seven, and
+saved 16 % where it worked (`doc/failures.rst`, section 16).
 
 | Folder | Contents |
 |---|---|
