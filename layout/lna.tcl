@@ -17,7 +17,7 @@ set lna_parts {
     q3b          npn13G2  {Nx=4}                       1
     q3c          npn13G2  {Nx=1}                       1
     c_be         cmim     {w=20.8u l=20.8u}            1
-    c_b          cmim     {w=8.1u l=8.1u}              1
+    c_b          cmim     {w=6.5u l=6.5u}              1
     c_replica    cmim     {w=30u l=30u}                1
     c_out        cmim     {w=45u l=45u}                1
     c_gate       cmim     {w=40u l=40u}                1

@@ -18,7 +18,7 @@ T {----------------------------------------} 1000 -930 0 0 0.3 0.3 {}
 T {three of Q1a's six units, Nx=2: twelve emitters keep r_b low} 810 -12 0 0 0.15 0.15 {}
 T {other three units: each is its own area draw} 1210 -12 0 0 0.15 0.15 {}
 T {0.65 pF: gm1 Le/C from 30 ohm slow-hot to 59 ohm fast-cold} 600 200 0 0 0.15 0.15 {}
-T {0.1 pF: centres the L_b resonance} 270 -60 0 1 0.15 0.15 {}
+T {65 fF: centres the L_b resonance} 270 -60 0 1 0.15 0.15 {}
 T {100 ohm across the bond wire keeps pad-plane resistance positive} 1270 170 0 0 0.15 0.15 {}
 T {8 kohm: bias feed, adds under 0.1 dB of noise} 390 140 0 1 0.15 0.15 {}
 T {1.4 pF: shunts replica noise away from the base} 220 570 0 1 0.15 0.15 {}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 1120 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1250 -80 0 0 {name=l4 sig_type=std_logic lab=TIA_IN}
 C {lab_wire.sym} 970 250 0 0 {name=l5 sig_type=std_logic lab=RF_E}
 C {sg13g2_pr/cap_cmim.sym} 560 120 0 0 {name=C_BE model=cap_cmim w=20.8e-6 l=20.8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 300 30 0 0 {name=C_B model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 30 0 0 {name=C_B model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 60 1 0 {name=l6 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rsil.sym} 1120 200 0 0 {name=R_DAMP w=2e-6 l=28.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 230 1 0 {name=l7 sig_type=std_logic lab=VSS}
