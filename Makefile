@@ -115,7 +115,7 @@ crossings: netlists layout
 # Whole-path power sweep beside the model, and receive at every trim code,
 # outside CI. signoff sim's status is ignored so that a failed run is still
 # written into the document, and the script fails on a figure with no value.
-.PHONY: p1db-sweep trim-table overload-recovery board-tolerance
+.PHONY: p1db-sweep trim-table overload-recovery board-tolerance board-tolerance-slow-hot
 RECORD_JOBS ?= 2
 TRIM_CODES  := 0,1,2,3,4,5,6,7
 
@@ -133,14 +133,26 @@ overload-recovery: netlists layout
 	$(PYTHON) -m model.records overload build/overload doc/overload.rst
 
 # S11 over a grid of L_b and L_e, and the gain at the ends of each board
-# part's tolerance, outside CI
+# part's tolerance, outside CI. Slow and hot (ss_cold at 85 C) runs as a
+# fourth corner, because the input match's real part is lowest there.
 BOARD_CORNERS := tt,ss_cold,ff_hot
+SLOW_HOT      := --corner ss_cold --at temp=85
+BOARD_MATCH   := --at lb_scale=0.9,0.95,1.05,1.1 --at le_scale=0.7,0.85,1.15,1.3
+BOARD_INPUT   := --at lb_scale=0.95,1.05 --at le_scale=0.85,1.15
+BOARD_CHOKES  := --at choke_scale=0.8,1.2
+BOARD_RUNS    := $(foreach sweep,match input chokes,build/board/$(sweep) build/board/slow_hot/$(sweep))
 
-board-tolerance: netlists layout
-	-signoff sim benches/records.toml lna_sparam --corner $(BOARD_CORNERS) --at lb_scale=0.9,0.95,1.05,1.1 --at le_scale=0.7,0.85,1.15,1.3 -j $(RECORD_JOBS) --out build/board/match
-	-signoff sim benches/records.toml receive --corner $(BOARD_CORNERS) --at lb_scale=0.95,1.05 --at le_scale=0.85,1.15 -j $(RECORD_JOBS) --out build/board/input
-	-signoff sim benches/records.toml receive --corner $(BOARD_CORNERS) --at choke_scale=0.8,1.2 -j $(RECORD_JOBS) --out build/board/chokes
-	$(PYTHON) -m model.records board build/board/match build/board/input build/board/chokes doc/board.rst
+board-tolerance: netlists layout board-tolerance-slow-hot
+	-signoff sim benches/records.toml lna_sparam --corner $(BOARD_CORNERS) $(BOARD_MATCH) -j $(RECORD_JOBS) --out build/board/match
+	-signoff sim benches/records.toml receive --corner $(BOARD_CORNERS) $(BOARD_INPUT) -j $(RECORD_JOBS) --out build/board/input
+	-signoff sim benches/records.toml receive --corner $(BOARD_CORNERS) $(BOARD_CHOKES) -j $(RECORD_JOBS) --out build/board/chokes
+	$(PYTHON) -m model.records board $(BOARD_RUNS) doc/board.rst
+
+# The slow-and-hot runs alone, which write no document
+board-tolerance-slow-hot: netlists layout
+	-signoff sim benches/records.toml lna_sparam $(SLOW_HOT) $(BOARD_MATCH) -j $(RECORD_JOBS) --out build/board/slow_hot/match
+	-signoff sim benches/records.toml receive $(SLOW_HOT) $(BOARD_INPUT) -j $(RECORD_JOBS) --out build/board/slow_hot/input
+	-signoff sim benches/records.toml receive $(SLOW_HOT) $(BOARD_CHOKES) -j $(RECORD_JOBS) --out build/board/slow_hot/chokes
 
 # Datasheet tables and curves from the runs of make test (or of PLOT_RUNS),
 # with the crossings of make crossings unless CROSSING_RUNS=none

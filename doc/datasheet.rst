@@ -266,13 +266,13 @@ The parts below are off the macro and are assumed by every bench.
      - The DC block stands for the SAW filter ahead of the LNA.
 
 The tolerances of the board parts over which S11 stays at or under -9 dB and
-the conversion gain at or above 22 dB at every corner are given below, from
-the record of ``make board-tolerance`` (``lna_sparam`` and ``receive`` with
-each part scaled, core extracted), which is kept in doc/board.rst with every
-run.
+the conversion gain at or above 22 dB at every corner, slow and hot included,
+are given below, from the record of ``make board-tolerance`` (``lna_sparam``
+and ``receive`` with each part scaled, core extracted), which is kept in
+doc/board.rst with every run.
 
 .. include:: board.rst
-   :start-after: other parts anywhere in their own swept range.
+   :start-after: every other part anywhere within its own.
    :end-before: 2 Runs
 
 8 Layout

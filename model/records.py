@@ -2,6 +2,7 @@
 # records.py   compression, trim and board records as documents
 # ============================================================================
 
+import itertools
 import json
 import re
 import sys
@@ -213,6 +214,10 @@ def render_trim(runs, out):
 BOARD_PARTS = {"lb_scale": "L_b", "le_scale": "L_e", "choke_scale": "IF chokes"}
 BOARD_ROWS = {"board_s11": ("S11", "dB", -9.0, "max"), "board_gain": ("Conversion gain", "dB", 22.0, "min")}
 
+# ss_cold run at 85 C is the slow-hot crossing, judged as a corner of its own
+BOARD_CROSSINGS = {("ss_cold", 85.0): "slow_hot"}
+BOARD_CORNERS = (*CORNERS, *BOARD_CROSSINGS.values())
+
 
 def board_values(outs):
     """{(row, corner, settings): value} from the values.csv of each signoff sim run of make board-tolerance.
@@ -234,7 +239,10 @@ def board_values(outs):
             corner, *settings = fields[1].split()
             pairs = []
             for setting in settings:
-                found = re.fullmatch(r"(\w+)=([0-9.]+)", setting)
+                found = re.fullmatch(r"(\w+)=(-?[0-9.]+)", setting)
+                if found and found[1] == "temp" and (corner, float(found[2])) in BOARD_CROSSINGS:
+                    corner = BOARD_CROSSINGS[(corner, float(found[2]))]
+                    continue
                 if not found or found[1] not in BOARD_PARTS:
                     raise MeasurementError(f"{path}: {setting!r} is no board part")
                 pairs.append((found[1], float(found[2])))
@@ -254,35 +262,50 @@ def passes(row, value):
 
 
 def board_tolerances(values):
-    """{part: largest tolerance in percent over which every run with that part off nominal passes}.
+    """{part: tolerance in percent} for the largest set of swept steps over which every run passes.
 
-    A step counts only when every row that was run with the part off nominal has runs at both
-    ends of that very step at every corner, and when every run out to it meets its row whatever
-    the other parts were set to.
+    The tolerances hold together. A run is judged when every part in it lies within its own
+    tolerance, and a part's tolerance counts only when every row that was run with the part off
+    nominal has judged runs at both ends of it at every board corner. Of several such sets the
+    one with the most swept steps in all is taken.
     """
     def offset(scale):
         return round(abs(scale - 1) * 100, 6)
 
-    tolerances = {}
-    for part in BOARD_PARTS:
-        runs = [(key, value, scale) for key, value in values.items() for name, scale in key[2] if name == part]
-        rows = {key[0] for key, _, _ in runs}
-        best = 0.0
-        for step in sorted({offset(scale) for _, _, scale in runs}):
-            covered = all({(key[1], scale > 1) for key, _, scale in runs if key[0] == row and offset(scale) == step}
-                          == {(corner, side) for corner in CORNERS for side in (True, False)} for row in rows)
-            inside = [(key, value) for key, value, scale in runs if offset(scale) <= step]
-            if not covered or not all(passes(key[0], value) for key, value in inside):
-                break
-            best = step
-        tolerances[part] = best
-    return tolerances
+    everywhere = {(corner, side) for corner in BOARD_CORNERS for side in (True, False)}
+    steps = {part: [0.0, *sorted({offset(scale) for key in values for name, scale in key[2] if name == part})]
+             for part in BOARD_PARTS}
+
+    def holds(box):
+        judged = {key: value for key, value in values.items()
+                  if all(offset(scale) <= box[part] for part, scale in key[2])}
+        for part, step in box.items():
+            ends = {}
+            for key in judged:
+                for name, scale in key[2]:
+                    if name == part and offset(scale) == step:
+                        ends.setdefault(key[0], set()).add((key[1], scale > 1))
+            rows = {key[0] for key in values for name, _ in key[2] if name == part}
+            if step and (set(ends) != rows or any(found != everywhere for found in ends.values())):
+                return False
+        return all(passes(key[0], value) for key, value in judged.items())
+
+    best, best_rank = {part: 0.0 for part in BOARD_PARTS}, 0
+    for ranks in itertools.product(*(range(len(steps[part])) for part in BOARD_PARTS)):
+        box = {part: steps[part][rank] for part, rank in zip(BOARD_PARTS, ranks)}
+        if sum(ranks) > best_rank and holds(box):
+            best, best_rank = box, sum(ranks)
+    return best
 
 
 def render_board(values, outs):
     tolerances = board_tolerances(values)
     lines = []
-    for (row, corner, pairs), value in sorted(values.items(), key=lambda item: (item[0][0], item[0][1], item[0][2])):
+    def order(item):
+        row, corner, pairs = item[0]
+        return row, BOARD_CORNERS.index(corner) if corner in BOARD_CORNERS else len(BOARD_CORNERS), corner, pairs
+
+    for (row, corner, pairs), value in sorted(values.items(), key=order):
         name, unit, limit, _ = BOARD_ROWS[row]
         setting = ", ".join(f"{BOARD_PARTS[part]} {100 * (scale - 1):+.0f} %" for part, scale in pairs) or "nominal"
         lines.append([name, corner, setting, number(value), "met" if passes(row, value) else "missed"])
@@ -299,13 +322,15 @@ def render_board(values, outs):
             paragraph("The base inductor L_b (10 nH), the emitter bond wire L_e (1 nH) and the two IF",
                       "chokes (10 uH) are board parts, so their tolerance moves the input match and the",
                       "gain. ``make board-tolerance`` runs the lna_sparam and receive benches of",
-                      "``benches/records.toml`` with ``signoff sim`` at tt, ss_cold and ff_hot with each",
-                      "part scaled off its nominal value, and is not part of CI. Every run simulates the",
-                      f"{NETLIST}."),
+                      "``benches/records.toml`` with ``signoff sim`` at tt, ss_cold and ff_hot, and at",
+                      "slow and hot (slow_hot, ss with wcs passives and HBT at 2.4 V and 85 C), with",
+                      "each part scaled off its nominal value, and is not part of CI. The real part of",
+                      "the input impedance follows f_T and is lowest at slow and hot. Every run",
+                      f"simulates the {NETLIST}."),
             "",
             paragraph("The table below gives, for each part, the tolerance over which S11 stays at or",
-                      "under -9 dB and the conversion gain at or above 22 dB at every corner, with the",
-                      "other parts anywhere in their own swept range."),
+                      "under -9 dB and the conversion gain at or above 22 dB at all four corners. The",
+                      "tolerances hold together, with every other part anywhere within its own."),
             "",
             simple_table(["Part", "Tolerance"], stated),
             "",
