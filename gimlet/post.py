@@ -151,10 +151,14 @@ def overload(folder):
 
 # ---------------------------------------------------------------- start-up
 def startup(folder):
-    data = waveform.read_wrdata(folder / "startup.dat", ["vreg", "ptat"])
+    data = waveform.read_wrdata(folder / "startup.dat", ["vreg", "ptat", "vbat"])
     celsius = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     ptat = settle.ptat_target(data["scale"], data["ptat"], celsius)
     emit("settle_us", 1e6 * settle.startup_settle(data["scale"], data["vreg"], data["ptat"], ptat))
+    peak = settle.logged_value(folder / "run.log", "vreg_brownout_v")
+    overshoot, recovery = settle.brownout_recovery(data["scale"], data["vbat"], data["vreg"], peak)
+    emit("brownout_overshoot_mv", 1e3 * overshoot)
+    emit("brownout_settle_us", 1e6 * recovery)
 
 
 BENCHES = {"receive": receive, "vce": vce, "spread": spread, "lna_sparam": lna_sparam, "lna_noise": lna_noise,

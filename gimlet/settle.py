@@ -17,6 +17,10 @@ VREG_TARGET_V = 1.4
 BAND = 0.02
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 
+# Battery sag at 225 us, back at the corner's battery by 231 us, run ends at 260 us
+BROWNOUT = (225e-6, 260e-6)
+SETTLED_TAIL = 5e-6
+
 # ptat_bias runs Q1 at twice Q2's current on a quarter of its area
 AREA_RATIO = 8
 PTAT_TOLERANCE = 0.25
@@ -55,6 +59,36 @@ def startup_settle(time, vreg, ptat, ptat_volts, events=EVENTS_ON):
     times = [settle_time(time, signal, target, BAND, start, end)
              for start, end in events for signal, target in ((vreg, VREG_TARGET_V), (ptat, ptat_volts))]
     return max(times)
+
+
+def brownout_recovery(time, vbat, vreg, peak, window=BROWNOUT, band=BAND):
+    """(overshoot in V, settling in s) of VREG after the battery's return from a brown-out.
+
+    The return is the last time the battery rises back through 98 % of its value at the end
+    of the run. Overshoot is the deck's printed peak less VREG's mean over the last
+    SETTLED_TAIL of the run, and settling counts from the return until VREG last enters
+    that mean +/- band.
+    """
+    time = np.asarray(time, dtype=float)
+    vbat = np.asarray(vbat, dtype=float)
+    vreg = np.asarray(vreg, dtype=float)
+    if not time.shape == vbat.shape == vreg.shape:
+        raise MeasurementError("time, battery and VREG differ in length")
+    start, end = window
+    if start < time[0] or end > time[-1] + 1e-12:
+        raise MeasurementError(f"the run from {time[0]:.3g} s to {time[-1]:.3g} s misses the brown-out window")
+    inside = (time >= start) & (time <= end)
+    battery = vbat[inside]
+    final = battery[-1]
+    low = battery < 0.98 * final
+    if not low.any():
+        raise MeasurementError(f"the battery never sags below 98 % of {final:.3g} V after {start:.3g} s")
+    returned = time[inside][np.nonzero(low)[0][-1] + 1]
+    settled = float(np.mean(vreg[time >= time[-1] - SETTLED_TAIL]))
+    if not np.max(vreg[inside]) <= peak + 1e-3:
+        raise MeasurementError(f"the printed brown-out peak {peak:.4g} V is below the waveform's "
+                               f"{np.max(vreg[inside]):.4g} V")
+    return peak - settled, settle_time(time, vreg, settled, band, returned, time[-1])
 
 
 def logged_values(log, name):

@@ -102,3 +102,49 @@ def test_overload_run_that_stops_in_the_onset_window_fails():
     time, q5 = burst({22.75e-9: 1.59}, stop=30e-9)
     with pytest.raises(MeasurementError, match="onset window"):
         post.overload_figures(time, q5, q5, np.full_like(time, 1.4))
+
+
+# ---------------------------------------------------------------- brown-out
+def brownout_run(folder, peak, printed=None):
+    """A start-up run whose battery sags at 225 us and whose VREG bumps to peak on the return."""
+    time = np.linspace(0.0, 260e-6, 26001)
+    vbat = np.full_like(time, 3.6)
+    vbat[time < 2e-6] = 3.6 * time[time < 2e-6] / 2e-6
+    vbat[(time > 225.5e-6) & (time < 230.5e-6)] = 1.5
+    ramp_down = (time >= 225e-6) & (time <= 225.5e-6)
+    vbat[ramp_down] = 3.6 - 2.1 * (time[ramp_down] - 225e-6) / 0.5e-6
+    ramp_up = (time >= 230.5e-6) & (time <= 231e-6)
+    vbat[ramp_up] = 1.5 + 2.1 * (time[ramp_up] - 230.5e-6) / 0.5e-6
+    vreg = np.full_like(time, 1.4)
+    vreg[time < 8e-6] = 1.4 * time[time < 8e-6] / 8e-6
+    vreg[(time > 225.5e-6) & (time < 230.5e-6)] = 1.3
+    vreg += (peak - 1.4) * np.exp(-((time - 231.5e-6) / 0.3e-6) ** 2)
+    ptat = np.full_like(time, 0.0537)
+    write_columns(folder / "startup.dat", time, vreg, ptat, vbat)
+    (folder / "run.log").write_text(f"vreg_brownout_v = {printed if printed is not None else peak}\n")
+
+
+def test_brownout_overshoot_and_recovery(tmp_path, capsys, monkeypatch):
+    brownout_run(tmp_path, 1.55)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    post.startup(tmp_path)
+    figures = printed(capsys)
+    assert figures["brownout_overshoot_mv"] == pytest.approx(150.0, abs=0.5)
+    # the battery is back at 230.99 us, and the bump falls inside 28 mV of 1.4 V at 231.89 us
+    assert figures["brownout_settle_us"] == pytest.approx(0.90, abs=0.01)
+
+
+def test_brownout_without_overshoot_settles_at_once(tmp_path, capsys, monkeypatch):
+    brownout_run(tmp_path, 1.4)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    post.startup(tmp_path)
+    figures = printed(capsys)
+    assert figures["brownout_overshoot_mv"] == pytest.approx(0.0, abs=0.1)
+    assert figures["brownout_settle_us"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_brownout_peak_below_the_waveform_fails(tmp_path, monkeypatch):
+    brownout_run(tmp_path, 1.55, printed=1.45)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(MeasurementError, match="brown-out peak"):
+        post.startup(tmp_path)
