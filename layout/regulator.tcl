@@ -18,9 +18,13 @@ set row_bias {
     m_keep_fb        nmosHV   1      4      1   X_FB          I_EA          TAIL_EN
     m_keep_ref       nmosHV   1      4      1   X_REF         I_EA          TAIL_EN
     m_hold_sink      nmosHV   1      4      1   HOLD_CASCODE  I_EA          TAIL_EN
-    m_enable         nmosHV   10     0.45   1   TAIL_EN       BIAS_OK       VSS
-    m_clear_off      nmosHV   1      1      1   CLEAR         BIAS_OK       VSS
+    m_enable         nmosHV   10     0.45   1   TAIL_EN       BIAS_OK_INT   VSS
+    m_clear_off      nmosHV   1      1      1   CLEAR         BIAS_OK_INT   VSS
     m_clear          nmosHV   10     0.45   1   VREF_SS       CLEAR         VSS
+    m_uv_sink        nmosHV   1      4      1   UV_CAS        I_EA          VSS
+    m_uv_hyst_sink   nmosHV   1      4      1   UV_CAS        I_EA          UV_HYST
+    m_uv_hyst        nmosHV   1      1      1   UV_HYST       UV_LOW        VSS
+    m_uv_pull        nmosHV   2      1      1   BIAS_OK_INT   UV_LOW        VSS
 }
 # M_FB and M_REF are split into halves in the order FB, REF, REF, FB, so the
 # pair shares one centroid.
@@ -33,6 +37,7 @@ set row_pair {
     m_cas_fb         nmosHV   4      1      1   MIRROR        VBAT          X_FB
     m_cas_ref        nmosHV   4      1      1   PGATE         VBAT          X_REF
     m_hold_cascode   nmosHV   1      1      1   HOLD_BIAS     VBAT          HOLD_CASCODE
+    m_uv_cascode     nmosHV   1      1      1   UV_X          VBAT          UV_CAS
 }
 set row_mirror {
     m_mirror_in      pmosHV   24     1      1   MIRROR        MIRROR        VBAT
@@ -43,6 +48,9 @@ set row_mirror {
     m_sense_guard    pmosHV   3      0.45   1   LIMIT         VSS           SENSE_MID
     m_hold_top       pmosHV   20     0.45   1   HOLD_MID      HOLD          VBAT
     m_hold_bottom    pmosHV   20     0.45   1   PGATE         HOLD          HOLD_MID
+    m_uv_sense       pmosHV   4      1      1   UV_X          VREF          VBAT
+    m_uv_flag        pmosHV   4      1      1   UV_FLAG_MID   UV_X          VBAT
+    m_uv_flag_guard  pmosHV   4      1      1   UV_LOW        VSS           UV_FLAG_MID
 }
 # Ladder devices sit in their own wells, each tied to its source.
 set row_ladder {
@@ -53,7 +61,7 @@ set row_ladder {
     m_hold_ladder5   pmosHV   0.5    10     1   HOLD_LADDER4  HOLD_LADDER4  HOLD
     m_hold_ladder6   pmosHV   0.5    10     1   HOLD_LADDER5  HOLD_LADDER5  HOLD_LADDER4
     m_hold_ladder7   pmosHV   0.5    10     1   VSS           VSS           HOLD_LADDER5
-    m_clear_on       pmosHV   1      1      1   CLEAR         BIAS_OK       VREF
+    m_clear_on       pmosHV   1      1      1   CLEAR         BIAS_OK_INT   VREF
 }
 # Resistors as pieces of equal length in series, both ends at the top.
 #        name            w      l       pieces  top end       other end
@@ -71,6 +79,8 @@ set row_resistors {
     r_div5           1      96      2       DIV4          DIV5
     r_div6           1      96      2       DIV5          DIV6
     r_div7           1      96      2       DIV6          VSS
+    r_uv_low         0.5    196     4       UV_LOW        VSS
+    r_uv_gate        0.5    196     4       BIAS_OK       BIAS_OK_INT
 }
 
 # ---------------------------------------------------------------- floorplan
