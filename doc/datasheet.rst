@@ -46,7 +46,9 @@ switching pair Q5 and Q6 while the other is decoupled at its bias. Each IF pin
 carries a 1 pF shunt to VSS and an sg13_lv PMOS clamp to VREG, which hold the
 switching pair within its V_CE rating under RF overload. The regulator's pass
 gate is held at VBAT without bias current until the bias generator is up, so
-a fast battery connection does not lift VREG.
+a fast battery connection does not lift VREG. A battery detector in the
+regulator puts it back into that state whenever the battery falls below
+about 2 V, so VREG returns through the soft start after a brown-out.
 
 2 Pins
 ------
@@ -181,6 +183,21 @@ pulls the pass gate up to VBAT, so VREG rises from 1.396 to 1.452 V at tt and
 falls and under 0.1 V after 4 us (``startup``, core and regulator
 extracted). With the regulator's schematic the same bench read 1.464 V.
 
+A battery brown-out to 1.5 V for 5 us with 0.5 us edges, as the start-up
+bench now applies, does not lift VREG. The regulator's battery detector
+trips at 1.92 V at ff_hot and 2.10 V at ss_cold on a falling battery
+(``ldo_loop`` at 15 mA), so VREG falls to zero during the sag, and the reference ramps again
+from zero when the battery returns. VREG is back within 2 % of its final
+value 4.9 to 7.6 us after the battery, with no overshoot, at every locked
+corner, at slow and hot and at ff with 2.4 V (``startup``, core and regulator
+extracted). Without the detector it peaked at 1.557 V at ff_hot and 1.637 V
+at ss with wcs passives, 3.6 V and 85 C, because a battery edge of 4.2 V/us
+needs about 20 uA from the error amplifier to slew C_MILLER, and the loop
+holds VREG 0.1 V high for as long as the edge lasts. The detector also sets
+where ``ldo_loop`` sees VREG fall as the battery is lowered, so its dropout_v
+now reads 0.56 to 0.74 V, the detector's threshold less VREG, where it read
+0.44 to 0.46 V for the pass device alone.
+
 The headroom of the mixer's transistors with RF at -30 dBm is given below,
 worst over 2.4, 3.0 and 3.6 V at each corner (``vce``, core and regulator
 extracted, bias generator schematic). A positive V_BC is forward bias.
@@ -284,8 +301,8 @@ DRC clean in the kit's KLayout deck and matches the lna and mixer schematics
 in LVS (``signoff run signoff/core.toml``). RF_IN and RF_E lie on the left
 edge, LO_IN at the bottom, IF_P and IF_N on the right edge, VREG and the
 bias inputs at the top, and the VSS pin on the bottom edge where the emitter
-returns of Q3 and Q4 meet. The regulator is drawn as its own cell of 303.3 x
-324.6 um (0.097 mm²) by ``layout/regulator.tcl``, DRC clean and matching its
+returns of Q3 and Q4 meet. The regulator is drawn as its own cell of 309.3 x
+324.6 um (0.100 mm²) by ``layout/regulator.tcl``, DRC clean and matching its
 schematic (``signoff run signoff/regulator.toml``). The macro's runs simulate
 both cells extracted. The bias generator is not drawn. The floorplans, the
 matching, the joints and the route resistances are in doc/layout.rst.

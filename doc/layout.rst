@@ -441,8 +441,8 @@ P1dB of re4_rppd_as_rsil is from the core before the clamps.
 8 Regulator
 -----------
 
-The regulator is drawn as its own cell, regulator, of 303.3 x 324.6 um
-(0.097 mm²) by ``layout/regulator.tcl`` in Magic, and ``make layout`` writes
+The regulator is drawn as its own cell, regulator, of 309.3 x 324.6 um
+(0.100 mm²) by ``layout/regulator.tcl`` in Magic, and ``make layout`` writes
 ``build/layout/regulator.gds``. The error amplifier's devices stand in rows
 with their resistors beside them. M_FB and M_REF are split into halves in the
 order FB, REF, REF, FB, so the input pair shares one centroid, and the hold
@@ -458,8 +458,10 @@ of the pass strips are not listed here.
 ``signoff run signoff/regulator.toml`` judges the cell with the kit's KLayout
 DRC deck (no errors), LVS against the regulator schematic (match), extraction
 and one row on the extracted regulator, the phase margin at 15 mA. The
-extracted regulator holds 144 devices: 70 sg13_hv_pmos (54 of them the pass
-and guard fingers), 17 sg13_hv_nmos, 46 rppd pieces and 11 cap_cmim, with 668
-coupling capacitors between its nets. The macro's runs simulate this
+extracted regulator holds 160 devices: 73 sg13_hv_pmos (54 of them the pass
+and guard fingers), 22 sg13_hv_nmos, 54 rppd pieces and 11 cap_cmim, with 854
+coupling capacitors between its nets. The battery detector adds eight MOS
+devices and two resistors of four pieces each to the amplifier and resistor
+rows. The macro's runs simulate this
 extraction whole, which costs a receive transient 1.3 to 1.5 times the
 regulator's schematic (doc/failures.rst, section 13).
