@@ -302,7 +302,7 @@ in LVS (``signoff run signoff/core.toml``). RF_IN and RF_E lie on the left
 edge, LO_IN at the bottom, IF_P and IF_N on the right edge, VREG and the
 bias inputs at the top, and the VSS pin on the bottom edge where the emitter
 returns of Q3 and Q4 meet. The regulator is drawn as its own cell of 309.3 x
-324.6 um (0.100 mm²) by ``layout/regulator.tcl``, DRC clean and matching its
+324.6 um (0.099 mm²) by ``layout/regulator.tcl``, DRC clean and matching its
 schematic (``signoff run signoff/regulator.toml``). The macro's runs simulate
 both cells extracted. The bias generator is not drawn. The floorplans, the
 matching, the joints and the route resistances are in doc/layout.rst.

@@ -442,7 +442,7 @@ P1dB of re4_rppd_as_rsil is from the core before the clamps.
 -----------
 
 The regulator is drawn as its own cell, regulator, of 309.3 x 324.6 um
-(0.100 mm²) by ``layout/regulator.tcl`` in Magic, and ``make layout`` writes
+(0.099 mm²) by ``layout/regulator.tcl`` in Magic, and ``make layout`` writes
 ``build/layout/regulator.gds``. The error amplifier's devices stand in rows
 with their resistors beside them. M_FB and M_REF are split into halves in the
 order FB, REF, REF, FB, so the input pair shares one centroid, and the hold

@@ -139,7 +139,7 @@ writes to GDS. `signoff/core.toml` judges the cell alone with the kit's
 KLayout DRC (no errors), LVS against the lna and mixer schematics (match)
 and extraction, and runs one receive row on the extracted core, which holds
 127 devices. The regulator is drawn as its own cell, regulator, of 309.3 x
-324.6 um (0.100 mm²) by `layout/regulator.tcl`, and `signoff/regulator.toml`
+324.6 um (0.099 mm²) by `layout/regulator.tcl`, and `signoff/regulator.toml`
 judges it the same way with one ldo_loop row on the extracted regulator,
 which holds 160 devices and 854 coupling capacitors. The macro's runs
 simulate both cells extracted. The floorplans, the matching, every joint's
