@@ -64,7 +64,8 @@ centroid. Q1a has 12 emitters and Q1b 3, because signoff rebuilds each
 npn13G2 from the emitters that share its nets and would merge units whose
 total equals an Nx of the schematics into one device with one mismatch draw. Q3b stands beside Q3c, and M1
 beside M2 in one orientation. Q4's three slices stand in one row with the
-replica Q4r between the first and second slice, every emitter resistor upright
+replica Q4r (three single-emitter units side by side, R_ER under the middle
+one) between the first and second slice, every emitter resistor upright
 with its top aligned. Q6 is the mirror image of Q5 about the IF axis, the two
 IF lines are mirror images of each other, and a tap ring surrounds the pair.
 M_CLP hangs below IF_P and M_CLN stands above IF_N, mirror images of each
@@ -324,7 +325,7 @@ read from the written GDS.
    * - Q4r emitter to the VSS bus
      - 0.86 ohm
      - Metal2 1.2 um wide, 39 Via1 cuts
-     - R_ERs and R_ERp, 237 ohm (0.4 %)
+     - R_ERs and R_ERp, about 535 ohm (0.2 %)
    * - tail, axis to Q5 or Q6 (each)
      - 0.10 ohm
      - Metal2 trunk 5 um wide
@@ -392,8 +393,8 @@ instance.
      - Count
      - Note
    * - npn13g2
-     - 19
-     - nx=2 for each of the six Q1a units and for the two dummies (merged into one device on VSS), nx=10 for each Q4 slice, nx=8 for Q3, nx=4 for Q3b, Q5 and Q6, nx=1 for the three Q1b units, Q3c and Q4r
+     - 21
+     - nx=2 for each of the six Q1a units and for the two dummies (merged into one device on VSS), nx=10 for each Q4 slice, nx=8 for Q3, nx=4 for Q3b, Q5 and Q6, nx=1 for the three Q1b units, Q3c and the three Q4r units
    * - sg13_lv_pmos
      - 40
      - M1, the 23 fingers of M2 and the eight fingers each of M_CLP and M_CLN

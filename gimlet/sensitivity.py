@@ -41,7 +41,7 @@ GROUPS = {
     "output_mirrors":  {"ptat_bias": ["(MP|MC1|MC2)_(LNA1|LNA2|MIX|EA)"]},
     "lna_input":       {"lna": ["Q1a_\\d\\[\\d+\\]", "Q1b_\\d\\[\\d+\\]", "R_E1B", "R_B1B"]},
     "lna_tia":         {"lna": ["Q3", "Q3b", "Q3c", "M1", "M2", "R_E3B", "R_E3C", "R_F", "R_L1"]},
-    "mixer_tail":      {"mixer": ["Q4[a-c]", "Q4r", "R_E4\\w+", "R_ER\\w", "R_BR"]},
+    "mixer_tail":      {"mixer": ["Q4[a-c]", "Q4r\\[\\d+\\]", "R_E4\\w+", "R_ER\\w", "R_BR"]},
     "switching_pair":  {"mixer": ["Q5", "Q6", "R_VB[TB]", "R_B5", "R_B6", "R_CM[PN]"]},
     "regulator":       {"regulator": [".*"]},
 }

@@ -19,7 +19,7 @@ set mixer_parts {
     r_e4pa   rppd     {w=10e-6 l=0.5e-6 b=0}     1
     r_e4pb   rppd     {w=10e-6 l=0.5e-6 b=0}     1
     r_e4pc   rppd     {w=10e-6 l=0.5e-6 b=0}     1
-    r_ers    rsil     {w=1e-6 l=4e-6}            1
+    r_ers    rsil     {w=0.5e-6 l=25e-6}         1
     r_erp    rppd     {w=1e-6 l=0.5e-6 b=0}      1
     r_br     rppd     {w=0.5e-6 l=128e-6 b=0}    4
     r_b4     rppd     {w=0.5e-6 l=4e-6 b=0}      1
@@ -37,6 +37,8 @@ set mixer_parts {
     c_ifn    cmim     {w=25.8e-6 l=25.8e-6}      1
     m_clp    pmos     {w=160u l=0.13u ng=8}      1
     m_cln    pmos     {w=160u l=0.13u ng=8}      1
+    q4r_left  npn13G2 {Nx=1}                     1
+    q4r_right npn13G2 {Nx=1}                     1
 }
 
 # ---------------------------------------------------------------- helpers
@@ -367,9 +369,11 @@ proc draw_mixer {x0 y0} {
     }
     set row [mixer_grid [expr {$bus_top + 0.6 + $drop + 7.0}]]
 
-    # R_B4 stands in the wider gap between Q4a and Q4r
+    # R_B4 stands in the wider gap between Q4a and the replica. The replica
+    # is three units, so that each draws its own area error, with R_ER under
+    # the middle one.
     set left [expr {$x0 + 4.0}]
-    foreach transistor {q4a q4r q4b q4c} {
+    foreach transistor {q4a q4r_left q4r q4r_right q4b q4c} {
         lassign [mixer_footprint [device_cell npn13G2 [lindex [mixer_row $transistor] 1]] 0] fx1
         set box [mixer_put_origin $transistor [mixer_grid [expr {$left - $fx1}]] $row]
         set right($transistor) [lindex $box 2]
@@ -446,16 +450,18 @@ proc draw_mixer {x0 y0} {
     mixer_paint metal2 [expr {$ox - 0.925}] $tail_low $riser_right $tail_high
 
     # ------------------------------------------------------------ replica
-    lassign [mixer_origin q4r] rx
-    set bx [expr {$rx + [mixer_span q4r]}]
+    lassign [mixer_origin q4r_left] rx
+    lassign [mixer_origin q4r_right] bx
     mixer_paint metal1 [expr {$rx - 3.2}] [expr {$row + 1.05}] [expr {$bx + 0.925}] [expr {$row + 3.0}]
+    mixer_paint metal1 [expr {$rx - 0.975}] [expr {$row - 1.26}] [expr {$bx + 0.975}] [expr {$row - 1.02}]
+    mixer_paint metal2 [expr {$rx - 0.925}] [expr {$row - 0.785}] [expr {$bx + 0.925}] [expr {$row + 0.77}]
     mixer_stack 1 4 [expr {$rx - 3.2}] [expr {$row + 1.3}] [expr {$rx - 1.4}] [expr {$row + 3.2}]
     mixer_paint metal1 [expr {$bx + 0.6}] [expr {$row - 1.26}] [expr {$bx + 2.9}] [expr {$row - 1.02}]
     mixer_paint metal1 [expr {$bx + 1.9}] [expr {$row - 3.1}] [expr {$bx + 2.9}] [expr {$row - 1.02}]
     mixer_stack 1 4 [expr {$bx + 1.9}] [expr {$row - 3.1}] [expr {$bx + 2.9}] [expr {$row - 1.6}]
     set base_r [list metal4 [expr {$bx + 2.4}] [expr {$row - 2.35}]]
 
-    set centre [expr {($right(q4a) + $start(q4r)) / 2.0}]
+    set centre [expr {($right(q4a) + $start(q4r_left)) / 2.0}]
     mixer_put r_b4 $centre [expr {$row + 2.7}] 0 tc
     lassign [mixer_term r_b4 B] layer tx1 ty1
     mixer_paint metal1 $tx1 $ty1 [expr {$rx - 2.0}] [expr {$row + 3.0}]

@@ -35,9 +35,9 @@ T {R_E4 rppd share} 1920 430 0 0 0.2 0.2 {}
 T {Q4 slice, 1 mA} 2410 188 0 0 0.2 0.2 {}
 T {R_E4 rsil share} 2470 290 0 0 0.2 0.2 {}
 T {R_E4 rppd share} 2470 430 0 0 0.2 0.2 {}
-T {replica, 1/30 of Q4 at I_MIX} 450 228 0 0 0.2 0.2 {}
+T {replica, 3 units: 1/30 of Q4 at I_MIX} 450 228 0 0 0.2 0.2 {}
 T {30 x R_B4, cancels Q4 base current drop} 230 130 0 1 0.2 0.2 {}
-T {10 x slice R_E4Sa, w/10 scales contacts too} 330 330 0 1 0.2 0.2 {}
+T {rsil, adds VT ln 3 for the three units, tracks R_PTAT} 330 330 0 1 0.2 0.2 {}
 T {10 x slice R_E4Pa} 330 470 0 1 0.2 0.2 {}
 T {2.2 kOhm, high against the LNA output} 850 330 0 0 0.2 0.2 {}
 C {iopin.sym} 200 -760 0 1 {name=p900 lab=VREG}
@@ -100,10 +100,10 @@ C {sg13g2_pr/rppd.sym} 2320 460 0 0 {name=R_E4Pc w=10e-6 l=0.5e-6 model=rppd bod
 C {lab_wire.sym} 2320 260 0 0 {name=l22 sig_type=std_logic lab=e4c}
 C {lab_wire.sym} 2320 400 0 0 {name=l23 sig_type=std_logic lab=m4c}
 C {lab_pin.sym} 2320 490 1 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 340 240 0 0 {name=Q4r model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 340 240 0 0 {name=Q4r[2:0] model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 360 240 0 1 {name=l25 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 260 160 0 0 {name=R_BR w=0.5e-6 l=128e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rsil.sym} 360 360 0 0 {name=R_ERs w=1e-6 l=4e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 360 360 0 0 {name=R_ERs w=0.5e-6 l=25e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 360 500 0 0 {name=R_ERp w=1e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 700 360 0 0 {name=R_B4 w=0.5e-6 l=4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_wire.sym} 260 230 0 0 {name=l26 sig_type=std_logic lab=base_r}

@@ -23,11 +23,11 @@ T {gate line} 900 -570 0 0 0.2 0.2 {}
 T {short and wide: VCN low enough for 2.4 V} 490 -430 0 1 0.2 0.2 {}
 T {2x wider: holds Q2 collector above VB} 1090 -432 0 0 0.2 0.2 {}
 T {kick on the reference diode} 1610 -432 0 0 0.2 0.2 {}
-T {4 units of Nx=2: the 1 of the 4:1 area ratio} 540 -130 0 1 0.2 0.2 {}
-T {4 units of Nx=2: a quarter of the 32 emitters} 980 -90 0 0 0.2 0.2 {}
-T {4 units of Nx=2: a quarter of the 32 emitters} 1330 -90 0 0 0.2 0.2 {}
-T {4 units of Nx=2: a quarter of the 32 emitters} 1680 -90 0 0 0.2 0.2 {}
-T {4 units of Nx=2: a quarter of the 32 emitters} 2030 -90 0 0 0.2 0.2 {}
+T {8 units of Nx=2: the 1 of the 4:1 area ratio} 540 -130 0 1 0.2 0.2 {}
+T {8 units of Nx=2: a quarter of the 64 emitters} 980 -90 0 0 0.2 0.2 {}
+T {8 units of Nx=2: a quarter of the 64 emitters} 1330 -90 0 0 0.2 0.2 {}
+T {8 units of Nx=2: a quarter of the 64 emitters} 1680 -90 0 0 0.2 0.2 {}
+T {8 units of Nx=2: a quarter of the 64 emitters} 2030 -90 0 0 0.2 0.2 {}
 T {76 % of the conductance at code 100} 970 40 0 1 0.2 0.2 {}
 T {1 x 6 % of I_PTAT} 1550 30 0 0 0.2 0.2 {}
 T {W scales with leg, Ron under 4 %} 1490 240 0 0 0.2 0.2 {}
@@ -39,7 +39,7 @@ T {in R_PTAT only: Q1 keeps VCN low at turn-off, 40 Ohm} 1090 470 0 0 0.2 0.2 {}
 T {W/4: 0.3 V across the mains} 2490 -912 0 0 0.2 0.2 {}
 T {guards MN_X in standby} 2490 -572 0 0 0.2 0.2 {}
 T {matches MN_B} 2490 -432 0 0 0.2 0.2 {}
-T {Nx=4: copies I_PTAT for VCPB} 2490 -212 0 0 0.2 0.2 {}
+T {Nx=8: copies I_PTAT for VCPB} 2490 -212 0 0 0.2 0.2 {}
 T {route to load} 2550 -760 0 0 0.2 0.2 {}
 T {kick on the cascode bias} 2890 -432 0 0 0.2 0.2 {}
 T {weak pull-up from EN} 3190 -772 0 0 0.2 0.2 {}
@@ -118,21 +118,21 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -420 0 0 {name=MN_K1 l=2u w=1u ng=1 m=1 mode
 C {lab_pin.sym} 1480 -420 0 0 {name=l20 sig_type=std_logic lab=SU}
 C {lab_pin.sym} 1520 -390 1 0 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 -420 0 1 {name=l22 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 580 -200 0 0 {name=Q1[3:0] model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 580 -200 0 0 {name=Q1[7:0] model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 600 -200 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 600 -170 1 0 {name=l24 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 600 -260 0 0 {name=l25 sig_type=std_logic lab=VB}
 C {lab_wire.sym} 1000 -320 0 0 {name=l26 sig_type=std_logic lab=X2}
-C {sg13g2_pr/npn13G2.sym} 980 -200 0 0 {name=Q2a[3:0] model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 980 -200 0 0 {name=Q2a[7:0] model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 960 -200 0 0 {name=l27 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1000 -200 0 1 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1330 -200 0 0 {name=Q2b[3:0] model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1330 -200 0 0 {name=Q2b[7:0] model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 1310 -200 0 0 {name=l29 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1350 -200 0 1 {name=l30 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1680 -200 0 0 {name=Q2c[3:0] model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1680 -200 0 0 {name=Q2c[7:0] model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 1660 -200 0 0 {name=l31 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 1700 -200 0 1 {name=l32 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 2030 -200 0 0 {name=Q2d[3:0] model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 2030 -200 0 0 {name=Q2d[7:0] model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 2010 -200 0 0 {name=l33 sig_type=std_logic lab=VB}
 C {lab_pin.sym} 2050 -200 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1175 -120 0 0 {name=l35 sig_type=std_logic lab=VR}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 1000 440 0 1 {name=l44 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2380 -900 0 0 {name=MP_X l=4u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2380 -560 0 0 {name=MN_PX l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2380 -420 0 0 {name=MN_X l=1u w=40u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/npn13G2.sym} 2380 -200 0 0 {name=QX model=npn13G2 spiceprefix=X Nx=4}
+C {sg13g2_pr/npn13G2.sym} 2380 -200 0 0 {name=QX model=npn13G2 spiceprefix=X Nx=8}
 C {lab_pin.sym} 2400 -900 0 1 {name=l45 sig_type=std_logic lab=VBAT}
 C {lab_pin.sym} 2400 -560 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2400 -420 0 1 {name=l47 sig_type=std_logic lab=VSS}
