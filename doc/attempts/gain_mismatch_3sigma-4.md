@@ -14,11 +14,12 @@ its ratio sigma falls from 11.5 % to 8.2 %. Each unit runs at a third of the
 former emitter density, so R_ER must drop VT ln 3 more. That extra drop was
 put in rsil alone (R_ERs 25 um long and 0.5 um wide in place of 4 um by 1 um,
 R_ERp unchanged), because I_MIX follows VT over R_PTAT, which is rsil.
-Trial E of doc/mismatch.rst put part of it in rppd, and in mixer
-operating-point decks at the corners' I_MIX that version moved Q4 by +6 % at
-ss and -40 C and by -9 % at ss and 85 C against the present design. With rsil
-alone Q4 stays within -2.2 % and +1.4 % of the present design at tt, ss at
--40 and 85 C, and ff at 85 C. The core stays DRC clean and LVS matched, and
+Trial E of doc/mismatch.rst put part of it in rppd. In operating-point decks
+of the mixer alone, fed with each corner's I_MIX, that mix re-centred at tt
+(both pieces 4 % longer) moved Q4 by +6 % at ss and -40 C and by -9 % at ss
+and 85 C against the design before. With rsil alone Q4 stays within -2.2 %
+and +1.4 % of the design before (+0.1 % at tt, -1.1 % at ss and -40 C,
+-2.2 % at ss and 85 C, +1.4 % at ff and 85 C). The core stays DRC clean and LVS matched, and
 the extracted netlist keeps the three Q4r units as three nx=1 devices.
 
 Earlier splits into eight Q1 units had found no operating point. With the
@@ -36,15 +37,22 @@ first:
     python3 -m gimlet.sensitivity --expect 30 --samples-of build/mismatch_extracted/tt build/mismatch_extracted/slow_hot
 
 The core and the regulator are extracted and ptat_bias is simulated from its
-schematic. The table below gives the gain over seeds 1 to 10 (CI's samples)
-and over seeds 1 to 30.
+schematic. The design before this attempt was run the same way from a clean
+copy of the branch's starting commit, and its seeds 1 to 10 repeat CI's
+figures exactly. The table below gives the gain over seeds 1 to 10 (CI's
+samples) and over seeds 1 to 30. The added instances take their own draws,
+so the samples of the two designs do not pair one by one.
 
-| Run | Samples | Gain mean (dB) | Gain sigma (dB) | Lowest (dB) | Mean less three sigma (dB) | Current mean (mA) | Current sigma (mA) |
-|-----|---------|----------------|-----------------|-------------|----------------------------|-------------------|--------------------|
-| tt, CI's samples | 10 | 25.76 | 0.55 | 24.59 (sample 1) | 24.13 | 7.726 | 0.328 |
-| tt, seeds 1 to 30 | 30 | 25.78 | 0.43 | 24.59 (sample 1) | 24.48 | 7.722 | 0.263 |
-| ss, wcs, 2.4 V, 85 C, CI's samples | 10 | 23.59 | 0.58 | 22.36 (sample 1) | 21.84 | 6.584 | 0.278 |
-| ss, wcs, 2.4 V, 85 C, seeds 1 to 30 | 30 | 23.60 | 0.46 | 22.36 (sample 1) | 22.22 | 6.578 | 0.225 |
+| Design | Run | Samples | Gain mean (dB) | Gain sigma (dB) | Lowest (dB) | Mean less three sigma (dB) | Current mean (mA) | Current sigma (mA) |
+|--------|-----|---------|----------------|-----------------|-------------|----------------------------|-------------------|--------------------|
+| before | tt, CI's samples | 10 | 25.74 | 0.72 | 23.91 (sample 1) | 23.57 | 7.693 | 0.458 |
+| before | tt, seeds 1 to 30 | 30 | 25.86 | 0.56 | 23.91 (sample 1) | 24.18 | 7.794 | 0.371 |
+| before | ss, wcs, 2.4 V, 85 C, CI's samples | 10 | 23.65 | 0.78 | 21.68 (sample 1) | 21.30 | 6.611 | 0.403 |
+| before | ss, wcs, 2.4 V, 85 C, seeds 1 to 30 | 30 | 23.78 | 0.60 | 21.68 (sample 1) | 21.98 | 6.697 | 0.321 |
+| split | tt, CI's samples | 10 | 25.76 | 0.55 | 24.59 (sample 1) | 24.13 | 7.726 | 0.328 |
+| split | tt, seeds 1 to 30 | 30 | 25.78 | 0.43 | 24.59 (sample 1) | 24.48 | 7.722 | 0.263 |
+| split | ss, wcs, 2.4 V, 85 C, CI's samples | 10 | 23.59 | 0.58 | 22.36 (sample 1) | 21.84 | 6.584 | 0.278 |
+| split | ss, wcs, 2.4 V, 85 C, seeds 1 to 30 | 30 | 23.60 | 0.46 | 22.36 (sample 1) | 22.22 | 6.578 | 0.225 |
 
 The nominal runs of the same netlists are below, against the design before
 this attempt (receive, core and regulator extracted, ptat_bias schematic).
@@ -55,20 +63,17 @@ this attempt (receive, core and regulator extracted, ptat_bias schematic).
 | ss, wcs, 2.4 V, 85 C | 23.766 | 23.669 | 6.640 | 6.581 |
 | ff_hot | 26.666 | 26.720 | 9.037 | 9.078 |
 
-The design before this attempt was run the same way at slow and hot from a
-clean copy of the branch's starting commit. Its seeds 1 to 10 repeat CI's
-figures exactly (mean 23.65 dB, sigma 0.78 dB, lowest 21.68 dB in sample 1,
-mean less three sigma 21.30 dB), and its 30 samples give a sigma of 0.60 dB,
-a mean less three sigma of 21.98 dB and a current sigma of 0.321 mA. The
-added instances take their own draws, so the samples of the two designs do
-not pair one by one.
+The supply_current row holds at tt (7.723 mA). At ff_hot the battery current
+is above 8.5 mA in both designs, and Q4's 1.4 % at that corner adds 0.04 mA.
+The spread bench at ss_cold gives a gain spread of 1.10 dB and a lowest gain
+of 23.67 dB (one run, not repeated at the other corners).
 
 Every sample at slow and hot now stays above 22 dB, so gain_mismatch_slow_hot
 holds on CI's seeds. The mean less three sigma of those ten samples is
 21.84 dB, so gain_mismatch_slow_hot_3sigma still fails, while the 30 samples
-give 22.22 dB. The sigma on 30 samples fell from 0.60 to 0.46 dB at slow and
-hot and is 0.43 dB at tt, against the 0.35 dB aimed at. The gain still
-follows the battery current with a correlation of 0.90 at tt and 0.91 at slow
+give 22.22 dB. On 30 samples the sigma fell from 0.56 to 0.43 dB at tt and
+from 0.60 to 0.46 dB at slow and hot, against the 0.35 dB aimed at. The gain
+still follows the battery current with a correlation of 0.90 at tt and 0.91 at slow
 and hot (1.5 and 1.9 dB per mA). The current's sigma of 3.4 % is about twice
 what the split ΔVBE core gives alone.
 
