@@ -26,8 +26,9 @@ Earlier splits into eight Q1 units had found no operating point. With the
 split drawn here (Q1 units of Nx=2, QX scaled), every run below reached its
 operating point: startup at tt, ss_cold and ff_hot at 2.4 and 3.6 V (ten
 mismatch samples each at 2.4 V for tt and ss_cold), dvbe_loop at the three
-corners with ten samples each (gain margin 9.50 dB or more), and every
-receive sample below.
+corners with ten samples each (gain margin 9.50 dB or more), receive at
+ss_cold (-40 C) with ten samples (lowest gain 23.55 dB), and every receive
+sample below.
 
 The 30-sample record was run as in `make mismatch-extracted`, slow and hot
 first:
