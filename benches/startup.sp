@@ -31,8 +31,9 @@ vlo     lo_emf 0 dc 0
 
 * ---------------------------------------------------------------- analysis
 * 260 us at a 20 ns ceiling took 14,600 to 16,800 time points over the
-* corners and batteries, under the 30,000 of one run. On the first 220 us a 10 ns ceiling took 23,000 and
-* moved no figure by more than 1.1 mV or 0.012 us at any corner or battery.
+* corners and batteries, under the 30,000 of one run. On the first 220 us,
+* a 10 ns ceiling took 23,000 and moved no figure by more than 1.1 mV or
+* 0.012 us at any corner or battery.
 * The probe files add the terminals of every npn13G2, sg13_hv and sg13_lv
 * device. KLU is safe here, because the run starts from a battery at 0 V
 * and needs no operating point search.

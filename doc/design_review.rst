@@ -488,10 +488,9 @@ stated.
 The landed repairs were reviewed on a clean-clone CI run, and scratch runs
 were made of the receive deck with another solver and shorter windows, of
 the overload burst at several onset phases and of the start-up bench. The
-findings on run cost, the drawn regulator, the overload onset and VREG at
-EN's fall are entered below with the change that answers each. E3, E4, E5
-and E7 (gain under mismatch, brown-out, the match over board tolerance and
-the crossings) are not yet answered.
+findings are entered below with the change that answers each. E3 is
+answered in part, because the three-sigma gain row still misses at slow and
+hot.
 
 .. list-table::
    :header-rows: 1
@@ -529,6 +528,34 @@ the crossings) are not yet answered.
        wire estimates are deleted. One extracted receive transient costs 1.3
        to 1.5 times the schematic's (doc/failures.rst, section 13).
      - signoff's cell list and label of every macro row
+   * - E4
+     - serious
+     - A battery sag to 1.5 V for 5 us, returning in 0.5 us, lifted VREG
+       to 1.557 V at ff_hot and 1.637 V at ss with wcs passives, 3.6 V and
+       85 °C. The returning edge slews C_MILLER faster than the error
+       amplifier can follow, and a sag to 1.9 V that stays in regulation
+       still reached 1.489 V, so a bound on the amplifier's swing would not
+       have helped.
+     - A battery detector in the regulator holds it in its power-up state
+       (tail off, soft-start capacitor cleared, pass gate held) while the
+       battery is below 1.92 to 2.10 V, so VREG returns through the soft
+       start after every brown-out (doc/failures.rst, section 20). The
+       start-up bench applies the sag after its other events.
+     - ``vreg_peak``, ``vreg_peak_slow_hot``, ``brownout_settle`` and the
+       start-up rating rows at 2.4 and 3.6 V
+   * - E5
+     - serious
+     - At ss with wcs passives, 2.4 V and 85 °C, S11 was -8.84 dB with L_e
+       at -15 % and L_b at +5 %, inside the tolerances that the datasheet
+       stated from runs at the three locked corners alone.
+     - C_B, the shunt capacitor at RF_IN, is cut from 0.1 pF to 65 fF
+       (6.5 um square), which centres the input resonance between slow and
+       hot and ff at -40 °C with the board unchanged. The worst S11 over L_b
+       ±5 % and L_e ±15 % is -9.89 dB at both ends, and the noise figure
+       and gain are a little better. ``make board-tolerance`` runs slow and
+       hot as a fourth corner and judges the tolerances as one set
+       (doc/failures.rst, section 21).
+     - doc/board.rst
    * - E6
      - moderate
      - The -10 dBm burst's onset was run at one phase of the LO, and other

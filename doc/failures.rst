@@ -411,3 +411,69 @@ largest lv voltage at ss_cold and 2.4 V fell from 1.216 to 1.186 V, because
 the IF clamps see their largest voltage while the IF common mode falls
 after the onset. The runs stop at 30.7 ns, and the 500 ns record of
 doc/overload.rst shows no lv or hv voltage above vce's.
+
+20 Brown-out overshoot
+----------------------
+
+**A battery brown-out lifted VREG to 1.64 V.** With the battery sagged to
+1.5 V for 5 us and returned in 0.5 us, VREG peaked at 1.557 V at ff_hot and
+1.637 V at ss with wcs passives, 3.6 V and 85 °C (``startup``, core and
+regulator extracted). Bounding the error amplifier's swing could not help.
+At ff_hot the pass gate sits in dropout only 30 mV from its regulated
+value, and a sag to 1.9 V that never left regulation still peaked at
+1.489 V, because the returning edge of 4.2 V/us takes about 21 uA of the
+amplifier's current to slew C_MILLER and the loop holds VREG about 0.12 V
+high for as long as the edge lasts. A capacitor from the pass gate to VBAT
+made it worse (1.572 V), and a doubled tail or half of C_MILLER helped only
+in part (1.514 and 1.502 V) while moving the loop. A battery detector now
+puts the regulator back into its power-up state below 1.92 V (ff_hot) to
+2.10 V (ss_cold), so VREG restarts through the soft start and recovers with
+no overshoot at every corner (vreg_peak, vreg_peak_slow_hot and
+brownout_settle rows).
+
+21 Board tolerances judged part by part
+---------------------------------------
+
+**Adding slow and hot to the board-tolerance record would have shown L_b
+with no tolerance at all.** The record judged each board part with the
+other parts anywhere in their own swept range, and at slow and hot S11
+misses -9 dB with L_e at -30 %, the end of its sweep, whatever L_b is. The
+record now judges the tolerances as one set, counting a run only when
+every part in it lies within its own stated tolerance, and a tolerance
+stands only where runs at both of its ends meet every row at every corner.
+
+22 Split ΔVBE core starved its cascode bias
+-------------------------------------------
+
+**Eight Q1 units against 32 Q2 units left MP_A in triode at 2.4 V.** The
+split copied Q1 eight times but left QX, which sets the cascode bias leg
+from a copy of Q1's density, at Nx=1, so that leg ran at an eighth of
+I_PTAT. At tt and 2.4 V, VCPB rose from 0.65 to 1.37 V, MP_A kept only
+0.10 V of V_SD, and Q2's collector fell 0.12 V under its base. The operating
+point still converged at tt into this starved state, and failed elsewhere.
+QX now scales with Q1's emitter count (Nx=8 against Q1's 16 emitters at
+twice I_PTAT).
+
+23 Single-emitter diode units and the operating-point search
+------------------------------------------------------------
+
+**With QX scaled, eight Q1 units of Nx=1 still had no operating point at
+ss, 2.4 V and -40 °C.** Both gmin steppings and source stepping failed, and
+the transient operating point stopped at "timestep too small" after the
+HBT's self-heating limiter received NaN. The circuit itself is sound there,
+because a battery sweep from 0 to 2.4 V and a 2 us battery ramp both reach
+the normal state (VR less VE 27.3 mV). Splitting Q2 alone converged, and so
+did Q1 as one Nx=8 device, so the single-emitter diode side triggers it. No
+option tried cured it (gminsteps, srcsteps, itl1, gmin, abstol, vntol, KLU,
+rshunt, gminfactor, .optran). Q1 is drawn as units of Nx=2, which converge
+at every corner, battery and sample run.
+
+24 Replica drop in rppd drifted with temperature
+------------------------------------------------
+
+**Putting part of Q4r's extra VT ln 3 drop in rppd moved Q4 by +6 % at
+-40 °C and -9 % at 85 °C (ss).** I_MIX is VT over R_PTAT, which is rsil, so
+a replica drop in another material does not track it over temperature. The
+whole of R_ERs's extra drop is now rsil (25 by 0.5 um), which keeps Q4
+within -2.2 % and +1.4 % of the former design at every corner tried
+(operating point of the mixer alone, fed with each corner's I_MIX).
