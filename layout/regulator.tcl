@@ -25,6 +25,7 @@ set row_bias {
     m_uv_hyst_sink   nmosHV   1      4      1   UV_CAS        I_EA          UV_HYST
     m_uv_hyst        nmosHV   1      1      1   UV_HYST       UV_LOW        VSS
     m_uv_pull        nmosHV   2      1      1   BIAS_OK_INT   UV_LOW        VSS
+    m_uv_flag_n      nmosHV   1      1      1   UV_LOW        UV_CAS        VSS
 }
 # M_FB and M_REF are split into halves in the order FB, REF, REF, FB, so the
 # pair shares one centroid.
@@ -49,10 +50,9 @@ set row_mirror {
     m_hold_top       pmosHV   20     0.45   1   HOLD_MID      HOLD          VBAT
     m_hold_bottom    pmosHV   20     0.45   1   PGATE         HOLD          HOLD_MID
     m_uv_sense       pmosHV   4      1      1   UV_X          VREF          VBAT
-    m_uv_flag        pmosHV   4      1      1   UV_FLAG_MID   UV_X          VBAT
-    m_uv_flag_guard  pmosHV   4      1      1   UV_LOW        VSS           UV_FLAG_MID
 }
-# Ladder devices sit in their own wells, each tied to its source.
+# Ladder devices and the VREF devices sit in their own wells, each tied to
+# its source.
 set row_ladder {
     m_hold_ladder1   pmosHV   0.5    10     1   HOLD_LADDER1  HOLD_LADDER1  VBAT
     m_hold_ladder2   pmosHV   0.5    10     1   HOLD_LADDER2  HOLD_LADDER2  HOLD_LADDER1
@@ -62,6 +62,7 @@ set row_ladder {
     m_hold_ladder6   pmosHV   0.5    10     1   HOLD_LADDER5  HOLD_LADDER5  HOLD_LADDER4
     m_hold_ladder7   pmosHV   0.5    10     1   VSS           VSS           HOLD_LADDER5
     m_clear_on       pmosHV   1      1      1   CLEAR         BIAS_OK_INT   VREF
+    m_uv_flag_p      pmosHV   1      1      1   UV_LOW        UV_CAS        VREF
 }
 # Resistors as pieces of equal length in series, both ends at the top.
 #        name            w      l       pieces  top end       other end
@@ -79,7 +80,6 @@ set row_resistors {
     r_div5           1      96      2       DIV4          DIV5
     r_div6           1      96      2       DIV5          DIV6
     r_div7           1      96      2       DIV6          VSS
-    r_uv_low         0.5    196     4       UV_LOW        VSS
     r_uv_gate        0.5    196     4       BIAS_OK       BIAS_OK_INT
 }
 

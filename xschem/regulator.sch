@@ -354,9 +354,8 @@ T {4/1: passes 2.5 uA once VBAT > VREF + VSG, 1.9 to 2.1 V} 330 455 0 1 0.2 0.2 
 T {gate on VBAT: M_UV_SINK under 3.3 V in standby} 330 565 0 1 0.2 0.2 {}
 T {matches M_KEEP_FB: 2.5 uA, none in standby} 330 655 0 1 0.2 0.2 {}
 T {2.5 uA more while low: release about 30 mV higher} 740 790 0 0 0.2 0.2 {}
-T {4/1: on when UV_X falls} 940 440 0 0 0.2 0.2 {}
-T {gate on VSS: takes the battery while M_UV_FLAG is off} 940 560 0 0 0.2 0.2 {}
-T {100k: UV_LOW at VSS while the battery is good} 970 700 0 0 0.2 0.2 {}
+T {1/1, own well at VREF: UV_LOW to VREF while UV_CAS is low} 940 440 0 0 0.2 0.2 {}
+T {1/1: UV_LOW to VSS once M_UV_CASCODE lifts UV_CAS} 940 560 0 0 0.2 0.2 {}
 T {100k: keeps the pull-down off the BIAS_OK pin} 1640 470 0 0 0.2 0.2 {}
 T {2/1: holds BIAS_OK_INT low, as at power-up} 1600 730 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -60 0 1 {name=l400 sig_type=std_logic lab=BIAS_OK}
@@ -382,16 +381,13 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 600 770 0 0 {name=M_UV_HYST l=1u w=1u ng=1 m=1 mo
 C {lab_pin.sym} 580 770 0 0 {name=l415 sig_type=std_logic lab=UV_LOW}
 C {lab_pin.sym} 620 770 0 1 {name=l416 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 830 0 1 {name=l417 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 480 0 0 {name=M_UV_FLAG l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 420 0 1 {name=l418 sig_type=std_logic lab=VBAT}
-C {lab_pin.sym} 820 480 0 1 {name=l419 sig_type=std_logic lab=VBAT}
-C {lab_wire.sym} 820 525 0 0 {name=l420 sig_type=std_logic lab=UV_FLAG_MID}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 570 0 0 {name=M_UV_FLAG_GUARD l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 570 0 0 {name=l421 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 820 570 0 1 {name=l422 sig_type=std_logic lab=VBAT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 480 0 0 {name=M_UV_FLAG_P l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 420 0 1 {name=l418 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 820 480 0 1 {name=l419 sig_type=std_logic lab=VREF}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 580 0 0 {name=M_UV_FLAG_N l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 580 0 1 {name=l422 sig_type=std_logic lab=VSS}
 C {lab_wire.sym} 1100 640 0 0 {name=l423 sig_type=std_logic lab=UV_LOW}
-C {sg13g2_pr/rppd.sym} 820 690 0 0 {name=R_UV_LOW w=0.5e-6 l=196e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 820 750 0 1 {name=l424 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 640 0 1 {name=l424 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 640 0 0 {name=M_UV_PULL l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 640 0 1 {name=l425 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 700 0 1 {name=l426 sig_type=std_logic lab=VSS}
@@ -400,20 +396,24 @@ C {lab_pin.sym} 1520 440 0 1 {name=l427 sig_type=std_logic lab=BIAS_OK}
 C {lab_pin.sym} 1680 570 0 1 {name=l428 sig_type=std_logic lab=BIAS_OK_INT}
 N 420 420 420 450 {}
 N 420 510 420 560 {}
-N 420 560 740 560 {}
-N 740 560 740 480 {}
+N 420 560 560 560 {}
+N 620 650 740 650 {}
+N 740 650 740 580 {}
+N 740 580 740 480 {}
 N 740 480 780 480 {}
+N 740 580 780 580 {}
 N 420 620 420 650 {}
 N 420 650 620 650 {}
 N 420 710 420 740 {}
 N 620 710 620 740 {}
 N 620 800 620 830 {}
 N 820 420 820 450 {}
-N 820 510 820 540 {}
-N 820 600 820 640 {}
-N 820 640 820 660 {}
-N 820 640 1480 640 {}
-N 820 720 820 750 {}
+N 820 510 820 530 {}
+N 820 530 820 550 {}
+N 820 610 820 640 {}
+N 820 530 900 530 {}
+N 900 530 900 640 {}
+N 900 640 1480 640 {}
 N 1520 670 1520 700 {}
 N 1520 440 1520 470 {}
 N 1520 530 1520 570 {}
