@@ -477,3 +477,66 @@ a replica drop in another material does not track it over temperature. The
 whole of R_ERs's extra drop is now rsil (25 by 0.5 um), which keeps Q4
 within -2.2 % and +1.4 % of the former design at every corner tried
 (operating point of the mixer alone, fed with each corner's I_MIX).
+
+25 Detector output between two off devices
+------------------------------------------
+
+**The operating point put 3.6 V across M_UV_FLAG.** The battery detector's
+flag was a PMOS pair from VBAT, M_UV_FLAG over M_UV_FLAG_GUARD, into
+R_UV_LOW. With a good battery both devices were off and carried no current,
+so UV_FLAG_MID between them was set by leakage alone, and the operating
+point put it near VSS. An operating point of the vce deck
+at ss with wcs passives, -40 °C and 3.6 V read 3.596 V from UV_FLAG_MID to
+VBAT, over the 3.3 V sg13_hv rating held by rf_hv_stress and
+startup_hv_stress.
+
+UV_LOW is now driven from UV_CAS by a CMOS inverter supplied from VREF
+(M_UV_FLAG_P in its own well at VREF, M_UV_FLAG_N), and M_UV_FLAG, its guard
+and R_UV_LOW were removed. M_UV_CASCODE holds UV_CAS near VBAT less V_TN
+with a good battery and M_UV_SINK pulls it to VSS with a low one, so the
+inverter's input is always driven and it draws no static current. In
+standby I_EA is off, and UV_CAS rises to VBAT less V_TN, 2.81 V at most. The regulator's devices went from 160 to
+156.
+
+The figures below were run with the core and the regulator extracted and
+the bias generator from its schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Bench and corner
+     - Result
+   * - Largest hv probe, operating point, EN high
+     - vce deck, tt, ss_cold and ff_hot at 3.6 V
+     - 2.400 V (VREF to VBAT at M_UV_SENSE)
+   * - Largest detector probe, operating point, EN low
+     - vce deck, tt, ss_cold and ff_hot at 3.6 V
+     - 2.808 V (UV_CAS to VSS, ff_hot)
+   * - rf_hv_stress
+     - vce, ss_cold vdd=3.6
+     - 2.402 V
+   * - startup_hv_stress
+     - startup, ff_hot vdd=3.6
+     - 3.153 V, as before
+   * - vreg_peak and vreg_peak_slow_hot
+     - startup, three corners and ss_cold temp=85, 2.4 and 3.6 V
+     - 1.456 V at most
+   * - brownout_settle
+     - startup, same runs
+     - 4.91 to 7.61 us
+   * - standby_current
+     - startup, same runs
+     - 0.060 to 0.120 uA
+   * - Trip on a falling battery (vbat_edge)
+     - ldo_loop, ff_hot to ss_cold
+     - 1.911 to 2.093 V
+   * - Hysteresis, no load
+     - battery ramp on the vce deck, tt and ss_cold, DC sweep at ff_hot
+     - 26, 23 and 10 mV
+   * - Phase margin at 15 and 1.5 mA
+     - ldo_loop, tt, ss_cold and ff_hot
+     - 0.08 to 0.13 deg below the former design
+   * - Gain and battery current
+     - receive, tt
+     - 25.839 dB and 7.722 mA (25.85 dB and 7.727 mA before)

@@ -442,8 +442,8 @@ P1dB of re4_rppd_as_rsil is from the core before the clamps.
 8 Regulator
 -----------
 
-The regulator is drawn as its own cell, regulator, of 309.3 x 324.6 um
-(0.099 mm²) by ``layout/regulator.tcl`` in Magic, and ``make layout`` writes
+The regulator is drawn as its own cell, regulator, of 308.3 x 324.6 um
+(0.098 mm²) by ``layout/regulator.tcl`` in Magic, and ``make layout`` writes
 ``build/layout/regulator.gds``. The error amplifier's devices stand in rows
 with their resistors beside them. M_FB and M_REF are split into halves in the
 order FB, REF, REF, FB, so the input pair shares one centroid, and the hold
@@ -459,10 +459,11 @@ of the pass strips are not listed here.
 ``signoff run signoff/regulator.toml`` judges the cell with the kit's KLayout
 DRC deck (no errors), LVS against the regulator schematic (match), extraction
 and one row on the extracted regulator, the phase margin at 15 mA. The
-extracted regulator holds 160 devices: 73 sg13_hv_pmos (54 of them the pass
-and guard fingers), 22 sg13_hv_nmos, 54 rppd pieces and 11 cap_cmim, with 854
+extracted regulator holds 156 devices: 72 sg13_hv_pmos (54 of them the pass
+and guard fingers), 23 sg13_hv_nmos, 50 rppd pieces and 11 cap_cmim, with 807
 coupling capacitors between its nets. The battery detector adds eight MOS
-devices and two resistors of four pieces each to the amplifier and resistor
-rows. The macro's runs simulate this
+devices to the amplifier rows and one resistor of four pieces to the resistor
+row. The PMOS of its output inverter, M_UV_FLAG_P, stands beside M_CLEAR_ON in
+the ladder row, in its own well tied to VREF. The macro's runs simulate this
 extraction whole, which costs a receive transient 1.3 to 1.5 times the
 regulator's schematic (doc/failures.rst, section 13).

@@ -353,7 +353,7 @@ T {-- Battery detector --} 100 330 0 0 0.3 0.3 {}
 T {4/1: passes 2.5 uA once VBAT > VREF + VSG, 1.9 to 2.1 V} 330 455 0 1 0.2 0.2 {}
 T {gate on VBAT: M_UV_SINK under 3.3 V in standby} 330 565 0 1 0.2 0.2 {}
 T {matches M_KEEP_FB: 2.5 uA, none in standby} 330 655 0 1 0.2 0.2 {}
-T {2.5 uA more while low: release about 30 mV higher} 740 790 0 0 0.2 0.2 {}
+T {2.5 uA more while low: release 10 to 25 mV higher} 740 790 0 0 0.2 0.2 {}
 T {1/1, own well at VREF: UV_LOW to VREF while UV_CAS is low} 940 440 0 0 0.2 0.2 {}
 T {1/1: UV_LOW to VSS once M_UV_CASCODE lifts UV_CAS} 940 560 0 0 0.2 0.2 {}
 T {100k: keeps the pull-down off the BIAS_OK pin} 1640 470 0 0 0.2 0.2 {}

@@ -138,10 +138,10 @@ are drawn as one cell, core, of 323.9 x 235.7 um (0.076 mm²) by
 writes to GDS. `signoff/core.toml` judges the cell alone with the kit's
 KLayout DRC (no errors), LVS against the lna and mixer schematics (match)
 and extraction, and runs one receive row on the extracted core, which holds
-127 devices. The regulator is drawn as its own cell, regulator, of 309.3 x
-324.6 um (0.099 mm²) by `layout/regulator.tcl`, and `signoff/regulator.toml`
+127 devices. The regulator is drawn as its own cell, regulator, of 308.3 x
+324.6 um (0.098 mm²) by `layout/regulator.tcl`, and `signoff/regulator.toml`
 judges it the same way with one ldo_loop row on the extracted regulator,
-which holds 160 devices and 854 coupling capacitors. The macro's runs
+which holds 156 devices and 807 coupling capacitors. The macro's runs
 simulate both cells extracted. The floorplans, the matching, every joint's
 current against its limit, the emitter returns and the route resistances are
 in `doc/layout.rst`. The picture of the core is drawn by
