@@ -106,7 +106,7 @@ mismatch-extracted: netlists layout
 # run with a miss is still written into doc/crossings.rst, and the script
 # fails on a binding miss or a figure with no value.
 CROSSINGS        := ss_cold_hi,ss_hot_lo,ss_hot_hi,ff_hot_lo,ff_cold_hi,ss_bcs,ff_wcs,sf_cold_lo,fs_cold_lo
-CROSSING_BENCHES := receive lna_noise lna_sparam vce ldo_loop startup
+CROSSING_BENCHES := receive lna_noise lna_sparam vce ldo_loop startup standby
 
 crossings: netlists layout
 	-signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 3 --out build/crossings

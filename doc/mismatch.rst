@@ -684,3 +684,71 @@ the row is listed in signoff/pending. A regulator resistor added after
 section 10's runs changed the order of the mismatch draws, so these are not
 the same ten draws as in section 10, and the 30-sample record of
 ``make mismatch-extracted`` was not run again on this design.
+
+12 Split ΔVBE core and Q4r replica
+----------------------------------
+
+The ΔVBE core now holds eight Q1 units and 32 Q2 units (Q2a to Q2d eight
+each), all npn13G2 of Nx=2, with Q1 at twice Q2's current as in section 7.
+ΔVBE stays VT ln 8, so R_PTAT and the trim legs keep their lengths. QX is one
+Nx=8 device, so that it still copies I_PTAT from Q1's sixteen emitters. The
+ratio sigma of the core falls from 5.6 % to 4.0 %.
+
+The mixer's Q4r is three units of Nx=1, drawn side by side between Q4a and
+Q4b, which cuts its ratio sigma against Q4's three slices from 11.5 % to
+8.2 %. The units run at a third of the former emitter density, so R_ERs is
+25 by 0.5 um of rsil to add VT ln 3. That drop must follow I_MIX, which goes
+as VT over R_PTAT, so it is drawn in the same rsil. Q4 stays within -2.2 %
+and +1.4 % of the former design at tt, at ss at -40 and 85 °C, and at ff at
+85 °C (doc/failures.rst, section 24).
+
+The eight-unit splits of section 7 failed for two reasons. In trial A, QX
+stayed at Nx=1, so the cascode bias leg ran at an eighth of I_PTAT and MP_A
+was left 0.10 V of V_SD at 2.4 V. With QX scaled, ngspice still found no
+operating point at ss, 2.4 V and -40 °C whenever Q1 was eight single-emitter
+units, although a battery sweep and a battery ramp both reach the normal
+state. Q1 therefore keeps units of Nx=2 (doc/failures.rst, sections 22 and
+23). The split core reaches its operating point in every run made:
+startup at the three locked corners at 2.4 and 3.6 V (ten mismatch samples
+at 2.4 V at tt and ss_cold), dvbe_loop at the three corners with ten samples
+each (lowest gain margin 9.50 dB) and every receive sample below.
+
+A sensitivity run of the split design (receive at tt on the schematics,
+seeds 1 to 10, nominal 25.88 dB and 7.789 mA) gives the groups below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Group
+     - Gain sigma (dB)
+     - Current sigma (mA)
+   * - dvbe_hbt
+     - 0.155
+     - 0.095
+   * - mixer_tail
+     - 0.158
+     - 0.116
+   * - lna_tia
+     - 0.096
+     - 0.087
+   * - dvbe_mos
+     - 0.056
+     - 0.033
+   * - regulator
+     - 0.008
+     - 0.010
+   * - output_mirrors
+     - 0.006
+     - 0.005
+   * - root sum of the six
+     - 0.248
+     - 0.177
+
+The ΔVBE core and the mixer tail are still the two largest terms, at about
+0.16 dB each. Q4's own three slices now weigh as much as the replica, so a
+further cut of the mixer tail needs Q4 in more slices as well. The groups
+lna_input, switching_pair, ptat_resistor and rest were not run. With the
+input pair near 0.2 dB, the groups add up to about 0.3 dB, while the
+extracted runs below spread by 0.46 dB, and the cause of the difference
+was not found.

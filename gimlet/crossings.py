@@ -4,6 +4,7 @@
 
 import csv
 import math
+import re
 import sys
 import textwrap
 import tomllib
@@ -125,14 +126,19 @@ def read_status(path):
 
 # ---------------------------------------------------------------- figures
 def netlist_of(config, bench):
-    """How the bench's run sees the core: extracted where the deck holds the macro."""
-    drawn = any(cell.get("layout") for cell in config.get("cell", []) if cell["name"] == "core")
+    """The drawn cells that the bench's deck holds, which its runs take extracted."""
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     deck = config["root"] / next(entry["deck"] for entry in config["bench"] if entry["name"] == bench)
     if not deck.is_file():
         raise MeasurementError(f"the deck {deck} of bench {bench} is missing")
-    if drawn and "gimlet_front.spice" in deck.read_text():
-        return "extracted core"
-    return "schematic"
+    text = deck.read_text()
+    if "gimlet_front.spice" in text:
+        held = drawn
+    else:
+        held = [name for name in drawn if re.search(rf"(?im)^x\S*\s.*\s{name}\s*$", text)]
+    if not held:
+        return "schematic"
+    return " and ".join(held) + " extracted"
 
 
 def figures(config, values):

@@ -67,8 +67,8 @@ def test_a_clean_run(cases):
     assert find(table, "conversion_gain", "fast_cold").value == 26.7
     assert find(table, "s11", "slow_hot").value == -9.78
     assert [entry.row for entry in table if not entry.met] == ["image_rejection", "image_rejection"]
-    assert find(table, "conversion_gain", "slow_hot").netlist == "extracted core"
-    assert find(table, "regulator_pm_full", "slow_hot").netlist == "schematic"
+    assert find(table, "conversion_gain", "slow_hot").netlist == "core and regulator extracted"
+    assert find(table, "regulator_pm_full", "slow_hot").netlist == "regulator extracted"
 
 
 def test_a_missing_value_is_a_miss(cases):

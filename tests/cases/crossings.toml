@@ -32,6 +32,13 @@ layout    = "build/layout/core.gds"
 bench     = "receive"
 reason    = "test input"
 
+[[cell]]
+name      = "regulator"
+schematic = "build/netlist/regulator.spice"
+layout    = "build/layout/regulator.gds"
+bench     = "receive"
+reason    = "test input"
+
 [[bench]]
 name = "receive"
 deck = "benches/receive.sp"
