@@ -495,8 +495,8 @@ UV_LOW is now driven from UV_CAS by a CMOS inverter supplied from VREF
 and R_UV_LOW were removed. M_UV_CASCODE holds UV_CAS near VBAT less V_TN
 with a good battery and M_UV_SINK pulls it to VSS with a low one, so the
 inverter's input is always driven and it draws no static current. In
-standby I_EA is off, and UV_CAS rises to VBAT less V_TN, 2.81 V at most. The regulator's devices went from 160 to
-156.
+standby I_EA is off, and UV_CAS rises to VBAT less V_TN, 2.81 V at most.
+The regulator's devices went from 160 to 156.
 
 The figures below were run with the core and the regulator extracted and
 the bias generator from its schematic.
@@ -540,3 +540,23 @@ the bias generator from its schematic.
    * - Gain and battery current
      - receive, tt
      - 25.839 dB and 7.722 mA (25.85 dB and 7.727 mA before)
+
+26 Pass stack between two off devices in standby
+------------------------------------------------
+
+**With EN low, the operating point puts 3.45 V across M_PASS and 3.60 V
+across M_SENSE at ss_cold and 3.6 V.** In standby the hold stack pulls the
+pass gate to VBAT, so M_PASS and M_SENSE are off, and their guards M_GUARD
+and M_SENSE_GUARD, whose gates sit on VSS, carry no current either. MID and
+SENSE_MID are then set by leakage alone. The body of each guard on VBAT was
+meant to keep MID near 0.9 V, which holds at tt (0.95 V) but not at -40 °C
+in the ss corner, where MID falls to 0.15 V and SENSE_MID to 4 mV. The new
+standby bench, an operating point with EN low, reads an sg13_hv stress of
+3.596 V at ss_cold and 3.310 V at tt, both at 3.6 V, against the 3.3 V of
+the kit, while 2.888 V at ff_hot and every point at 2.4 V stay within it.
+The start-up bench did not show it, because its standby follows a battery
+ramp, which leaves charge on MID. Each of these nodes needs a device that
+holds it in standby, for example a string of diode-connected PMOS from VBAT
+that conducts only when the node falls more than about 2.5 V under the
+battery. No fix is drawn yet, and the row standby_hv_stress is listed in
+signoff/pending.

@@ -29,11 +29,14 @@ The leaf blocks are xschem schematics in `xschem/`. `netlist/core.spice`
 joins the LNA and the mixer into the core, and `netlist/gimlet_front.spice`
 joins the bias generator, the regulator and the core.
 
-Two protections hold every device within its rating in the modes a board can
-produce. The regulator's pass gate is held at VBAT by a stacked hv PMOS pair
-whose gate comes from a diode ladder that needs no bias current, and the
-soft-start capacitor is emptied while BIAS_OK is low, so a battery connected
-in 50 ns with EN high does not lift VREG. Each IF pin has a 1 pF cmim shunt
+Three protections hold the rail and the devices within their ratings in the
+modes a board can produce. The regulator's pass gate is held at VBAT by a
+stacked hv PMOS pair whose gate comes from a diode ladder that needs no bias
+current, and the soft-start capacitor is emptied while BIAS_OK is low, so a
+battery connected in 50 ns with EN high does not lift VREG. A battery
+detector in the regulator returns it to that state whenever the battery
+falls below about 2 V, so VREG comes back through the soft start after a
+brown-out. Each IF pin has a 1 pF cmim shunt
 to VSS and an sg13_lv PMOS clamp to VREG, so a -10 dBm RF burst, the absolute
 maximum input, leaves every npn13G2 under the kit's 1.6 V at its onset,
 whatever the LO's phase there.
