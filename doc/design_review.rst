@@ -489,8 +489,9 @@ The landed repairs were reviewed on a clean-clone CI run, and scratch runs
 were made of the receive deck with another solver and shorter windows, of
 the overload burst at several onset phases and of the start-up bench. The
 findings are entered below with the change that answers each. E3 is
-answered in part, because the three-sigma gain row still misses at slow and
-hot.
+answered in part, because the gain's sigma still misses the 0.35 dB aimed
+at. The crossings rerun for E7 found two misses that no locked corner
+shows, and both are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -528,6 +529,23 @@ hot.
        wire estimates are deleted. One extracted receive transient costs 1.3
        to 1.5 times the schematic's (doc/failures.rst, section 13).
      - signoff's cell list and label of every macro row
+   * - E3
+     - serious
+     - The mean less three sigma of the gain at ss with wcs passives, 2.4 V
+       and 85 °C was 21.85 dB on CI's ten samples (sigma 0.60 dB), and the
+       ΔVBE core's split into eight and 32 units had been dropped for want
+       of an operating point at 2.4 V.
+     - Two causes were found. QX had not been scaled with Q1, which starved
+       the cascode bias leg, and eight single-emitter Q1 units defeat
+       ngspice's operating-point search at ss and -40 °C although the
+       circuit reaches its state on a battery ramp (doc/failures.rst,
+       sections 22 and 23). The core is now eight Q1 and 32 Q2 units of
+       Nx=2 with QX at Nx=8, and Q4r is three units with its extra drop in
+       rsil (section 24). On CI's samples the three-sigma floor at slow and
+       hot is 22.05 dB, and the 30-sample sigma is 0.46 dB against the
+       0.35 dB aimed at (doc/attempts/gain_mismatch_3sigma-4.md).
+     - ``gain_mismatch_slow_hot_3sigma``, ``make mismatch-extracted``
+       (doc/mismatch.rst, section 12)
    * - E4
      - serious
      - A battery sag to 1.5 V for 5 us, returning in 0.5 us, lifted VREG
@@ -551,8 +569,9 @@ hot.
      - C_B, the shunt capacitor at RF_IN, is cut from 0.1 pF to 65 fF
        (6.5 um square), which centres the input resonance between slow and
        hot and ff at -40 °C with the board unchanged. The worst S11 over L_b
-       ±5 % and L_e ±15 % is -9.89 dB at both ends, and the noise figure
-       and gain are a little better. ``make board-tolerance`` runs slow and
+       ±5 % and L_e ±15 % is -9.88 dB at slow and hot in the record and
+       -9.89 dB in an lna_sparam run at ff_hot and -40 °C, the other end.
+       The noise figure and gain are a little better. ``make board-tolerance`` runs slow and
        hot as a fourth corner and judges the tolerances as one set
        (doc/failures.rst, section 21).
      - doc/board.rst
@@ -566,6 +585,19 @@ hot.
        burst run stops 10 ns after onset, and the slower recovery of the IF
        common mode is recorded outside CI by ``make overload-recovery``.
      - ``vce_overload`` at every corner and battery, doc/overload.rst
+   * - E7
+     - moderate
+     - doc/crossings.rst predated the IF shunts and clamps, the unit input
+       stage and the regulator repair.
+     - ``make crossings`` was rerun on the final design with the regulator
+       extracted, and it now also holds the burst rows, the brown-out rows
+       and a standby operating point. It found two misses. The -10 dBm
+       burst takes Q5 to 1.626 V at ss_bcs (ss devices, bcs passives,
+       -40 °C, 2.4 V), and with EN low at 3.6 V the regulator's pass stack
+       leaves M_SENSE at 3.596 V at ss, -40 °C (doc/failures.rst, section
+       26), which the new standby row also shows at tt (3.310 V). Both stay
+       in signoff/pending.
+     - doc/crossings.rst, ``standby_hv_stress``
    * - E8
      - minor
      - When EN falls, the core's current stops before the pass gate is held,

@@ -752,3 +752,64 @@ lna_input, switching_pair, ptat_resistor and rest were not run. With the
 input pair near 0.2 dB, the groups add up to about 0.3 dB, while the
 extracted runs below spread by 0.46 dB, and the cause of the difference
 was not found.
+
+The table below gives ``make mismatch-extracted`` on the final design, which
+holds the split core and replica, the smaller C_B of the input match and the
+regulator's battery detector (receive, core and regulator extracted,
+ptat_bias schematic). Seeds 1 to 10 are CI's samples. The first two lines
+are the design before the split, run the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 12 12 12 20
+
+   * - Run
+     - Samples
+     - Mean (dB)
+     - Sigma (dB)
+     - Lowest (dB)
+     - Mean less three sigma (dB)
+   * - tt, before the split
+     - 30
+     - 25.86
+     - 0.56
+     - 23.91
+     - 24.18
+   * - ss_cold at 85 °C, before the split
+     - 30
+     - 23.78
+     - 0.60
+     - 21.68
+     - 21.98
+   * - tt, CI's samples
+     - 10
+     - 25.85
+     - 0.55
+     - 24.72
+     - 24.20
+   * - tt, seeds 1 to 30
+     - 30
+     - 25.81
+     - 0.45
+     - 24.72
+     - 24.48
+   * - ss_cold at 85 °C, CI's samples
+     - 10
+     - 23.76
+     - 0.57
+     - 22.61
+     - 22.05
+   * - ss_cold at 85 °C, seeds 1 to 30
+     - 30
+     - 23.72
+     - 0.46
+     - 22.61
+     - 22.34
+
+On CI's samples the mean less three sigma at slow and hot is 22.05 dB, which
+meets the gain_mismatch_slow_hot_3sigma row by 0.05 dB, and every sample
+stays above 22 dB. The 30-sample sigma fell by about a quarter, to 0.45 dB
+at tt and 0.46 dB at slow and hot, and still misses the 0.35 dB aimed at.
+The nominal gain and battery current moved by less than 0.1 dB and 0.06 mA.
+The gain still follows the battery current (correlation 0.91), and the
+record is doc/attempts/gain_mismatch_3sigma-4.md.

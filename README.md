@@ -57,22 +57,22 @@ passives and HBT) and ff_hot (3.6 V, 85 C, bcs).
 
 | Row | Limit | Worst figure | Bench, corner | Netlist |
 |---|---|---|---|---|
-| Conversion gain at 179 MHz | ≥ 22 dB | 24.8 dB (tt 25.85) | receive, ss_cold | core, regulator extracted; bias schematic |
-| Conversion gain, 10 mismatch samples at tt | ≥ 22 dB | 23.91 dB | receive, tt sample 1 | core, regulator extracted; bias schematic |
-| Gain spread, 2.4 to 3.6 V and -40 to 85 C | ≤ 3 dB | 1.044 dB (tt 0.7009) | spread, ss_cold | core, regulator extracted; bias schematic |
-| LNA noise figure at 1575.42 MHz | ≤ 3.5 dB | 1.978 dB (tt 1.97) | lna_noise, ff_hot | core, regulator extracted; bias schematic |
-| S11 at 1575.42 MHz | ≤ -9 dB | -16.68 dB (tt -18.99) | lna_sparam, ff_hot | core, regulator extracted; bias schematic |
-| Largest S11 at the RF_IN pad, 0.1 to 20 GHz | ≤ 0 dB | -0.1558 dB (tt -0.1629) | lna_sparam, ss_cold | core, regulator extracted; bias schematic |
-| Largest npn13G2 VCE, RF at -30 dBm | ≤ 1.5 V | 1.372 V | vce, ss_cold vdd=3.6 | core, regulator extracted; bias schematic |
-| Supply current at 3.0 V | ≤ 8.5 mA | 7.727 mA | receive, tt | core, regulator extracted; bias schematic |
-| Regulator phase margin at 15 mA | ≥ 55 deg | 88.32 deg (tt 90.11) | ldo_loop, ff_hot | regulator extracted; bias schematic |
-| Regulator phase margin at 1.5 mA | ≥ 55 deg | 78.3 deg (tt 81.3) | ldo_loop, ff_hot | regulator extracted; bias schematic |
-| Start-up settling | ≤ 20 us | 9.416 us | startup, ss_cold vdd=2.4 | core, regulator extracted; bias schematic |
-| Start-up settling, 10 mismatch samples at 2.4 V | ≤ 20 us | 8.214 us | startup, tt vdd=2.4 sample 7 | core, regulator extracted; bias schematic |
-| Input 1 dB compression | ≥ -30 dBm | -28.61 dBm (tt -28.29) | model, ss_cold | model; core, regulator extracted; bias schematic |
-| Model against transistors | ≤ 1 dB | 0.05993 dB (tt 0.05239) | model, ss_cold | model; core, regulator extracted; bias schematic |
-| SSB noise figure (stretch) | ≤ 8 dB | 5.878 dB (tt 5.67) | model, ss_cold | model; core, regulator extracted; bias schematic |
-| Image rejection (stretch) | ≥ 6 dB | -1.169 dB (tt -0.8224) | lna_sparam, ss_cold | core, regulator extracted; bias schematic |
+| Conversion gain at 179 MHz | ≥ 22 dB | 24.83 dB (tt 25.89) | receive, ss_cold | core, regulator extracted; bias schematic |
+| Conversion gain, 10 mismatch samples at tt | ≥ 22 dB | 24.72 dB | receive, tt sample 1 | core, regulator extracted; bias schematic |
+| Gain spread, 2.4 to 3.6 V and -40 to 85 C | ≤ 3 dB | 1.035 dB (tt 0.6611) | spread, ss_cold | core, regulator extracted; bias schematic |
+| LNA noise figure at 1575.42 MHz | ≤ 3.5 dB | 1.949 dB (tt 1.933) | lna_noise, ff_hot | core, regulator extracted; bias schematic |
+| S11 at 1575.42 MHz | ≤ -9 dB | -15.56 dB (tt -19.88) | lna_sparam, ff_hot | core, regulator extracted; bias schematic |
+| Largest S11 at the RF_IN pad, 0.1 to 20 GHz | ≤ 0 dB | -0.1557 dB (tt -0.1628) | lna_sparam, ss_cold | core, regulator extracted; bias schematic |
+| Largest npn13G2 VCE, RF at -30 dBm | ≤ 1.5 V | 1.379 V | vce, ss_cold vdd=3.6 | core, regulator extracted; bias schematic |
+| Supply current at 3.0 V | ≤ 8.5 mA | 7.725 mA | receive, tt | core, regulator extracted; bias schematic |
+| Regulator phase margin at 15 mA | ≥ 55 deg | 88.23 deg (tt 90.03) | ldo_loop, ff_hot | regulator extracted; bias schematic |
+| Regulator phase margin at 1.5 mA | ≥ 55 deg | 78.17 deg (tt 81.19) | ldo_loop, ff_hot | regulator extracted; bias schematic |
+| Start-up settling | ≤ 20 us | 9.684 us | startup, ss_cold vdd=2.4 | core, regulator extracted; bias schematic |
+| Start-up settling, 10 mismatch samples at 2.4 V | ≤ 20 us | 8.741 us | startup, tt vdd=2.4 sample 9 | core, regulator extracted; bias schematic |
+| Input 1 dB compression | ≥ -30 dBm | -28.75 dBm (tt -28.39) | model, ss_cold | model; core, regulator extracted; bias schematic |
+| Model against transistors | ≤ 1 dB | 0.05733 dB (tt 0.05078) | model, ss_cold | model; core, regulator extracted; bias schematic |
+| SSB noise figure (stretch) | ≤ 8 dB | 5.767 dB (tt 5.58) | model, ss_cold | model; core, regulator extracted; bias schematic |
+| Image rejection (stretch) | ≥ 6 dB | -1.056 dB (tt -0.7268) | lna_sparam, ss_cold | core, regulator extracted; bias schematic |
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its minimum,
 typical and maximum, the blocks that were extracted in each run, the
@@ -85,45 +85,50 @@ at slow and hot under mismatch.
 
 | Row | Limit | Worst figure | Bench, corner | Netlist |
 |---|---|---|---|---|
-| Largest VREG over battery edges, ramp and EN toggles | ≤ 1.5 V | 1.452 V | startup, tt vdd=3.6 | core, regulator extracted; bias schematic |
-| Largest npn13G2 VCE over start-up and battery edges | ≤ 1.5 V | 1.198 V | startup, ss_cold vdd=3.6 | core, regulator extracted; bias schematic |
-| Largest sg13_hv device voltage over start-up and battery edges | ≤ 3.3 V | 3.153 V | startup, ff_hot vdd=3.6 | core, regulator extracted; bias schematic |
-| Largest sg13_lv device voltage over start-up and battery edges | ≤ 1.5 V | 0.8086 V | startup, tt vdd=3.6 | core, regulator extracted; bias schematic |
-| Battery current with EN low | ≤ 1 uA | 0.1186 uA | startup, ff_hot vdd=3.6 | core, regulator extracted; bias schematic |
-| Largest npn13G2 VCE, -10 dBm burst at eight onset phases | ≤ 1.6 V | 1.594 V | vce, ss_cold vdd=3.0 | core, regulator extracted; bias schematic |
-| Largest sg13_lv device voltage, RF at -30 and -10 dBm | ≤ 1.5 V | 1.216 V | vce, ss_cold vdd=2.4 | core, regulator extracted; bias schematic |
-| Largest sg13_hv device voltage, RF at -30 and -10 dBm | ≤ 3.3 V | 2.368 V | vce, ff_hot vdd=3.6 | core, regulator extracted; bias schematic |
-| Gain drop from -50 to -30 dBm | ≤ 1 dB | 0.4929 dB | vce, tt vdd=3.0 | core, regulator extracted; bias schematic |
-| Lowest gain over battery and temperature | ≥ 22 dB | 23.77 dB (tt 25.35) | spread, ss_cold | core, regulator extracted; bias schematic |
-| LNA noise figure at -40 and 85 C | ≤ 3.5 dB | 2.751 dB | lna_noise, ss_cold temp=85 | core, regulator extracted; bias schematic |
-| S11 at -40 and 85 C | ≤ -9 dB | -11.14 dB | lna_sparam, ss_cold temp=85 | core, regulator extracted; bias schematic |
-| Conversion gain, 10 mismatch samples at ss, 85 C | ≥ 22 dB | 21.68 dB | receive, ss_cold temp=85 sample 1 | core, regulator extracted; bias schematic |
-| Conversion gain, mean less three sigma at ss, 85 C | ≥ 22 dB | 21.30 dB | receive, ss_cold temp=85, 3sigma of 10 samples | core, regulator extracted; bias schematic |
-| TIA phase margin | ≥ 45 deg | 64.01 deg (tt 64.52) | tia_loop, ff_hot | schematic copy |
-| Delta-VBE loop margin below unity gain | ≥ 6 dB | 9.775 dB | dvbe_loop, tt | schematic copy |
-| TIA kick residual after 1 ns | ≤ 5 % | 0.3496 % (tt 0.3236) | tia_kick, ff_hot | core, regulator extracted; bias schematic |
+| Largest VREG over battery edges, ramp, EN toggles and brown-out | ≤ 1.5 V | 1.456 V | startup, ff_hot vdd=2.4 | core, regulator extracted; bias schematic |
+| Largest VREG over the same events at ss, 85 C | ≤ 1.5 V | 1.462 V | startup, ss_cold temp=85 vdd=3.6 | core, regulator extracted; bias schematic |
+| VREG settled after a brown-out to 1.5 V | ≤ 20 us | 7.49 us | startup, ss_cold vdd=2.4 | core, regulator extracted; bias schematic |
+| Largest npn13G2 VCE over start-up, battery edges and brown-out | ≤ 1.5 V | 1.23 V | startup, ss_cold vdd=3.6 | core, regulator extracted; bias schematic |
+| Largest sg13_hv device voltage over start-up, battery edges and brown-out | ≤ 3.3 V | 3.153 V | startup, ff_hot vdd=3.6 | core, regulator extracted; bias schematic |
+| Largest sg13_lv device voltage over start-up, battery edges and brown-out | ≤ 1.5 V | 0.8084 V | startup, tt vdd=3.6 | core, regulator extracted; bias schematic |
+| Largest sg13_hv device voltage with EN low | ≤ 3.3 V | 3.596 V | standby, ss_cold vdd=3.6 | core, regulator extracted; bias schematic |
+| Largest sg13_lv device voltage with EN low | ≤ 1.5 V | 0.008268 V | standby, tt vdd=2.4 | core, regulator extracted; bias schematic |
+| Battery current with EN low | ≤ 1 uA | 0.1195 uA | startup, ff_hot vdd=3.6 | core, regulator extracted; bias schematic |
+| Largest npn13G2 VCE, -10 dBm burst at eight onset phases | ≤ 1.6 V | 1.590 V | vce, ss_cold vdd=3.0 | core, regulator extracted; bias schematic |
+| Largest sg13_lv device voltage, RF at -30 and -10 dBm | ≤ 1.5 V | 1.217 V | vce, ss_cold vdd=2.4 | core, regulator extracted; bias schematic |
+| Largest sg13_hv device voltage, RF at -30 and -10 dBm | ≤ 3.3 V | 2.402 V | vce, ff_hot vdd=3.6 | core, regulator extracted; bias schematic |
+| Gain drop from -50 to -30 dBm | ≤ 1 dB | 0.5014 dB | vce, tt vdd=2.4 | core, regulator extracted; bias schematic |
+| Lowest gain over battery and temperature | ≥ 22 dB | 23.8 dB (tt 25.4) | spread, ss_cold | core, regulator extracted; bias schematic |
+| LNA noise figure at -40 and 85 C | ≤ 3.5 dB | 2.675 dB | lna_noise, ss_cold temp=85 | core, regulator extracted; bias schematic |
+| S11 at -40 and 85 C | ≤ -9 dB | -12.23 dB | lna_sparam, ff_hot temp=-40 | core, regulator extracted; bias schematic |
+| Conversion gain, 10 mismatch samples at ss, 85 C | ≥ 22 dB | 22.61 dB | receive, ss_cold temp=85 sample 1 | core, regulator extracted; bias schematic |
+| Conversion gain, mean less three sigma at ss, 85 C | ≥ 22 dB | 22.05 dB | receive, ss_cold temp=85, 3sigma of 10 samples | core, regulator extracted; bias schematic |
+| TIA phase margin | ≥ 45 deg | 64.18 deg (tt 64.73) | tia_loop, ff_hot | schematic copy |
+| Delta-VBE loop margin below unity gain | ≥ 6 dB | 9.808 dB | dvbe_loop, tt | schematic copy |
+| TIA kick residual after 1 ns | ≤ 5 % | 0.3641 % (tt 0.3339) | tia_kick, ff_hot | core, regulator extracted; bias schematic |
 
-The gain's mismatch sigma on CI's ten samples is 0.72 dB at tt and 0.78 dB
-at slow and hot, where the lowest sample is 21.68 dB and the mean less three
-sigma 21.30 dB, so both slow-hot rows stay in `signoff/pending`. The samples
-draw differently from the last design's, because the extracted regulator's
-fingers take mismatch draws of their own. The -10 dBm burst, the absolute
-maximum RF input, starts at eight phases an eighth of an LO period apart,
-and takes Q5 to 1.594 V at ss_cold at the worst of them, whatever the
-battery, 6 mV under the kit's 1.6 V, where the IF clamps hold each pin about
-0.6 V above VREG. Over the next 480 ns the IF common mode recovers, and Q5
-peaks again at 1.504 V at ss_cold, 169 ns after the onset
-(`doc/overload.rst`). The largest lv and hv device voltages of that 500 ns
-record lie at or under those of vce, whose burst runs stop 10.7 ns after the
-first onset. Start-up takes up to 9.4 us, because the soft start ramps the
-reference again at every enable, and the largest sg13_hv voltage over
-start-up is 3.15 V at ff_hot and 3.6 V. VREG's largest value, 1.452 V at tt and
-3.6 V, comes when EN falls and the core's current stops before the pass gate
-is held. Q4's lowest V_CE at -30 dBm is 0.33 V at ss_cold, under the 0.4 V
+The gain's mismatch sigma on CI's ten samples is 0.55 dB at tt and 0.57 dB
+at slow and hot, where the lowest sample is 22.61 dB and the mean less three
+sigma 22.05 dB, so both slow-hot rows are met, the three-sigma row by a
+small margin. Thirty samples give 0.45 and 0.46 dB (`doc/mismatch.rst`),
+still over the 0.35 dB aimed at. The -10 dBm burst, the absolute maximum RF
+input, starts at eight phases an eighth of an LO period apart, and takes Q5
+to 1.590 V at ss_cold at the worst of them, under the kit's 1.6 V, where the
+IF clamps hold each pin about 0.6 V above VREG. At the crossing ss_bcs the
+same burst reaches 1.626 V (`doc/crossings.rst`). Over the next 480 ns the
+IF common mode recovers, and Q5 peaks again at 1.504 V at ss_cold, 169 ns
+after the onset (`doc/overload.rst`). Start-up takes up to 9.7 us, because
+the soft start ramps the reference again at every enable. A battery
+brown-out to 1.5 V for 5 us trips the regulator's battery detector, and VREG
+comes back through the soft start within 7.5 us with no overshoot. VREG's
+largest value, 1.462 V at ss, 85 C and 3.6 V (1.454 V at tt), comes when EN
+falls and the core's current stops before the pass gate is held. With EN low
+at 3.6 V the regulator's pass stack puts 3.596 V across M_SENSE at ss_cold
+and 3.310 V at tt, over the 3.3 V sg13_hv rating (`standby` bench), which is
+open. Q4's lowest V_CE at -30 dBm is 0.33 V at ss_cold, under the 0.4 V
 where the HBT model's measurements start, and is left to the LO buffer. The
-crossings of the locked corners in `doc/crossings.rst` were recorded before
-this design's IF shunts and clamps, unit input stage and regulator repair,
-and were not run again.
+crossings in `doc/crossings.rst` and the board-part tolerances in
+`doc/board.rst`, slow and hot included, were recorded on this design.
 
 The plot below shows the conversion gain of the `spread` bench at the three
 corners. It is drawn by `doc/plots/gain_spread.py` from the runs of
@@ -159,7 +164,7 @@ runs the receive bench once at the typical corner, printing its figures
 (`CORNER=ss_cold` picks another corner). `make sim BENCH=startup` runs any
 other bench the same way. Both leave out the mismatch samples, which `make
 test` runs. `make layout` draws the two cells alone. `make crossings`
-runs the short benches once at nine crossed corners outside CI (about 15
+runs the short benches once at nine crossed corners outside CI (about 17
 minutes on 3 cores) and writes their figures into `doc/crossings.rst`. PDK_ROOT
 defaults to `/opt/pdk` and PYTHON_EXE, the Python with the klayout module, to
 `/opt/eda/bin/python3`.
@@ -172,8 +177,12 @@ IF chokes off nominal, `doc/board.rst`), `make overload-recovery` (a
 -10 dBm burst held to 500 ns, `doc/overload.rst`), `make mismatch` (the
 mismatch sensitivity run) and `make mismatch-extracted` (30 samples at tt
 and at slow and hot on the extracted core), both in `doc/mismatch.rst`.
-Every record but the overload recovery was made with the regulator's
-schematic and before the windows of 5 IF periods, and was not run again.
+The board tolerances, the 30-sample record and the crossings were made on
+this design. The overload recovery was made before the split bias core, the
+smaller C_B and the battery detector. The trim table and the power sweep
+were made with the regulator's schematic and before the windows of 5 IF
+periods, the unit input stage and the IF and regulator repairs. None of
+these three was run again.
 After `make test` and `make crossings`, `make datasheet-tables` writes the
 datasheet's characteristics and headroom tables and `make plots` redraws
 its curves.
@@ -190,16 +199,15 @@ and the regulator, runs the pytest tests of the measurement code, runs
 `signoff run` on every configuration in `signoff/` at once, prints each
 run's output when all are done, and prints `signoff/pending`. The last run
 of `.ci/run`, on a clean clone with a copy of the shared documents beside
-it, an empty HOME and 8 cores and nothing else running, took 17 minutes 36
-seconds (130 CPU minutes). The spec check of `signoff/gimlet_front.toml`
-took 13 minutes and its two planted faults 4 minutes, while
-`signoff/core.toml` and `signoff/regulator.toml` ran beside it. Three
-earlier runs of nearly the same benches took 28, 31.5 and 31.3 minutes, with
-the runs of the benches that did not change 30 to 85 % longer than in the
-last run, so this machine's speed varies and CI's time with it.
+it, an empty HOME and 8 cores and nothing else running, took 15 minutes 2
+seconds. The spec check of `signoff/gimlet_front.toml` took 11.7 minutes and
+its two planted faults 2.9 minutes, while `signoff/core.toml` and
+`signoff/regulator.toml` ran beside it. Earlier runs of nearly the same
+benches took 17.6 to 31.6 minutes, with the runs of unchanged benches up to
+85 % longer, so this machine's speed varies and CI's time with it.
 `signoff/core.toml` and `signoff/regulator.toml` end in SIGNOFF PASS and
-`signoff/gimlet_front.toml` in SIGNOFF OPEN, with the two slow-hot mismatch
-rows in `signoff/pending`, and `.ci/run` exits 0.
+`signoff/gimlet_front.toml` in SIGNOFF OPEN, with the standby stress row in
+`signoff/pending`, and `.ci/run` exits 0.
 
 The table below gives the run time of every bench in that spec check, as
 `python3 -m gimlet.runtimes build/signoff/gimlet_front/spec` reads it from
@@ -209,28 +217,31 @@ and so take about three times their run time in CPU.
 
 | Bench | Runs | Run time, s | Longest run, s |
 |---|---|---|---|
-| vce | 9 | 2676 | 360 |
-| spread | 3 | 928 | 316 |
-| receive | 23 | 772 | 57 |
-| startup | 16 | 691 | 48 |
-| model | 3 | 580 | 200 |
-| ldo_loop | 3 | 223 | 100 |
-| lna_sparam | 9 | 105 | 19 |
-| tia_kick | 3 | 66 | 23 |
-| lna_noise | 9 | 48 | 10 |
-| dvbe_loop | 3 | 12 | 4 |
-| tia_loop | 3 | 11 | 5 |
-| all | 84 | 6114 | 360 |
+| vce | 9 | 2194 | 312 |
+| startup | 18 | 912 | 59 |
+| receive | 23 | 738 | 46 |
+| spread | 3 | 711 | 246 |
+| model | 3 | 517 | 174 |
+| ldo_loop | 3 | 210 | 90 |
+| lna_sparam | 9 | 102 | 20 |
+| tia_kick | 3 | 59 | 21 |
+| lna_noise | 9 | 39 | 7 |
+| standby | 6 | 12 | 2 |
+| dvbe_loop | 3 | 10 | 4 |
+| tia_loop | 3 | 9 | 3 |
+| all | 92 | 5512 | 312 |
 
 vce is the longest, because it runs the -10 dBm burst at eight onset phases
 of the LO. The design review's clean-clone run of the previous design took
 53 minutes and 335 CPU minutes. The windows of 5 IF periods
 (`doc/run_cost.rst`), the model's parallel sweeps and a coarser step in the
-start-up bench brought the CPU time to 130 minutes, with the regulator now
-extracted in every macro run and vce running eight bursts in place of one.
-ngspice's KLU solver runs in the start-up bench alone, because elsewhere it
-lost the whole macro's operating point in one run in four to seven, and
-saved 16 % where it worked (`doc/failures.rst`, section 16).
+start-up bench cut that, with the regulator now extracted in every macro run
+and vce running eight bursts in place of one. The brown-out raised the mean
+start-up run from 43 to 51 s, and the standby bench, an operating point,
+takes 2 s a run. The CPU time of this last run was not measured. ngspice's
+KLU solver runs in the start-up bench alone, because elsewhere it lost the
+whole macro's operating point in one run in four to seven, and saved 16 %
+where it worked (`doc/failures.rst`, section 16).
 
 | Folder | Contents |
 |---|---|
@@ -268,19 +279,18 @@ off. SIGNOFF OPEN means that everything that failed is listed in
 ## 6 Open points
 
 `signoff/pending` lists four items. The image rejection stretch row is
-missed (-1.17 dB at ss_cold), as the design review expected. With the
-regulator extracted, its fingers take mismatch draws of their own, so CI's
-ten samples now draw differently. At slow and hot the lowest sample is
-21.68 dB and the mean less three sigma 21.30 dB, both under their 22 dB
-rows, and the sigma of 0.72 to 0.78 dB misses the 0.35 dB aimed at, because
-the ΔVBE core and the mixer's Q4r replica, which set most of the spread, are
-not split further (`doc/mismatch.rst`). Q4's V_CE at -30 dBm falls to
-0.33 V at ss_cold, and Q5 reaches 1.594 V at the onset of a -10 dBm burst,
-6 mV under the kit's rating, at the worst of eight onset phases. Q3's
-current source in the LNA uses two sg13_lv_pmos devices on the 1.4 V rail,
-because an hv device would need more gate drive than the rail gives. The
-crossings, the trim table, the whole-path power sweep, the board-part
-tolerances and the 30-sample mismatch record were made with the regulator's
-schematic and the longer windows, and the crossings, the trim table and the
-power sweep before the unit input stage and the IF and regulator repairs.
-None was run again.
+missed (-1.05 dB at ss_cold), as the design review expected. The gain's
+mismatch sigma at slow and hot is 0.46 dB on 30 samples against the 0.35 dB
+aimed at, because the ΔVBE core and the mixer tail, where Q4's three slices
+now weigh as much as the replica, still set most of the spread
+(`doc/mismatch.rst`). With EN low at 3.6 V, MID and SENSE_MID in the
+regulator's pass stack lie between two off devices, and the operating point
+leaves M_SENSE at 3.596 V at ss_cold and 3.310 V at tt, over the 3.3 V
+rating, so the row standby_hv_stress is open until a device holds those
+nodes (`doc/failures.rst`, section 26). At the crossing ss_bcs the -10 dBm
+burst takes Q5 to 1.626 V against the kit's 1.6 V. Q4's V_CE at -30 dBm
+falls to 0.33 V at ss_cold. Q3's current source in the LNA uses two
+sg13_lv_pmos devices on the 1.4 V rail, because an hv device would need more
+gate drive than the rail gives. The trim table and the whole-path power
+sweep were made before the unit input stage and the IF and regulator
+repairs and were not run again.

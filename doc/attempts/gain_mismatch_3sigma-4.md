@@ -99,3 +99,27 @@ mixer tail, so a further cut there needs Q4 in more slices as well. With the
 input pair, which gave 0.21 dB before its split into units (doc/mismatch.rst
 section 8) and was not run here, these groups add up to about 0.3 dB, so the
 extracted runs spread more than the schematic groups explain.
+
+## On the final design
+
+The split was then merged with the smaller C_B of the input match and the
+regulator's battery detector. The detector's devices take mismatch draws of
+their own, so CI's ten samples are new draws again. `make mismatch-extracted`
+was run on that design (core and regulator extracted, ptat_bias schematic),
+and the table below gives its figures.
+
+| Run | Samples | Gain mean (dB) | Gain sigma (dB) | Lowest (dB) | Mean less three sigma (dB) | Current mean (mA) | Current sigma (mA) |
+|-----|---------|----------------|-----------------|-------------|----------------------------|-------------------|--------------------|
+| tt, CI's samples | 10 | 25.85 | 0.55 | 24.72 (sample 1) | 24.20 | 7.707 | 0.345 |
+| tt, seeds 1 to 30 | 30 | 25.81 | 0.45 | 24.72 (sample 1) | 24.48 | 7.728 | 0.281 |
+| ss, wcs, 2.4 V, 85 C, CI's samples | 10 | 23.76 | 0.57 | 22.61 (sample 1) | 22.05 | 6.561 | 0.278 |
+| ss, wcs, 2.4 V, 85 C, seeds 1 to 30 | 30 | 23.72 | 0.46 | 22.61 (sample 1) | 22.34 | 6.589 | 0.233 |
+
+The nominal gain is 25.89 dB at tt and 23.80 dB at slow and hot. On CI's
+samples the mean less three sigma at slow and hot is 22.05 dB, so
+gain_mismatch_slow_hot_3sigma is met by 0.05 dB, and every sample stays
+above 22 dB. The margin is within what another set of ten draws can move,
+because the 30 samples give a sigma of 0.46 dB, still over the 0.35 dB
+aimed at. The gain follows the battery current with a correlation of 0.91
+on 30 samples at both corners (1.4 dB per mA at tt, 1.8 dB per mA at slow
+and hot).
