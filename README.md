@@ -80,7 +80,7 @@ absolute maximum ratings, the curves, the trim table and the board-part
 tolerances.
 
 The project's own rows hold every device to its rating over start-up,
-battery connection and RF overload, show each loop stable and hold the gain
+battery connection, brown-out, standby and RF overload, show each loop stable and hold the gain
 at slow and hot under mismatch.
 
 | Row | Limit | Worst figure | Bench, corner | Netlist |
