@@ -199,11 +199,13 @@ and the regulator, runs the pytest tests of the measurement code, runs
 `signoff run` on every configuration in `signoff/` at once, prints each
 run's output when all are done, and prints `signoff/pending`. The last run
 of `.ci/run`, on a clean clone with a copy of the shared documents beside
-it, an empty HOME and 8 cores and nothing else running, took 15 minutes 2
-seconds. The spec check of `signoff/gimlet_front.toml` took 11.7 minutes and
-its two planted faults 2.9 minutes, while `signoff/core.toml` and
-`signoff/regulator.toml` ran beside it. Earlier runs of nearly the same
-benches took 17.6 to 31.6 minutes, with the runs of unchanged benches up to
+it, an empty HOME and 8 cores and nothing else running, took 16 minutes 34
+seconds. The spec check of `signoff/gimlet_front.toml` took 13.0 minutes and
+its two planted faults 3.3 minutes, while `signoff/core.toml` and
+`signoff/regulator.toml` ran beside it. The run before it, of the same
+design before the last changes to the documents, gave the same figures in
+15 minutes 2 seconds. Earlier runs of nearly the same benches took 17.6 to
+31.6 minutes, with the runs of unchanged benches up to
 85 % longer, so this machine's speed varies and CI's time with it.
 `signoff/core.toml` and `signoff/regulator.toml` end in SIGNOFF PASS and
 `signoff/gimlet_front.toml` in SIGNOFF OPEN, with the standby stress row in
@@ -217,31 +219,32 @@ and so take about three times their run time in CPU.
 
 | Bench | Runs | Run time, s | Longest run, s |
 |---|---|---|---|
-| vce | 9 | 2194 | 312 |
-| startup | 18 | 912 | 59 |
-| receive | 23 | 738 | 46 |
-| spread | 3 | 711 | 246 |
-| model | 3 | 517 | 174 |
-| ldo_loop | 3 | 210 | 90 |
-| lna_sparam | 9 | 102 | 20 |
-| tia_kick | 3 | 59 | 21 |
-| lna_noise | 9 | 39 | 7 |
-| standby | 6 | 12 | 2 |
-| dvbe_loop | 3 | 10 | 4 |
-| tia_loop | 3 | 9 | 3 |
-| all | 92 | 5512 | 312 |
+| vce | 9 | 2382 | 338 |
+| startup | 18 | 1067 | 73 |
+| receive | 23 | 860 | 45 |
+| spread | 3 | 742 | 251 |
+| model | 3 | 528 | 181 |
+| ldo_loop | 3 | 197 | 88 |
+| lna_sparam | 9 | 112 | 16 |
+| tia_kick | 3 | 90 | 31 |
+| lna_noise | 9 | 45 | 6 |
+| standby | 6 | 16 | 3 |
+| dvbe_loop | 3 | 15 | 6 |
+| tia_loop | 3 | 13 | 5 |
+| all | 92 | 6067 | 338 |
 
 vce is the longest, because it runs the -10 dBm burst at eight onset phases
 of the LO. The design review's clean-clone run of the previous design took
 53 minutes and 335 CPU minutes. The windows of 5 IF periods
 (`doc/run_cost.rst`), the model's parallel sweeps and a coarser step in the
 start-up bench cut that, with the regulator now extracted in every macro run
-and vce running eight bursts in place of one. The brown-out raised the mean
-start-up run from 43 to 51 s, and the standby bench, an operating point,
-takes 2 s a run. The CPU time of this last run was not measured. ngspice's
-KLU solver runs in the start-up bench alone, because elsewhere it lost the
-whole macro's operating point in one run in four to seven, and saved 16 %
-where it worked (`doc/failures.rst`, section 16).
+and vce running eight bursts in place of one. The brown-out takes each
+start-up run from about 12,200 to 14,600 to 16,800 time points, and the
+standby bench, an operating point, takes 2 to 3 s a run. The CPU time of
+this last run was not measured. ngspice's KLU solver runs in the start-up
+bench alone, because elsewhere it lost the whole macro's operating point in
+one run in four to seven, and saved 16 % where it worked
+(`doc/failures.rst`, section 16).
 
 | Folder | Contents |
 |---|---|
