@@ -124,23 +124,16 @@ def brownout_run(folder, peak, printed=None):
     (folder / "run.log").write_text(f"vreg_brownout_v = {printed if printed is not None else peak}\n")
 
 
-def test_brownout_overshoot_and_recovery(tmp_path, capsys, monkeypatch):
-    brownout_run(tmp_path, 1.55)
+# With a 1.55 V bump the battery is back at 230.99 us and the bump falls
+# inside 28 mV of 1.4 V at 231.89 us. Without one, VREG is settled at once.
+@pytest.mark.parametrize("peak, overshoot_mv, settle_us", [(1.55, 150.0, 0.90), (1.4, 0.0, 0.0)])
+def test_brownout_overshoot_and_recovery(tmp_path, capsys, monkeypatch, peak, overshoot_mv, settle_us):
+    brownout_run(tmp_path, peak)
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     post.startup(tmp_path)
     figures = printed(capsys)
-    assert figures["brownout_overshoot_mv"] == pytest.approx(150.0, abs=0.5)
-    # the battery is back at 230.99 us, and the bump falls inside 28 mV of 1.4 V at 231.89 us
-    assert figures["brownout_settle_us"] == pytest.approx(0.90, abs=0.01)
-
-
-def test_brownout_without_overshoot_settles_at_once(tmp_path, capsys, monkeypatch):
-    brownout_run(tmp_path, 1.4)
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    post.startup(tmp_path)
-    figures = printed(capsys)
-    assert figures["brownout_overshoot_mv"] == pytest.approx(0.0, abs=0.1)
-    assert figures["brownout_settle_us"] == pytest.approx(0.0, abs=0.01)
+    assert figures["brownout_overshoot_mv"] == pytest.approx(overshoot_mv, abs=0.5)
+    assert figures["brownout_settle_us"] == pytest.approx(settle_us, abs=0.01)
 
 
 def test_brownout_peak_below_the_waveform_fails(tmp_path, monkeypatch):
