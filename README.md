@@ -199,12 +199,12 @@ and the regulator, runs the pytest tests of the measurement code, runs
 `signoff run` on every configuration in `signoff/` at once, prints each
 run's output when all are done, and prints `signoff/pending`. The last run
 of `.ci/run`, on a clean clone with a copy of the shared documents beside
-it, an empty HOME and 8 cores and nothing else running, took 16 minutes 34
-seconds. The spec check of `signoff/gimlet_front.toml` took 13.0 minutes and
-its two planted faults 3.3 minutes, while `signoff/core.toml` and
-`signoff/regulator.toml` ran beside it. The run before it, of the same
-design before the last changes to the documents, gave the same figures in
-15 minutes 2 seconds. Earlier runs of nearly the same benches took 17.6 to
+it, an empty HOME and 8 cores and nothing else running, took 16 minutes 18
+seconds. The spec check of `signoff/gimlet_front.toml` took 13.2 minutes and
+its two planted faults 2.7 minutes, while `signoff/core.toml` and
+`signoff/regulator.toml` ran beside it. Two runs before it, of the same
+design with earlier versions of the documents and tests, gave the same
+figures in 15 minutes 2 seconds and 16 minutes 34 seconds. Earlier runs of nearly the same benches took 17.6 to
 31.6 minutes, with the runs of unchanged benches up to
 85 % longer, so this machine's speed varies and CI's time with it.
 `signoff/core.toml` and `signoff/regulator.toml` end in SIGNOFF PASS and
@@ -219,19 +219,19 @@ and so take about three times their run time in CPU.
 
 | Bench | Runs | Run time, s | Longest run, s |
 |---|---|---|---|
-| vce | 9 | 2382 | 338 |
-| startup | 18 | 1067 | 73 |
-| receive | 23 | 860 | 45 |
-| spread | 3 | 742 | 251 |
-| model | 3 | 528 | 181 |
-| ldo_loop | 3 | 197 | 88 |
-| lna_sparam | 9 | 112 | 16 |
-| tia_kick | 3 | 90 | 31 |
-| lna_noise | 9 | 45 | 6 |
-| standby | 6 | 16 | 3 |
-| dvbe_loop | 3 | 15 | 6 |
-| tia_loop | 3 | 13 | 5 |
-| all | 92 | 6067 | 338 |
+| vce | 9 | 2626 | 324 |
+| spread | 3 | 995 | 339 |
+| startup | 18 | 882 | 58 |
+| receive | 23 | 757 | 64 |
+| model | 3 | 507 | 176 |
+| ldo_loop | 3 | 196 | 88 |
+| lna_sparam | 9 | 109 | 24 |
+| tia_kick | 3 | 57 | 20 |
+| lna_noise | 9 | 42 | 8 |
+| standby | 6 | 12 | 2 |
+| dvbe_loop | 3 | 10 | 4 |
+| tia_loop | 3 | 8 | 3 |
+| all | 92 | 6202 | 339 |
 
 vce is the longest, because it runs the -10 dBm burst at eight onset phases
 of the LO. The design review's clean-clone run of the previous design took
