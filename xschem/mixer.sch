@@ -26,7 +26,7 @@ T {50 Ohm LO termination} 330 -130 0 1 0.2 0.2 {}
 T {1.35 pF, small against Q5 input} 960 -280 0 0 0.2 0.2 {}
 T {2.2 kOhm, equal to R_B5} 2310 -370 0 0 0.2 0.2 {}
 T {2.4 pF, Q6 base at AC ground} 2430 -170 0 0 0.2 0.2 {}
-T {Q4 slice, 1 mA at 100 uA per emitter like Q4r} 1310 188 0 0 0.2 0.2 {}
+T {Q4 slice, 1 mA at 100 uA per emitter, three times the density of Q4r} 1310 188 0 0 0.2 0.2 {}
 T {R_E4 rsil share, tracks 1/gm4} 1370 290 0 0 0.2 0.2 {}
 T {R_E4 rppd share, sets the gain slope} 1370 430 0 0 0.2 0.2 {}
 T {Q4 slice, 1 mA} 1860 188 0 0 0.2 0.2 {}
