@@ -564,12 +564,11 @@ signoff/pending.
 27 Burst over the rating at a crossing
 --------------------------------------
 
-**The -10 dBm burst takes Q5 to 1.626 V at the crossing ss_bcs** (ss
-devices with bcs passives, -40 °C, 2.4 V; ``make crossings``, core and
-regulator extracted), against the kit's 1.6 V, while the locked corners
-stay at or under 1.590 V (``vce``, CI). The IF clamps hold each pin at
-VREG plus the clamp's |Vtp|, which is largest at ss and -40 °C, and the bcs
-passives there give the switching pair's tail its deepest RF trough, so the
-peak V_CE is largest where both meet. The vce bench runs only the locked
-corners, so no CI row saw it before the burst rows were added to the
+**The -10 dBm burst takes Q5 to 1.626 V at the crossing ss_bcs** (ss devices
+with bcs passives, -40 °C, 2.4 V; ``make crossings``, core and regulator
+extracted), against the kit's 1.6 V, while the locked corners stay at or
+under 1.590 V (``vce``, CI). The IF clamps hold each pin at VREG plus the
+clamp's |Vtp|, which is largest at ss and -40 °C. Why the bcs passives raise
+the peak 36 mV over ss_cold's was not examined. The vce bench runs only the
+locked corners, so no CI row saw it before the burst rows were added to the
 crossings. No fix is drawn yet, and the figure is listed in signoff/pending.
