@@ -199,17 +199,18 @@ and the regulator, runs the pytest tests of the measurement code, runs
 `signoff run` on every configuration in `signoff/` at once, prints each
 run's output when all are done, and prints `signoff/pending`. The last run
 of `.ci/run`, on a clean clone with a copy of the shared documents beside
-it, an empty HOME and 8 cores and nothing else running, took 16 minutes 18
-seconds. The spec check of `signoff/gimlet_front.toml` took 13.2 minutes and
-its two planted faults 2.7 minutes, while `signoff/core.toml` and
-`signoff/regulator.toml` ran beside it. Two runs before it, of the same
+it, an empty HOME and 8 cores and nothing else running, took 16 minutes 51
+seconds. The spec check of `signoff/gimlet_front.toml` took 12.3 minutes and
+its two planted faults 4.1 minutes, while `signoff/core.toml` and
+`signoff/regulator.toml` ran beside it. Three runs before it, of the same
 design with earlier versions of the documents and tests, gave the same
-figures in 15 minutes 2 seconds and 16 minutes 34 seconds. Earlier runs of nearly the same benches took 17.6 to
-31.6 minutes, with the runs of unchanged benches up to
-85 % longer, so this machine's speed varies and CI's time with it.
-`signoff/core.toml` and `signoff/regulator.toml` end in SIGNOFF PASS and
-`signoff/gimlet_front.toml` in SIGNOFF OPEN, with the standby stress row in
-`signoff/pending`, and `.ci/run` exits 0.
+figures in 15 minutes 2 seconds, 16 minutes 34 seconds and 16 minutes 18
+seconds. Earlier runs of nearly the same benches took 17.6 to 31.6 minutes,
+with the runs of unchanged benches up to 85 % longer, so this machine's
+speed varies and CI's time with it. `signoff/core.toml` and
+`signoff/regulator.toml` end in SIGNOFF PASS and `signoff/gimlet_front.toml`
+in SIGNOFF OPEN, with the standby stress row in `signoff/pending`, and
+`.ci/run` exits 0.
 
 The table below gives the run time of every bench in that spec check, as
 `python3 -m gimlet.runtimes build/signoff/gimlet_front/spec` reads it from
@@ -219,19 +220,19 @@ and so take about three times their run time in CPU.
 
 | Bench | Runs | Run time, s | Longest run, s |
 |---|---|---|---|
-| vce | 9 | 2626 | 324 |
-| spread | 3 | 995 | 339 |
-| startup | 18 | 882 | 58 |
-| receive | 23 | 757 | 64 |
-| model | 3 | 507 | 176 |
-| ldo_loop | 3 | 196 | 88 |
-| lna_sparam | 9 | 109 | 24 |
-| tia_kick | 3 | 57 | 20 |
-| lna_noise | 9 | 42 | 8 |
+| vce | 9 | 2317 | 311 |
+| startup | 18 | 915 | 56 |
+| spread | 3 | 797 | 272 |
+| receive | 23 | 794 | 52 |
+| model | 3 | 491 | 165 |
+| ldo_loop | 3 | 185 | 79 |
+| lna_sparam | 9 | 105 | 17 |
+| tia_kick | 3 | 84 | 31 |
+| lna_noise | 9 | 41 | 8 |
+| dvbe_loop | 3 | 15 | 6 |
+| tia_loop | 3 | 12 | 5 |
 | standby | 6 | 12 | 2 |
-| dvbe_loop | 3 | 10 | 4 |
-| tia_loop | 3 | 8 | 3 |
-| all | 92 | 6202 | 339 |
+| all | 92 | 5767 | 311 |
 
 vce is the longest, because it runs the -10 dBm burst at eight onset phases
 of the LO. The design review's clean-clone run of the previous design took
