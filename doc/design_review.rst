@@ -606,3 +606,9 @@ shows, and both are listed in signoff/pending.
      - Stated in the datasheet beside the VREG rating, with the peak from
        the run that has the regulator extracted.
      - ``startup`` vreg_peak_v at tt and 3.6 V
+   * - E9
+     - minor
+     - The pin table claimed every current off with EN low, an EN current
+       range without its corners, and a VREG rating without load edges.
+     - The EN, VREF and VREG rows now say what holds.
+     - datasheet sections 2 and 3
