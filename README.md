@@ -199,21 +199,24 @@ and the regulator, runs the pytest tests of the measurement code, runs
 `signoff run` on every configuration in `signoff/` at once, prints each
 run's output when all are done, and prints `signoff/pending`. The last run
 of `.ci/run`, on a clean clone with a copy of the shared documents beside
-it, an empty HOME and 8 cores and nothing else running, took 16 minutes 51
-seconds. The spec check of `signoff/gimlet_front.toml` took 12.3 minutes and
-its two planted faults 4.1 minutes, while `signoff/core.toml` and
-`signoff/regulator.toml` ran beside it. Three runs before it, of the same
-design with earlier versions of the documents and tests, gave the same
-figures in 15 minutes 2 seconds, 16 minutes 34 seconds and 16 minutes 18
-seconds. Earlier runs of nearly the same benches took 17.6 to 31.6 minutes,
-with the runs of unchanged benches up to 85 % longer, so this machine's
-speed varies and CI's time with it. `signoff/core.toml` and
-`signoff/regulator.toml` end in SIGNOFF PASS and `signoff/gimlet_front.toml`
-in SIGNOFF OPEN, with the standby stress row in `signoff/pending`, and
-`.ci/run` exits 0.
+it, an empty HOME and 8 cores and nothing else started beside it, took 46
+minutes 19 seconds, and the clean-clone run before it, of the same netlists,
+45 minutes 42 seconds. In the last run the spec check of
+`signoff/gimlet_front.toml` took 37.8 minutes and its two planted faults 7.5
+minutes, while `signoff/core.toml` and `signoff/regulator.toml` ran beside
+it. Its benches took 2.5 to 3.5 times as long as in an earlier run of the
+same design, which took 16 minutes 51 seconds and whose bench times are in
+the table below, and one look at `ps` during it showed each ngspice process
+at about 55 % of a core. Four runs of this design took 15 minutes 2 seconds
+to 16 minutes 51 seconds, and earlier runs of nearly the same benches 17.6
+to 31.6 minutes, so this machine's speed varies and CI's time with it.
+`signoff/core.toml` and `signoff/regulator.toml` end in SIGNOFF PASS and
+`signoff/gimlet_front.toml` in SIGNOFF OPEN, with the standby stress row in
+`signoff/pending`, and `.ci/run` exits 0.
 
-The table below gives the run time of every bench in that spec check, as
-`python3 -m gimlet.runtimes build/signoff/gimlet_front/spec` reads it from
+The table below gives the run time of every bench in the spec check of the
+16 minute 51 second run, as `python3 -m gimlet.runtimes
+build/signoff/gimlet_front/spec` reads it from
 the run folders. Each run is one ngspice process on one thread, except the
 model's, which run three power-sweep decks and a receive deck side by side
 and so take about three times their run time in CPU.
