@@ -319,8 +319,8 @@ read from the written GDS.
      - 420-cut stacks, Metal5 and TopMetal1 plane, TopMetal2 9.9 um wide
      - 1 nH bond wire, about 10 ohm
    * - RF_IN, pad edge to both Q1a bases
-     - 0.13 ohm
-     - 224-cut stacks across each device, TopMetal1 and TopMetal2
+     - 0.14 ohm
+     - 224-cut stacks across each device, TopMetal1, and TopMetal2 over the first 49 um from the edge, where it runs 2.1 um from RF_E's (TM2.bR allows that for 50 um at most)
      - bases, 50 ohm source
    * - Q4r emitter to the VSS bus
      - 0.86 ohm

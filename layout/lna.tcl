@@ -357,10 +357,12 @@ proc draw_lna {x0 y0} {
     lna_rect metal3 {$qa1 - 0.925} {$yA + 4.5} {$x_a_end + 0.925} {$yA + 6.5}
 
     # RF_IN in TopMetal1 from the left edge over C_BE's top plate to every
-    # base, doubled in TopMetal2 for less than 50 um, because a longer run
-    # beside RF_E's TopMetal2 would need 5 um of space
+    # base, doubled in TopMetal2. The core carries that TopMetal2 on to its
+    # own left edge, at x = -lna_ox here, and the whole run stays under 50 um
+    # from that edge, because a longer run beside RF_E's 9.9 um TopMetal2
+    # would need 5 um of space (TM2.bR) where 2.1 um is drawn
     lna_rect metal6 0.5 {$yA - 12.0} {$x_a_end + 1.4} {$yA - 3.7}
-    set x_tm2 [expr {min($x_a_end + 1.4, 49.5)}]
+    set x_tm2 [expr {min($x_a_end + 1.4, 49.0 - $::lna_ox)}]
     lna_rect metal7 0.5 {$yA - 12.0} $x_tm2 {$yA - 4.0}
     lna_vias {4.6 + $cw(c_be) + 2.0} {$yA - 11.4} {$x_tm2 - 0.6} {$yA - 4.6} 6 7
     set port(RF_IN) [list metal7 1.5 [expr {$yA - 6}]]
