@@ -576,15 +576,16 @@ crossings. No fix is drawn yet, and the figure is listed in signoff/pending.
 28 RF_IN beside RF_E in TopMetal2
 ---------------------------------
 
-**RF_IN's TopMetal2 ran 52.1 um at 2.1 um from RF_E's 9.9 um TopMetal2 strap,**
-where the kit's rule TM2.bR asks for 5 um of space beside a line wider than
-5 um over a run of more than 50 um. The LNA kept its own TopMetal2 of RF_IN
-to 49 um, but the core carries both straps on to its left edge, 3.1 um
-further out, which made the run longer. The kit's KLayout deck, as the
-sign-off runs it and as ``run_drc.py`` runs it here with its defaults, gave
-no marker for it; a one-off KLayout space check of TopMetal2 with these
-three values, not committed, put one at (26.05, 43.15) um. The LNA now ends
-RF_IN's TopMetal2 49 um from the core's edge, so the same check finds none.
-RF_IN's TopMetal1 still reaches every base, and the route estimate in Core
-layout, section 5, rises from 0.13 to 0.14 ohm. ``receive`` on the extracted core
-at tt gave 25.8928 dB against 25.8920 dB before.
+**Cause: RF_IN's TopMetal2 ran 52.1 um at 2.1 um from RF_E's 9.9 um
+TopMetal2,** where the kit's rule TM2.bR asks for 5 um of space beside a
+line wider than 5 um over a run of more than 50 um. The LNA kept its own
+TopMetal2 of RF_IN under 50 um, but the core carries both straps on to its
+left edge, 3.1 um further out. The kit's KLayout deck, as the sign-off runs
+it and as ``run_drc.py`` runs it here with its defaults, reports no TM2.bR
+marker for such a run; a one-off KLayout space check of TopMetal2 with the
+rule's three values, not committed, placed one at (26.05, 43.15) um.
+
+**Fix: the LNA ends RF_IN's TopMetal2 49 um from the core's edge,** and the
+same one-off check finds no marker on the core. RF_IN's TopMetal1 still
+reaches every base, and the route estimate in Core layout, section 5, is
+0.14 ohm. ``receive`` on the extracted core at tt gives 25.8928 dB.
