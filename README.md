@@ -59,9 +59,9 @@ passives and HBT) and ff_hot (3.6 V, 85 C, bcs).
 |---|---|---|---|---|
 | Conversion gain at 179 MHz | ≥ 22 dB | 24.83 dB (tt 25.89) | receive, ss_cold | core, regulator extracted; bias schematic |
 | Conversion gain, 10 mismatch samples at tt | ≥ 22 dB | 24.72 dB | receive, tt sample 1 | core, regulator extracted; bias schematic |
-| Gain spread, 2.4 to 3.6 V and -40 to 85 C | ≤ 3 dB | 1.035 dB (tt 0.6611) | spread, ss_cold | core, regulator extracted; bias schematic |
-| LNA noise figure at 1575.42 MHz | ≤ 3.5 dB | 1.949 dB (tt 1.933) | lna_noise, ff_hot | core, regulator extracted; bias schematic |
-| S11 at 1575.42 MHz | ≤ -9 dB | -15.56 dB (tt -19.88) | lna_sparam, ff_hot | core, regulator extracted; bias schematic |
+| Gain spread, 2.4 to 3.6 V and -40 to 85 C | ≤ 3 dB | 1.035 dB (tt 0.6608) | spread, ss_cold | core, regulator extracted; bias schematic |
+| LNA noise figure at 1575.42 MHz | ≤ 3.5 dB | 1.948 dB (tt 1.933) | lna_noise, ff_hot | core, regulator extracted; bias schematic |
+| S11 at 1575.42 MHz | ≤ -9 dB | -15.55 dB (tt -19.88) | lna_sparam, ff_hot | core, regulator extracted; bias schematic |
 | Largest S11 at the RF_IN pad, 0.1 to 20 GHz | ≤ 0 dB | -0.1557 dB (tt -0.1628) | lna_sparam, ss_cold | core, regulator extracted; bias schematic |
 | Largest npn13G2 VCE, RF at -30 dBm | ≤ 1.5 V | 1.379 V | vce, ss_cold vdd=3.6 | core, regulator extracted; bias schematic |
 | Supply current at 3.0 V | ≤ 8.5 mA | 7.725 mA | receive, tt | core, regulator extracted; bias schematic |
@@ -69,10 +69,10 @@ passives and HBT) and ff_hot (3.6 V, 85 C, bcs).
 | Regulator phase margin at 1.5 mA | ≥ 55 deg | 78.17 deg (tt 81.19) | ldo_loop, ff_hot | regulator extracted; bias schematic |
 | Start-up settling | ≤ 20 us | 9.684 us | startup, ss_cold vdd=2.4 | core, regulator extracted; bias schematic |
 | Start-up settling, 10 mismatch samples at 2.4 V | ≤ 20 us | 8.741 us | startup, tt vdd=2.4 sample 9 | core, regulator extracted; bias schematic |
-| Input 1 dB compression | ≥ -30 dBm | -28.75 dBm (tt -28.39) | model, ss_cold | model; core, regulator extracted; bias schematic |
-| Model against transistors | ≤ 1 dB | 0.05733 dB (tt 0.05078) | model, ss_cold | model; core, regulator extracted; bias schematic |
-| SSB noise figure (stretch) | ≤ 8 dB | 5.767 dB (tt 5.58) | model, ss_cold | model; core, regulator extracted; bias schematic |
-| Image rejection (stretch) | ≥ 6 dB | -1.056 dB (tt -0.7268) | lna_sparam, ss_cold | core, regulator extracted; bias schematic |
+| Input 1 dB compression | ≥ -30 dBm | -28.75 dBm (tt -28.4) | model, ss_cold | model; core, regulator extracted; bias schematic |
+| Model against transistors | ≤ 1 dB | 0.05731 dB (tt 0.05077) | model, ss_cold | model; core, regulator extracted; bias schematic |
+| SSB noise figure (stretch) | ≤ 8 dB | 5.766 dB (tt 5.579) | model, ss_cold | model; core, regulator extracted; bias schematic |
+| Image rejection (stretch) | ≥ 6 dB | -1.055 dB (tt -0.7259) | lna_sparam, ss_cold | core, regulator extracted; bias schematic |
 
 The datasheet, `doc/datasheet.rst`, gives every figure with its minimum,
 typical and maximum, the blocks that were extracted in each run, the
@@ -87,20 +87,20 @@ at slow and hot under mismatch.
 |---|---|---|---|---|
 | Largest VREG over battery edges, ramp, EN toggles and brown-out | ≤ 1.5 V | 1.456 V | startup, ff_hot vdd=2.4 | core, regulator extracted; bias schematic |
 | Largest VREG over the same events at ss, 85 C | ≤ 1.5 V | 1.462 V | startup, ss_cold temp=85 vdd=3.6 | core, regulator extracted; bias schematic |
-| VREG settled after a brown-out to 1.5 V | ≤ 20 us | 7.49 us | startup, ss_cold vdd=2.4 | core, regulator extracted; bias schematic |
+| VREG settled after a brown-out to 1.5 V | ≤ 20 us | 7.485 us | startup, ss_cold vdd=2.4 | core, regulator extracted; bias schematic |
 | Largest npn13G2 VCE over start-up, battery edges and brown-out | ≤ 1.5 V | 1.23 V | startup, ss_cold vdd=3.6 | core, regulator extracted; bias schematic |
 | Largest sg13_hv device voltage over start-up, battery edges and brown-out | ≤ 3.3 V | 3.153 V | startup, ff_hot vdd=3.6 | core, regulator extracted; bias schematic |
 | Largest sg13_lv device voltage over start-up, battery edges and brown-out | ≤ 1.5 V | 0.8084 V | startup, tt vdd=3.6 | core, regulator extracted; bias schematic |
 | Largest sg13_hv device voltage with EN low | ≤ 3.3 V | 3.596 V | standby, ss_cold vdd=3.6 | core, regulator extracted; bias schematic |
 | Largest sg13_lv device voltage with EN low | ≤ 1.5 V | 0.008268 V | standby, tt vdd=2.4 | core, regulator extracted; bias schematic |
 | Battery current with EN low | ≤ 1 uA | 0.1195 uA | startup, ff_hot vdd=3.6 | core, regulator extracted; bias schematic |
-| Largest npn13G2 VCE, -10 dBm burst at eight onset phases | ≤ 1.6 V | 1.590 V | vce, ss_cold vdd=3.0 | core, regulator extracted; bias schematic |
+| Largest npn13G2 VCE, -10 dBm burst at eight onset phases | ≤ 1.6 V | 1.590 V | vce, ss_cold vdd=2.4 | core, regulator extracted; bias schematic |
 | Largest sg13_lv device voltage, RF at -30 and -10 dBm | ≤ 1.5 V | 1.217 V | vce, ss_cold vdd=2.4 | core, regulator extracted; bias schematic |
 | Largest sg13_hv device voltage, RF at -30 and -10 dBm | ≤ 3.3 V | 2.402 V | vce, ff_hot vdd=3.6 | core, regulator extracted; bias schematic |
-| Gain drop from -50 to -30 dBm | ≤ 1 dB | 0.5014 dB | vce, tt vdd=2.4 | core, regulator extracted; bias schematic |
+| Gain drop from -50 to -30 dBm | ≤ 1 dB | 0.5015 dB | vce, tt vdd=2.4 | core, regulator extracted; bias schematic |
 | Lowest gain over battery and temperature | ≥ 22 dB | 23.8 dB (tt 25.4) | spread, ss_cold | core, regulator extracted; bias schematic |
-| LNA noise figure at -40 and 85 C | ≤ 3.5 dB | 2.675 dB | lna_noise, ss_cold temp=85 | core, regulator extracted; bias schematic |
-| S11 at -40 and 85 C | ≤ -9 dB | -12.23 dB | lna_sparam, ff_hot temp=-40 | core, regulator extracted; bias schematic |
+| LNA noise figure at -40 and 85 C | ≤ 3.5 dB | 2.674 dB | lna_noise, ss_cold temp=85 | core, regulator extracted; bias schematic |
+| S11 at -40 and 85 C | ≤ -9 dB | -12.22 dB | lna_sparam, ff_hot temp=-40 | core, regulator extracted; bias schematic |
 | Conversion gain, 10 mismatch samples at ss, 85 C | ≥ 22 dB | 22.61 dB | receive, ss_cold temp=85 sample 1 | core, regulator extracted; bias schematic |
 | Conversion gain, mean less three sigma at ss, 85 C | ≥ 22 dB | 22.05 dB | receive, ss_cold temp=85, 3sigma of 10 samples | core, regulator extracted; bias schematic |
 | TIA phase margin | ≥ 45 deg | 64.18 deg (tt 64.73) | tia_loop, ff_hot | schematic copy |
