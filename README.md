@@ -164,7 +164,7 @@ runs the receive bench once at the typical corner, printing its figures
 (`CORNER=ss_cold` picks another corner). `make sim BENCH=startup` runs any
 other bench the same way. Both leave out the mismatch samples, which `make
 test` runs. `make layout` draws the two cells alone. `make crossings`
-runs the short benches once at nine crossed corners outside CI (about 17
+runs the short benches once at nine crossed corners outside CI (17 to 26
 minutes on 3 cores) and writes their figures into `doc/crossings.rst`. PDK_ROOT
 defaults to `/opt/pdk` and PYTHON_EXE, the Python with the klayout module, to
 `/opt/eda/bin/python3`.
@@ -199,23 +199,20 @@ and the regulator, runs the pytest tests of the measurement code, runs
 `signoff run` on every configuration in `signoff/` at once, prints each
 run's output when all are done, and prints `signoff/pending`. The last run
 of `.ci/run`, on a clean clone with a copy of the shared documents beside
-it, an empty HOME and 8 cores and nothing else started beside it, took 46
-minutes 19 seconds, and the clean-clone run before it, of the same netlists,
-45 minutes 42 seconds. In the last run the spec check of
-`signoff/gimlet_front.toml` took 37.8 minutes and its two planted faults 7.5
-minutes, while `signoff/core.toml` and `signoff/regulator.toml` ran beside
-it. Its benches took 2.5 to 3.5 times as long as in an earlier run of the
-same design, which took 16 minutes 51 seconds and whose bench times are in
-the table below, and one look at `ps` during it showed each ngspice process
-at about 55 % of a core. Four runs of this design took 15 minutes 2 seconds
-to 16 minutes 51 seconds, and earlier runs of nearly the same benches 17.6
-to 31.6 minutes, so this machine's speed varies and CI's time with it.
+it, an empty HOME and 8 cores, took 22 minutes 22 seconds; two Magic runs of
+under half a minute each ran beside it in its first five minutes. In it the
+spec check of `signoff/gimlet_front.toml` took 17.5 minutes and its two
+planted faults 3.8 minutes, while `signoff/core.toml` and
+`signoff/regulator.toml` ran beside it. Earlier clean-clone runs of nearly
+the same design took 15 minutes 2 seconds to 46 minutes 19 seconds, and one
+look at `ps` during a 46 minute run showed each ngspice process at about
+55 % of a core, so this machine's speed varies and CI's time with it.
 `signoff/core.toml` and `signoff/regulator.toml` end in SIGNOFF PASS and
 `signoff/gimlet_front.toml` in SIGNOFF OPEN, with the standby stress row in
 `signoff/pending`, and `.ci/run` exits 0.
 
 The table below gives the run time of every bench in the spec check of the
-16 minute 51 second run, as `python3 -m gimlet.runtimes
+22 minute 22 second run, as `python3 -m gimlet.runtimes
 build/signoff/gimlet_front/spec` reads it from
 the run folders. Each run is one ngspice process on one thread, except the
 model's, which run three power-sweep decks and a receive deck side by side
@@ -223,19 +220,19 @@ and so take about three times their run time in CPU.
 
 | Bench | Runs | Run time, s | Longest run, s |
 |---|---|---|---|
-| vce | 9 | 2317 | 311 |
-| startup | 18 | 915 | 56 |
-| spread | 3 | 797 | 272 |
-| receive | 23 | 794 | 52 |
-| model | 3 | 491 | 165 |
-| ldo_loop | 3 | 185 | 79 |
-| lna_sparam | 9 | 105 | 17 |
-| tia_kick | 3 | 84 | 31 |
-| lna_noise | 9 | 41 | 8 |
-| dvbe_loop | 3 | 15 | 6 |
-| tia_loop | 3 | 12 | 5 |
-| standby | 6 | 12 | 2 |
-| all | 92 | 5767 | 311 |
+| vce | 9 | 3510 | 530 |
+| startup | 18 | 1263 | 90 |
+| spread | 3 | 1034 | 347 |
+| receive | 23 | 986 | 69 |
+| model | 3 | 838 | 284 |
+| ldo_loop | 3 | 285 | 107 |
+| lna_sparam | 9 | 142 | 27 |
+| tia_kick | 3 | 76 | 28 |
+| lna_noise | 9 | 57 | 10 |
+| standby | 6 | 15 | 4 |
+| dvbe_loop | 3 | 12 | 5 |
+| tia_loop | 3 | 10 | 5 |
+| all | 92 | 8229 | 530 |
 
 vce is the longest, because it runs the -10 dBm burst at eight onset phases
 of the LO. The design review's clean-clone run of the previous design took
