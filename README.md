@@ -241,7 +241,7 @@ of the LO. The design review's clean-clone run of the previous design took
 start-up bench cut that, with the regulator now extracted in every macro run
 and vce running eight bursts in place of one. The brown-out takes each
 start-up run from about 12,200 to 14,600 to 16,800 time points, and the
-standby bench, an operating point, takes 2 to 3 s a run. The CPU time of
+standby bench, an operating point, takes 2 to 4 s a run. The CPU time of
 this last run was not measured. ngspice's KLU solver runs in the start-up
 bench alone, because elsewhere it lost the whole macro's operating point in
 one run in four to seven, and saved 16 % where it worked
