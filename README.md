@@ -199,12 +199,11 @@ and the regulator, runs the pytest tests of the measurement code, runs
 `signoff run` on every configuration in `signoff/` at once, prints each
 run's output when all are done, and prints `signoff/pending`. The last run
 of `.ci/run`, on a clean clone with a copy of the shared documents beside
-it, an empty HOME and 8 cores, took 22 minutes 22 seconds; two Magic runs of
-under half a minute each ran beside it in its first five minutes. In it the
-spec check of `signoff/gimlet_front.toml` took 17.5 minutes and its two
-planted faults 3.8 minutes, while `signoff/core.toml` and
-`signoff/regulator.toml` ran beside it. Earlier clean-clone runs of nearly
-the same design took 15 minutes 2 seconds to 46 minutes 19 seconds, and one
+it, an empty HOME and 8 cores and nothing else started beside it, took 24
+minutes 46 seconds. In it the spec check of `signoff/gimlet_front.toml`
+took 19.4 minutes and its two planted faults 4.7 minutes, while `signoff/core.toml` and
+`signoff/regulator.toml` ran beside it. Earlier clean-clone runs of the same
+or nearly the same design took 15 minutes 2 seconds to 46 minutes 19 seconds, and one
 look at `ps` during a 46 minute run showed each ngspice process at about
 55 % of a core, so this machine's speed varies and CI's time with it.
 `signoff/core.toml` and `signoff/regulator.toml` end in SIGNOFF PASS and
@@ -212,7 +211,7 @@ look at `ps` during a 46 minute run showed each ngspice process at about
 `signoff/pending`, and `.ci/run` exits 0.
 
 The table below gives the run time of every bench in the spec check of the
-22 minute 22 second run, as `python3 -m gimlet.runtimes
+24 minute 46 second run, as `python3 -m gimlet.runtimes
 build/signoff/gimlet_front/spec` reads it from
 the run folders. Each run is one ngspice process on one thread, except the
 model's, which run three power-sweep decks and a receive deck side by side
@@ -220,19 +219,19 @@ and so take about three times their run time in CPU.
 
 | Bench | Runs | Run time, s | Longest run, s |
 |---|---|---|---|
-| vce | 9 | 3510 | 530 |
-| startup | 18 | 1263 | 90 |
-| spread | 3 | 1034 | 347 |
-| receive | 23 | 986 | 69 |
-| model | 3 | 838 | 284 |
-| ldo_loop | 3 | 285 | 107 |
-| lna_sparam | 9 | 142 | 27 |
-| tia_kick | 3 | 76 | 28 |
-| lna_noise | 9 | 57 | 10 |
-| standby | 6 | 15 | 4 |
-| dvbe_loop | 3 | 12 | 5 |
-| tia_loop | 3 | 10 | 5 |
-| all | 92 | 8229 | 530 |
+| vce | 9 | 3834 | 516 |
+| spread | 3 | 1314 | 443 |
+| startup | 18 | 1265 | 91 |
+| receive | 23 | 1048 | 80 |
+| model | 3 | 923 | 319 |
+| ldo_loop | 3 | 329 | 152 |
+| lna_sparam | 9 | 151 | 33 |
+| tia_kick | 3 | 81 | 33 |
+| lna_noise | 9 | 60 | 13 |
+| standby | 6 | 16 | 4 |
+| dvbe_loop | 3 | 15 | 6 |
+| tia_loop | 3 | 13 | 6 |
+| all | 92 | 9048 | 516 |
 
 vce is the longest, because it runs the -10 dBm burst at eight onset phases
 of the LO. The design review's clean-clone run of the previous design took
